@@ -1,0 +1,49 @@
+* tsubiasref VREF drift over 0 to 70 C, box method, word 10000
+.include benches/probed.spice
+.include benches/sink.spice
+
+* supply and pins
+Vsup SUP 0 {vdd}
+Rsup SUP VDD 10
+Ven ENS 0 {vdd}
+Ren ENS EN 2k
+Vt4 T4S 0 {vdd}
+Rt4 T4S TRIM4 2k
+Rt3 0 TRIM3 2k
+Rt2 0 TRIM2 2k
+Rt1 0 TRIM1 2k
+Rt0 0 TRIM0 2k
+
+* loads
+Cvref VREF 0 1p
+Viref IREF SINKIN 0
+Xsink SINKIN 0 sink
+
+* the start-up's pin is joined through a probe to read its current into PG
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PGA PG PGS X XS tsubiasref_probed
+Vpga PGA PG 0
+Vpgs PGS PG 0
+Vxs X XS 0
+
+.control
+dc temp 0 70 1
+let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
+let core_min_ua = vecmin(core) * 1e6
+let vmax = vecmax(v(vref))
+let vmin = vecmin(v(vref))
+let vnom = v(vref)[27]
+let tc_ppm = (vmax - vmin) / (vnom * 70) * 1e6
+let pg_leak_na = i(vpgs)[70] * 1e9
+let vref_27_mv = vnom * 1e3
+echo "core_min_ua = $&core_min_ua"
+echo "vref_27_mv = $&vref_27_mv"
+echo "startup_pg_70c_na = $&pg_leak_na"
+
+* A zero-state point anywhere in the sweep voids the figure.
+if core_min_ua > 0.05
+  echo "tc_ppm = $&tc_ppm"
+else
+  echo "core is off in the sweep, no figure"
+end
+.endc
+.end
