@@ -3,6 +3,7 @@
 .include benches/sink.spice
 
 * supply ramp over 10 us from 1 us, EN and the trim word follow it
+* The start-up's detector runs from EN, so EN's current counts as supply current.
 Vsup SUP 0 pwl(0 0 1u 0 11u {vdd})
 Rsup SUP VDD 10
 Ven ENS 0 pwl(0 0 1u 0 11u {vdd})
@@ -24,13 +25,14 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF tsubiasref
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) i(vsup) i(viref) @q.xdut.xcore.xq1.qnpn13g2[ic]
+save v(vref) i(vsup) i(ven) i(viref) @q.xdut.xcore.xq1.qnpn13g2[ic]
 tran 0.5u 1m uic
 let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
 meas tran core_avg avg core from=950u to=1m
 meas tran vref_avg avg v(vref) from=950u to=1m
 meas tran iref_avg avg i(viref) from=950u to=1m
-meas tran idd_avg avg i(vsup) from=950u to=1m
+let supply_current = i(vsup) + i(ven)
+meas tran idd_avg avg supply_current from=950u to=1m
 let core_ua = core_avg * 1e6
 echo "core_ua = $&core_ua"
 wrdata function_vref.txt v(vref)

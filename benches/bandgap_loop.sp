@@ -1,0 +1,60 @@
+* tsubiasref bandgap loop gain at word 10000, opened at PG between the OTA output and the core
+.include benches/probed.spice
+.include benches/sink.spice
+
+* supply and pins
+Vsup SUP 0 {vdd}
+Rsup SUP VDD 10
+Ven ENS 0 {vdd}
+Ren ENS EN 2k
+Vt4 T4S 0 {vdd}
+Vt3 T3S 0 0
+Vt2 T2S 0 0
+Vt1 T1S 0 0
+Vt0 T0S 0 0
+Rt4 T4S TRIM4 2k
+Rt3 T3S TRIM3 2k
+Rt2 T2S TRIM2 2k
+Rt1 T1S TRIM1 2k
+Rt0 T0S TRIM0 2k
+
+* loads
+Cvref VREF 0 1p
+Viref IREF SINKIN 0
+Xsink SINKIN 0 sink
+
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PGA PG PGS X XS tsubiasref_probed
+Vpgs PGS PG 0
+Vxs X XS 0
+
+* double-injection probe, PG drives the core mirror
+Vprobe PG PGA dc 0 ac 1
+Iprobe 0 PG dc 0 ac 0
+
+* Without a guess the operating point at 0 or 70 C can fall back to a transient
+* solution that takes minutes, so the main nets get one.
+.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let core_ua = @q.xdut.xcore.xq1.qnpn13g2[ic] * 1e6
+echo "core_ua = $&core_ua"
+set core_ua = "$&core_ua"
+
+* voltage injection, then current injection
+ac dec 40 10 100meg
+wrdata loop_pg_v.txt v(pg) v(pga)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 10 100meg
+wrdata loop_pg_i.txt i(vprobe)
+
+* A zero-state run leaves no tables, so the post finds none and fails.
+if $core_ua < 0.05
+  echo "core is off, tables removed"
+  shell rm -f loop_pg_v.txt loop_pg_i.txt
+end
+.endc
+.end

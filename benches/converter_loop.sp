@@ -1,0 +1,96 @@
+* tsubiasref converter loop gain at words 00000, 10000 and 11111, opened between X and XS
+.include benches/probed.spice
+.include benches/sink.spice
+
+* supply and pins
+Vsup SUP 0 {vdd}
+Rsup SUP VDD 10
+Ven ENS 0 {vdd}
+Ren ENS EN 2k
+Vt4 T4S 0 0
+Vt3 T3S 0 0
+Vt2 T2S 0 0
+Vt1 T1S 0 0
+Vt0 T0S 0 0
+Rt4 T4S TRIM4 2k
+Rt3 T3S TRIM3 2k
+Rt2 T2S TRIM2 2k
+Rt1 T1S TRIM1 2k
+Rt0 T0S TRIM0 2k
+
+* loads
+Cvref VREF 0 1p
+Viref IREF SINKIN 0
+Xsink SINKIN 0 sink
+
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PGA PG PGS X XS tsubiasref_probed
+Vpga PGA PG 0
+Vpgs PGS PG 0
+
+* double-injection probe, XS drives the first stage
+Vprobe XS X dc 0 ac 1
+Iprobe 0 XS dc 0 ac 0
+
+* Without a guess the operating point at 0 or 70 C can fall back to a transient
+* solution that takes minutes, so the main nets get one.
+.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+set core_off = 0
+op
+let supply = v(sup)
+set supply = "$&supply"
+
+foreach word 00000 10000 11111
+  if $word = 0
+    alter vt4 dc = 0
+    alter vt3 dc = 0
+    alter vt2 dc = 0
+    alter vt1 dc = 0
+    alter vt0 dc = 0
+  end
+  if $word = 10000
+    alter vt4 dc = $supply
+  end
+  if $word = 11111
+    alter vt3 dc = $supply
+    alter vt2 dc = $supply
+    alter vt1 dc = $supply
+    alter vt0 dc = $supply
+  end
+
+  * operating point of the pass device and its gate node
+  op
+  let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
+  if core < 50e-9
+    set core_off = 1
+  end
+  let gm2_us = @n.xdut.xconv.xp.nsg13_lv_pmos[gm] * 1e6
+  let c1 = @n.xdut.xconv.xp.nsg13_lv_pmos[cgg] + @n.xdut.xconv.xc.nsg13_lv_pmos[cgg]
+  let c1 = c1 + @n.xdut.xconv.xl2.nsg13_lv_pmos[cdd] + @n.xdut.xconv.xn2.nsg13_lv_nmos[cdd]
+  let c1_pf = (c1 + @n.xdut.xconv.xen.nsg13_lv_pmos[cdd]) * 1e12
+  let core_ua = core * 1e6
+  echo "gm2_us_$word = $&gm2_us"
+  echo "c1_pf_$word = $&c1_pf"
+  echo "core_ua_$word = $&core_ua"
+
+  * voltage injection, then current injection
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 40 10 100meg
+  wrdata loop_{$word}_v.txt v(xs) v(x)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 10 100meg
+  wrdata loop_{$word}_i.txt i(vprobe)
+end
+
+* A zero-state run leaves no tables, so the post finds none and fails.
+if $core_off = 1
+  echo "core is off at some word, tables removed"
+  shell rm -f loop_*_v.txt loop_*_i.txt
+end
+.endc
+.end

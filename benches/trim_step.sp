@@ -1,0 +1,48 @@
+* tsubiasref trim step from 10000 to 01111 with 1 ns bit edges at 20 us
+.include design/tsubiasref.spice
+.include benches/sink.spice
+
+* supply and pins
+Vsup SUP 0 {vdd}
+Rsup SUP VDD 10
+Ven ENS 0 {vdd}
+Ren ENS EN 2k
+Vt4 T4S 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
+Vt3 T3S 0 pwl(0 0 20u 0 20.001u {vdd})
+Vt2 T2S 0 pwl(0 0 20u 0 20.001u {vdd})
+Vt1 T1S 0 pwl(0 0 20u 0 20.001u {vdd})
+Vt0 T0S 0 pwl(0 0 20u 0 20.001u {vdd})
+Rt4 T4S TRIM4 2k
+Rt3 T3S TRIM3 2k
+Rt2 T2S TRIM2 2k
+Rt1 T1S TRIM1 2k
+Rt0 T0S TRIM0 2k
+
+* loads
+Cvref VREF 0 1p
+Viref IREF SINKIN 0
+Xsink SINKIN 0 sink
+
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF tsubiasref
+
+* Without a guess the operating point at 0 or 70 C can fall back to a transient
+* solution that takes minutes, so the main nets get one.
+.nodeset v(xdut.pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(xdut.x)=0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(viref) @q.xdut.xcore.xq1.qnpn13g2[ic]
+tran 5n 170u 0 0.2u
+let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
+let core_min_ua = vecmin(core) * 1e6
+echo "core_min_ua = $&core_min_ua"
+
+* A zero-state run writes no wave, so the post finds none and fails.
+if core_min_ua > 0.05
+  wrdata trim_step_iref.txt i(viref)
+else
+  echo "core is off, no wave"
+end
+.endc
+.end
