@@ -25,6 +25,10 @@ Vpga PGA PG 0
 Vpgs PGS PG 0
 Vxs X XS 0
 
+* Without a guess the operating point at 0 or 70 C can fall back to a transient
+* solution that takes minutes, so the main nets get one.
+.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
+
 .control
 dc temp 0 70 1
 let core = @q.xdut.xcore.xq1.qnpn13g2[ic]

@@ -26,7 +26,7 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF tsubiasref
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(vsup) i(ven) i(viref) @q.xdut.xcore.xq1.qnpn13g2[ic]
-tran 0.5u 1m uic
+tran 0.5u 1m 0 1u uic
 let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
 meas tran core_avg avg core from=950u to=1m
 meas tran vref_avg avg v(vref) from=950u to=1m
