@@ -152,24 +152,19 @@ def test_missing_loop_table_fails(tmp_path):
     assert "missing" in result.stderr
 
 
-def test_garbled_loop_table_fails(tmp_path):
+@pytest.mark.parametrize("table, row, damage, message", [
+    ("v", 5, lambda line: line.replace("e", "x", 1), "not a number"),
+    ("i", 3, lambda line: " ".join(line.split()[:2]), "columns"),
+])
+def test_garbled_loop_table_fails(tmp_path, table, row, damage, message):
     write_ideal_loop(tmp_path, "a", two_pole(1000, 1e3, 1e6), sweep())
-    path = tmp_path / "loop_a_v.txt"
+    path = tmp_path / f"loop_a_{table}.txt"
     lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "x", 1)
+    lines[row] = damage(lines[row])
     path.write_text("\n".join(lines) + "\n")
     result = run_loop(tmp_path, "a")
     assert result.returncode == 1
-    assert "not a number" in result.stderr
-
-
-def test_short_row_fails(tmp_path):
-    write_ideal_loop(tmp_path, "a", two_pole(1000, 1e3, 1e6), sweep())
-    path = tmp_path / "loop_a_i.txt"
-    lines = path.read_text().splitlines()
-    lines[3] = " ".join(lines[3].split()[:2])
-    path.write_text("\n".join(lines) + "\n")
-    assert run_loop(tmp_path, "a").returncode == 1
+    assert message in result.stderr
 
 
 # Settling and peak

@@ -32,7 +32,27 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 
 ## Results
 
-All figures are on transistors (schematics with estimated wire loads; no block is drawn yet). RESULTS_PLACEHOLDER
+All figures are on transistors (schematics with estimated wire loads; no block is drawn yet). They come from one `signoff run signoff/tsubiasref.toml` (verdict SIGNOFF OPEN, open only for the model row) at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+
+| Row | Limit | Worst | Run |
+|---|---|---|---|
+| VREF at typical, 1.2 V, 27 C | 588 to 612 mV | 596.4 mV | function, typ |
+| IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 249.1 nA | function, typ |
+| Supply current with IREF, typical | at most 5 uA | 2.59 uA | function, typ |
+| VREF at every corner and end | 582 to 618 mV | 596.3 mV | function, typ at 1.14 V and 70 C |
+| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 16.6 us | function, slow at 1.14 V and 0 C |
+| VREF drift, box method, untrimmed | at most 60 ppm/C | 20.7 ppm/C | drift, slow at 1.32 V |
+| IREF error after trim, both loads | at most 5% | 2.05% | trim, fast |
+| Trim span each way from 10000 | at least 20% | 24.1% | trim, fast (word 11111) |
+| Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 92.2 deg | converter_loop, fast at 1.14 V and 70 C |
+| Bandgap phase margin | at least 45 deg | 72.0 deg | bandgap_loop, fast at 1.32 V and 0 C |
+| Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.36 us | trim_step, slow at 1.32 V and 70 C |
+| Trim step peak deviation | under 5% | 2.05% (positive) | trim_step, fast at 1.32 V and 70 C |
+| Model IREF against the transistors | at most 1.5% | not built | pending |
+| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 51.4 dB | psrr, fast |
+| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 355 ppm/C, unmet | drift, typ, 30 seeded samples |
+
+The mismatch row is a stretch row and gates nothing. On this first cut the 30 samples spread VREF by 27 mV (one sigma), mostly from the offset of the bandgap OTA, and the row stays in signoff/pending until mismatch is worked on.
 
 ## Blocks
 
