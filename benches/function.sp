@@ -35,10 +35,10 @@ let supply_current = i(vsup) + i(ven)
 meas tran idd_avg avg supply_current from=950u to=1m
 let core_ua = core_avg * 1e6
 echo "core_ua = $&core_ua"
-wrdata function_vref.txt v(vref)
 
-* A zero-state run prints no figure, so the rows are not met.
+* A zero-state run prints no figure and writes no wave, so the rows are not met.
 if core_ua > 0.05
+  wrdata function_vref.txt v(vref)
   let vref_mv = vref_avg * 1e3
   let iref_na = iref_avg * 1e9
   let idd_ua = -idd_avg * 1e6
