@@ -1,6 +1,5 @@
 import cmath
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -64,7 +63,6 @@ def figures(output):
 
 # Loop gain and phase margin
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 def test_margin_of_a_simulated_two_pole_loop(tmp_path):
     # gm1 Rm gm2 (Rb || Rin) with the values in the case deck
     rb_rin = 1 / (1 / 10e3 + 1 / 100e3)

@@ -23,7 +23,6 @@ BENCHES = {
 }
 
 
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is needed")
 @pytest.mark.parametrize("bench", sorted(BENCHES))
 def test_core_off_gives_no_figure(tmp_path, bench):
     row, options = BENCHES[bench]
