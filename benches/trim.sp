@@ -44,6 +44,7 @@ set target = 250e-9
 set core_off = 0
 
 * word search at 27 C and 1.2 V, copy A
+* The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
 set best_error = 1
 option temp = 27
 alter vsup dc = 1.2
@@ -67,7 +68,7 @@ foreach bit4 0 1
           let iref = i(virefa)
           let rx = v(xa.x) / iref
           let error = abs(iref - $target) / $target
-          echo "word $bit4$bit3$bit2$bit1$bit0: iref $&iref A, rx $&rx Ohm"
+          echo "word $bit4$bit3$bit2$bit1$bit0: iref $&iref A, rx $&rx Ohm, core $&core A"
           if error < $best_error
             set best_error = "$&error"
             set word4 = $bit4
@@ -117,7 +118,7 @@ foreach supply 1.14 1.32
     end
     let error_sink = abs(i(virefa) - $target) / $target * 100
     let error_top = abs(i(virefb) - $target) / $target * 100
-    echo "at $supply V and $celsius C: $&error_sink % into the sink, $&error_top % at VDD - 0.3 V"
+    echo "at $supply V and $celsius C: $&error_sink % into the sink, $&error_top % at VDD - 0.3 V, core $&core A"
     set errors = ( $errors "$&error_sink" "$&error_top" )
   end
 end
