@@ -62,6 +62,7 @@ foreach word 00000 10000 11111
   end
 
   * operating point of the pass device and its gate node
+  * C1 is estimated from the device capacitances on the pass gate, without Cc and wiring.
   op
   let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
   if core < 50e-9
