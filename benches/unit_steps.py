@@ -4,6 +4,7 @@
 Each case is a copy of the project under build/unit_steps with the counts changed,
 run through the drift bench at typical and 1.2 V. The table goes to doc/unit_steps.md.
 """
+import argparse
 import re
 import shutil
 import subprocess
@@ -31,8 +32,8 @@ def recount(text, name, count):
     return re.sub(rf"^(\* units {name} \S+ \S+ \S+ )\d+ ", rf"\g<1>{count} ", text, flags=re.M)
 
 
-def run_case(base, step3, step4):
-    case = WORK / f"r3_{base['R3'] + step3}_r4_{base['R4'] + step4}"
+def run_case(work, base, step3, step4):
+    case = work / f"r3_{base['R3'] + step3}_r4_{base['R4'] + step4}"
     if case.exists():
         shutil.rmtree(case)
     for folder in ("design", "benches", "signoff"):
@@ -45,7 +46,7 @@ def run_case(base, step3, step4):
     core.write_text(text)
     subprocess.run([sys.executable, "design/units.py", "design/bandgap_core.spice"], cwd=case, check=True)
     result = subprocess.run(["signoff", "sim", "signoff/tsubiasref.toml", "drift", "--corner", "typ",
-                             "--samples", "0", "--at", "vdd=1.2", "--out", "build/sim"],
+                             "--samples", "0", "--at", "vdd=1.2", "--schematic", "--out", "build/sim"],
                             cwd=case, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -58,11 +59,15 @@ def run_case(base, step3, step4):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--work", type=Path, default=WORK)
+    args = parser.parse_args()
+    work = args.work.resolve()
     base = counts((ROOT / "design" / "bandgap_core.spice").read_text())
-    WORK.mkdir(parents=True, exist_ok=True)
+    work.mkdir(parents=True, exist_ok=True)
     cases = [(step3, step4) for step3 in STEPS for step4 in STEPS]
     with ThreadPoolExecutor(max_workers=3) as pool:
-        rows = list(pool.map(lambda steps: run_case(base, *steps), cases))
+        rows = list(pool.map(lambda steps: run_case(work, base, *steps), cases))
     lines = [
         "# Bandgap core unit steps",
         "",

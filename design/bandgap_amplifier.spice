@@ -2,25 +2,30 @@
 .subckt bandgap_amplifier VDD VSS VB VA PG
 
 * tail bias
-* long L, copies PG at about 0.18 uA
-XM4 BIAS PG VDD VDD sg13_lv_pmos w=1u l=6u ng=1 m=1
+* long L, copies PG at a third of the core mirror's W/L, about 0.16 uA
+XM4 BIAS PG VDD VDD sg13_lv_pmos w=1u l=9u ng=1 m=1
 * long L for tail matching
 XM5 BIAS BIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 * long L for tail matching
 XM6 TAIL BIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 
 * input pair
-* wide for weak inversion and low offset
-XM7 LOAD VB TAIL VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
-* wide for weak inversion and low offset
-XM8 PG VA TAIL VSS sg13_lv_nmos w=4u l=2u ng=1 m=1
+* 144 um2 each for about 0.46 mV offset sigma, in weak inversion. W/L 1 raises VGS, so
+* PG stays 0.17 V above TAIL at ss, 1.14 V and 0 C.
+XM7 LOAD VB TAIL VSS sg13_lv_nmos w=12u l=12u ng=1 m=1
+* same as M7
+XM8 PG VA TAIL VSS sg13_lv_nmos w=12u l=12u ng=1 m=1
 
 * mirror load
-* The load runs at the current density of the core mirror, so LOAD sits at the PG
-* voltage and the systematic offset stays near 0.3 mV.
-XM9 LOAD LOAD VDD VDD sg13_lv_pmos w=1u l=10u ng=1 m=1
-* same density as the core mirror
-XM10 PG LOAD VDD VDD sg13_lv_pmos w=1u l=10u ng=1 m=1
+* Near the core mirror's current density, so LOAD sits at the PG voltage and the systematic
+* offset stays near 0.2 mV. The two loads together have 1.2 times M4's W/L. At equal W/L
+* they cannot carry the tail that M4 copies once PG falls, and the OTA latches with PG low.
+XM9 LOAD LOAD VDD VDD sg13_lv_pmos w=2u l=30u ng=1 m=1
+* same as M9
+XM10 PG LOAD VDD VDD sg13_lv_pmos w=2u l=30u ng=1 m=1
+
+* The core mirror's gates (about 580 um2 on PG) set the dominant pole of the bandgap loop,
+* so the OTA needs no loop capacitor.
 
 * wire estimates
 Cw_BIAS BIAS VSS 3f

@@ -29,7 +29,7 @@ def test_probed_top_is_the_top_with_its_breaks_joined():
     ports, top = subckt(ROOT / "design" / "tsubiasref.spice", "tsubiasref")
     probed_ports, probed = subckt(ROOT / "benches" / "probed.spice", "tsubiasref_probed")
     assert probed_ports[:len(ports)] == ports
-    joined = {"PGA": "PG", "PGS": "PG", "XS": "X"}
+    joined = {"PGA": "PG", "PGS": "PG", "XS": "X", "VDDC": "VDD"}
     assert set(probed_ports[len(ports):]) == set(joined) | {"PG", "X"}
     rewired = [[joined.get(field, field) for field in line] for line in probed]
     assert sorted(rewired) == sorted(top)
@@ -63,9 +63,9 @@ def test_no_multiplier_on_own_subcircuits():
                     assert not any(field.lower().startswith("m=") for field in line), line
 
 
-def test_eight_separate_q2_devices():
+def test_thirty_two_separate_q2_devices():
     _, core = subckt(ROOT / "design" / "bandgap_core.spice", "bandgap_core")
     q2 = [line for line in core if line[0].upper().startswith("XQ2")]
-    assert len(q2) == 8
+    assert len(q2) == 32
     assert all("npn13G2" in line for line in q2)
     assert all(not any(field.lower().startswith("m=") and field != "m=1" for field in line) for line in q2)
