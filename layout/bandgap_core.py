@@ -1,0 +1,424 @@
+#!/usr/bin/env python3
+"""Draws the bandgap core of design/bandgap_core.spice with klayout.db into build/gds/bandgap_core.gds."""
+import argparse
+import math
+import os
+import sys
+
+# sizes and counts, as in design/bandgap_core.spice
+MIRROR_W = 4.0          # um, each finger
+MIRROR_L = 24.0         # um
+MIRROR_FINGERS = 2      # separate instances for each of M1, M2 and M3
+MIRROR_DUMMIES = 1      # at each end of the row
+
+NPN_ROWS = 6
+NPN_COLUMNS = 6
+Q1_COUNT = 4            # the middle cells; Q2 takes every other cell
+
+RES_W = 1.0             # um
+RES_L = 23.77           # um
+STRINGS = [             # name, first net, last net, units
+    ("R1", "VB", "VC", 8),
+    ("R2", "VA", "VSS", 65),
+    ("R3", "VB", "VSS", 65),
+    ("R4", "VREF", "VSS", 38),
+]
+RES_ROWS = 3
+RES_DUMMIES = 2         # at each end of every row
+
+# pitches and clearances, um
+TRACK_PITCH = 0.65      # string tracks above and below each resistor row
+COLUMN_PITCH = 0.8      # vertical wires beside the resistor rows
+LINE_WIDTH = 0.8        # nets running between the blocks
+LINE_PITCH = 1.6
+RING_WIDTH = 1.0
+RING_CLEARANCE = 1.5
+MOS_GAP = 0.8           # between mirror fingers
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+NPN_LIBRARY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"), os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+os.environ.setdefault("KLAYOUT_PATH", KLAYOUT_TECH)
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+VIAS = ["Via1", "Via2", "Via3"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("bandgap_core")
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def wire(metal, x1, y1, x2, y2, width):
+    """A straight wire along x or y, carried 0.1 um past both ends to enclose the vias there."""
+    half = width / 2
+    if y1 == y2:
+        box(metal, min(x1, x2) - 0.1, y1 - half, max(x1, x2) + 0.1, y1 + half)
+    else:
+        box(metal, x1 - half, min(y1, y2) - 0.1, x1 + half, max(y1, y2) + 0.1)
+
+
+def via(x, y, low, high):
+    """Vias from Metal<low> up to Metal<high>, with a pad on every metal large enough for Mn.d."""
+    for level in range(low, high + 1):
+        box(METALS[level - 1], x - 0.19, y - 0.2, x + 0.19, y + 0.2)
+        if level < high:
+            box(VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def riser(x, y_from, low_from, y_to, low_to):
+    via(x, y_from, low_from, 4)
+    via(x, y_to, low_to, 4)
+    wire("Metal4", x, y_from, x, y_to, 0.4)
+
+
+def ring(x1, y1, x2, y2, well=False):
+    """A tie ring of RING_WIDTH around the box, P+ in the substrate or N+ in an NWell. Returns its centre lines."""
+    w = RING_WIDTH
+    outer = db.DBox(x1 - w, y1 - w, x2 + w, y2 + w)
+    inner = db.DBox(x1, y1, x2, y2)
+
+    def annulus(layer, grow):
+        shape = db.Region(outer.enlarged(grow, grow).to_itype(layout.dbu)) - db.Region(inner.enlarged(-grow, -grow).to_itype(layout.dbu))
+        top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
+
+    annulus("Activ", 0)
+    annulus("Metal1", -0.05)
+    if well:
+        box("NWell", outer.left - 0.5, outer.bottom - 0.5, outer.right + 0.5, outer.top + 0.5)
+    else:
+        annulus("pSD", 0.1)
+
+    ring_contacts(x1, y1, x2, y2, w)
+    return {"bottom": y1 - w / 2, "top": y2 + w / 2, "left": x1 - w / 2, "right": x2 + w / 2,
+            "outline": (outer.left, outer.bottom, outer.right, outer.top)}
+
+
+def ring_contacts(x1, y1, x2, y2, w):
+    """One row of contacts along the middle of a ring of width w around the box."""
+    for sx1, sy1, sx2, sy2 in [(x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w), (x1 - w, y1, x1, y2), (x2, y1, x2 + w, y2)]:
+        along_x = sx2 - sx1 > sy2 - sy1
+        length = sx2 - sx1 if along_x else sy2 - sy1
+        count = int((length - 0.4) / 0.5) + 1
+        start = (length - (count - 1) * 0.5) / 2
+        for i in range(count):
+            cx = sx1 + start + i * 0.5 if along_x else (sx1 + sx2) / 2
+            cy = (sy1 + sy2) / 2 if along_x else sy1 + start + i * 0.5
+            box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+def shapes_of(cell, layer):
+    """Bounding boxes of a cell's merged shapes on one layer, from the left and then from the bottom."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: (b.left, b.bottom))
+
+
+def label(metal, name, x, y):
+    number = LAYERS[metal][0]
+    top.shapes(layout.layer(number, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(layout.layer(number, 25)).insert(db.DText(name, x, y))
+
+
+def interleave():
+    """String index of every unit along the array, each string spread evenly over the whole length."""
+    total = sum(count for *_, count in STRINGS)
+    placed = [0] * len(STRINGS)
+    order = []
+    for _ in range(total):
+        due = [(placed[s] + 0.5) / count for s, (*_, count) in enumerate(STRINGS)]
+        s = min(range(len(STRINGS)), key=lambda s: (due[s], s))
+        placed[s] += 1
+        order.append(s)
+    return order
+
+
+def draw_resistors(x0, y0):
+    """The rhigh array, lower left of its ring at (x0, y0). Returns where each net is reached, and the outline."""
+    unit = layout.create_cell("rhigh", "SG13_dev", {"w": f"{RES_W}u", "l": f"{RES_L}u", "b": "0"})
+    bottom_pad, top_pad = shapes_of(unit, "Metal1")
+    # Neighbours overlap in their implants and blocks, which would otherwise need gaps of 0.31 to 0.42 um.
+    pitch = RES_W + 0.3
+    strings = len(STRINGS)
+    order = interleave()
+    per_row = math.ceil(len(order) / RES_ROWS)
+    sizes = [len(order) // RES_ROWS + (row < len(order) % RES_ROWS) for row in range(RES_ROWS)]
+    rows = [order[sum(sizes[:row]):sum(sizes[:row + 1])] for row in range(RES_ROWS)]
+    assert all(s in members for members in rows for s in range(strings)), "every string needs a unit in every row"
+    slots = per_row + 2 * RES_DUMMIES
+
+    # tracks above and below each row, one per string and side
+    track_gap = 0.9
+    tracks = track_gap + (strings - 1) * TRACK_PITCH
+    row_pitch = top_pad.center().y - bottom_pad.center().y + 2 * tracks + TRACK_PITCH + 0.4
+    # Beside the rows stand a column for each string's turn, and on the left one for each start.
+    # The strings that end on a net other than VSS get one more at the last row's end.
+    ends = [s for s, (*_, last, _) in enumerate(STRINGS) if last != "VSS"]
+    last_edge = "right" if RES_ROWS % 2 else "left"
+    left_columns = 2 * strings + (len(ends) if last_edge == "left" else 0)
+    right_columns = strings + (len(ends) if last_edge == "right" else 0)
+    inner_x1, inner_y1 = x0 + RING_WIDTH, y0 + RING_WIDTH
+    slot_x1 = inner_x1 + left_columns * COLUMN_PITCH + 1.4
+    inner_x2 = slot_x1 + slots * pitch + right_columns * COLUMN_PITCH + 1.4
+    top_base = inner_y1 + RING_CLEARANCE + (RES_ROWS - 1) * row_pitch + tracks - bottom_pad.center().y
+    inner_y2 = top_base + top_pad.center().y + tracks + RING_CLEARANCE
+
+    def base(row):
+        return top_base - row * row_pitch
+
+    def track(row, side, s):
+        if side == "top":
+            return base(row) + top_pad.center().y + track_gap + s * TRACK_PITCH
+        return base(row) + bottom_pad.center().y - track_gap - s * TRACK_PITCH
+
+    def column(edge, index):
+        if edge == "left":
+            return slot_x1 - 0.6 - index * COLUMN_PITCH
+        return slot_x1 + slots * pitch + 0.6 + index * COLUMN_PITCH
+
+    def pad(row, slot, side):
+        centre = (top_pad if side == "top" else bottom_pad).center()
+        return slot_x1 + slot * pitch + centre.x, base(row) + centre.y
+
+    reached = {"VSS": []}
+    for row, members in enumerate(rows):
+        forward = row % 2 == 0
+        start_edge, end_edge = ("left", "right") if forward else ("right", "left")
+        # a short row is centred, with its spare slots as more dummies
+        offset = RES_DUMMIES + (per_row - len(members)) // 2
+        slot_of = [offset + j if forward else slots - 1 - offset - j for j in range(len(members))]
+        for slot in range(slots):
+            place(unit, slot_x1 + slot * pitch, base(row))
+
+        # dummies, both ends on the ring
+        free = set(range(slots)) - set(slot_of)
+        for side in ("top", "bottom"):
+            left = [slot for slot in free if slot < slots / 2]
+            right = [slot for slot in free if slot > slots / 2]
+            if left:
+                x, y = pad(row, max(left), side)
+                wire("Metal1", inner_x1 - RING_WIDTH / 2, y, x, y, 0.26)
+            if right:
+                x, y = pad(row, min(right), side)
+                wire("Metal1", inner_x2 + RING_WIDTH / 2, y, x, y, 0.26)
+
+        # Each string enters its first unit in the row at the top, and its units are joined in series
+        # on alternate sides. Row to row it turns on Metal3 at the row's end.
+        for s in range(strings):
+            units = [slot_of[j] for j, member in enumerate(members) if member == s]
+            side = "top"
+            x, _ = pad(row, units[0], side)
+            entry = column(start_edge, s)
+            wire("Metal2", entry, track(row, side, s), x, track(row, side, s), 0.24)
+            if row == 0:
+                first = column("left", strings + s)
+                wire("Metal2", entry, track(row, side, s), first, track(row, side, s), 0.24)
+                reached.setdefault(STRINGS[s][1], []).append((first, track(row, side, s)))
+            for k, slot in enumerate(units):
+                for end in range(2):
+                    x, y = pad(row, slot, side)
+                    wire("Metal1", x, y, x, track(row, side, s), 0.28)
+                    via(x, track(row, side, s), 1, 2)
+                    if end == 0:
+                        side = "bottom" if side == "top" else "top"
+                if k + 1 < len(units):
+                    following, _ = pad(row, units[k + 1], side)
+                    wire("Metal2", x, track(row, side, s), following, track(row, side, s), 0.24)
+            exit_x = column(end_edge, s)
+            wire("Metal2", x, track(row, side, s), exit_x, track(row, side, s), 0.24)
+            if row + 1 < RES_ROWS:
+                via(exit_x, track(row, side, s), 2, 3)
+                via(exit_x, track(row + 1, "top", s), 2, 3)
+                wire("Metal3", exit_x, track(row, side, s), exit_x, track(row + 1, "top", s), 0.24)
+            elif STRINGS[s][2] == "VSS":
+                ring_x = inner_x2 + RING_WIDTH / 2 if end_edge == "right" else inner_x1 - RING_WIDTH / 2
+                wire("Metal2", exit_x, track(row, side, s), ring_x, track(row, side, s), 0.24)
+                via(ring_x, track(row, side, s), 1, 2)
+            else:
+                last = column(last_edge, (2 * strings if last_edge == "left" else strings) + ends.index(s))
+                wire("Metal2", exit_x, track(row, side, s), last, track(row, side, s), 0.24)
+                reached.setdefault(STRINGS[s][2], []).append((last, track(row, side, s)))
+
+    tie = ring(inner_x1, inner_y1, inner_x2, inner_y2)
+    reached["VSS"].append((tie["right"], tie["top"]))
+    return reached, tie["outline"]
+
+
+def draw_npn(x0, y0):
+    """The npn array with Q1 in the middle, lower left of its ring at (x0, y0)."""
+    library = db.Layout()
+    library.read(NPN_LIBRARY)
+    npn = layout.create_cell("npn13G2")
+    npn.copy_tree(library.cell("npn13G2"))
+    outline = npn.dbbox()
+    pitch_x, pitch_y = outline.width(), outline.height()
+    middle = ((NPN_ROWS - 1) / 2, (NPN_COLUMNS - 1) / 2)
+    cells = sorted(((r, c) for r in range(NPN_ROWS) for c in range(NPN_COLUMNS)),
+                   key=lambda rc: ((rc[0] - middle[0]) ** 2 + (rc[1] - middle[1]) ** 2, rc))
+    q1 = set(cells[:Q1_COUNT])
+
+    inner_x1, inner_y1 = x0 + RING_WIDTH, y0 + RING_WIDTH
+    array_x1, array_y1 = inner_x1 + RING_CLEARANCE, inner_y1 + RING_CLEARANCE + 0.6
+    array_x2, array_y2 = array_x1 + NPN_COLUMNS * pitch_x, array_y1 + NPN_ROWS * pitch_y
+    xs = [array_x1 + c * pitch_x - outline.left for c in range(NPN_COLUMNS)]
+    ys = [array_y1 + r * pitch_y - outline.bottom for r in range(NPN_ROWS)]
+    lines = {"VC": set(), "VA": set()}
+    for r, y in enumerate(ys):
+        for c, x in enumerate(xs):
+            place(npn, x, y)
+            # The cell has its collector bar on top, its base bar below and its emitter on Metal2 between.
+            # The bars are joined on Metal1 to the right of the emitter, and the pair goes up or down to its line.
+            net = "VA" if (r, c) in q1 else "VC"
+            line_y = y + (2.05 if net == "VC" else -2.05)
+            box("Metal1", x + 0.6, y - 1.26, x + 1.7, y + 1.25)
+            via(x + 1.45, y, 1, 2)
+            wire("Metal2", x + 1.45, y, x + 1.45, line_y, 0.3)
+            lines[net].add(line_y)
+            for dy in (-0.42, 0.0, 0.42):
+                box("Via2", x - 0.095, y + dy - 0.095, x + 0.095, y + dy + 0.095)
+
+    inner_x2 = array_x2 + RING_CLEARANCE + 2.4
+    tie = ring(inner_x1, inner_y1, inner_x2, array_y2 + RING_CLEARANCE)
+
+    # Each cell is framed by a P+ ring that the cell leaves without contacts. They are contacted here
+    # and joined on Metal1 to the outer ring, so that every collector contact has a substrate tie
+    # within a few um.
+    frame = max(shapes_of(npn, "Activ"), key=lambda b: b.area())
+    mesh = db.Region(db.DBox(inner_x1, inner_y1, inner_x2, array_y2 + RING_CLEARANCE).enlarged(0.1, 0.1).to_itype(layout.dbu))
+    for y in ys:
+        for x in xs:
+            hole = frame.moved(x, y).enlarged(-0.5, -0.5)
+            ring_contacts(hole.left, hole.bottom, hole.right, hole.top, 0.5)
+            mesh -= db.Region(hole.to_itype(layout.dbu))
+    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(mesh)
+    # emitters down each column to the ring
+    for x in xs:
+        wire("Metal3", x, tie["bottom"], x, ys[-1] + 0.6, 0.5)
+        via(x, tie["bottom"], 1, 3)
+    reached = {"VSS": (inner_x1 + 2.0, tie["bottom"])}
+    for index, net in enumerate(("VC", "VA")):
+        x = array_x2 + RING_CLEARANCE + 0.6 + index * 1.2
+        for y in sorted(lines[net]):
+            wire("Metal2", xs[0], y, x, y, 0.3)
+            via(x, y, 2, 4)
+        wire("Metal4", x, min(lines[net]), x, max(lines[net]), 0.4)
+        reached[net] = (x, min(lines[net]))
+    return reached, tie["outline"]
+
+
+def draw_mirror(x0, y0, line_ys):
+    """The PMOS row, lower left of its outer ring at (x0, y0), wired down to the lines below it."""
+    finger = layout.create_cell("pmos", "SG13_dev", {"w": f"{MIRROR_W}u", "l": f"{MIRROR_L}u", "ng": "1"})
+    active = shapes_of(finger, "Activ")[0]
+    source, drain = shapes_of(finger, "Metal1")
+    gate = shapes_of(finger, "GatPoly")[0]
+    pattern = []
+    for k in range(MIRROR_FINGERS):
+        pattern += ["VA", "VB", "VREF"] if k % 2 == 0 else ["VREF", "VB", "VA"]
+    row = ["dummy"] * MIRROR_DUMMIES + pattern + ["dummy"] * MIRROR_DUMMIES
+
+    # Fingers stand upright with the source at the bottom and the drain on top. The gate is contacted along the right edge.
+    pitch = active.height() + 0.72 + MOS_GAP
+    rings = RING_WIDTH + RING_CLEARANCE
+    row_x = x0 + 2 * rings + 0.5
+    row_y = y0 + 2 * rings + 1.5
+    gates = []
+    for i, net in enumerate(row):
+        x = row_x + i * pitch
+        turn = db.DTrans(db.DTrans.R90, db.DVector(x + active.height(), row_y))
+        top.insert(db.DCellInstArray(finger.cell_index(), turn))
+        a, s, d, g = (shape.transformed(turn) for shape in (active, source, drain, gate))
+
+        # gate contacts
+        box("GatPoly", a.right, g.bottom, a.right + 0.72, g.top)
+        contacts = int((g.height() - 0.3) / 0.36) + 1
+        gate_x = a.right + 0.42
+        first = g.center().y - (contacts - 1) * 0.18
+        for j in range(contacts):
+            box("Cont", gate_x - 0.08, first + j * 0.36 - 0.08, gate_x + 0.08, first + j * 0.36 + 0.08)
+        column = (gate_x - 0.13, first - 0.13, gate_x + 0.13, first + (contacts - 1) * 0.36 + 0.13)
+        box("Metal1", *column)
+        middle = (contacts // 2) | 1
+        pg_y = first + middle * 0.36
+
+        # source down to VDD
+        box("Metal1", s.center().x - 0.14, row_y - 0.9, s.center().x + 0.14, s.top)
+        via(s.center().x, row_y - 0.7, 1, 2)
+        wire("Metal2", s.center().x, row_y - 0.7, s.center().x, line_ys["VDD"], 0.3)
+        via(s.center().x, line_ys["VDD"], 2, 3)
+
+        if net == "dummy":
+            box("Metal1", s.left, s.bottom, gate_x + 0.13, s.top)
+            box("Metal1", d.left, d.bottom, gate_x + 0.13, d.top)
+            box("Metal1", gate_x - 0.13, s.bottom, gate_x + 0.13, d.top)
+            continue
+        gates.append(gate_x)
+        box("Metal2", *column)
+        for j in range(1, contacts - 1, 2):
+            box("Via1", gate_x - 0.095, first + j * 0.36 - 0.095, gate_x + 0.095, first + j * 0.36 + 0.095)
+
+        # drain up to Metal4 and down over the finger to its line
+        drain_y = d.top + 0.6
+        box("Metal1", d.center().x - 0.14, d.bottom, d.center().x + 0.14, drain_y + 0.2)
+        riser(d.center().x, drain_y, 1, line_ys[net], 3)
+    wire("Metal2", gates[0], pg_y, gates[-1], pg_y, 0.3)
+
+    # NWell tie ring inside a substrate tie ring
+    row_x2 = row_x + (len(row) - 1) * pitch + active.height() + 0.72
+    well_box = (row_x - RING_CLEARANCE, row_y - RING_CLEARANCE, row_x2 + RING_CLEARANCE, drain_y + 0.2 + RING_CLEARANCE)
+    well = ring(*well_box, well=True)
+    substrate = ring(well_box[0] - rings - 0.5, well_box[1] - rings - 0.5, well_box[2] + rings + 0.5, well_box[3] + rings + 0.5)
+    for tie, net in ((well, "VDD"), (substrate, "VSS")):
+        via(tie["left"], tie["bottom"], 1, 2)
+        wire("Metal2", tie["left"], tie["bottom"], tie["left"], line_ys[net], 0.3)
+        via(tie["left"], line_ys[net], 2, 3)
+    return ((gates[0] + gates[-1]) / 2, pg_y), substrate["outline"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "bandgap_core.gds"))
+    args = parser.parse_args()
+
+    # resistors at the bottom, the lines above them, then the mirror and the npn array side by side
+    resistors, res_outline = draw_resistors(0.0, 0.0)
+    line_ys = {net: res_outline[3] + 1.0 + i * LINE_PITCH for i, net in enumerate(["VSS", "VC", "VA", "VB", "VREF", "VDD"])}
+    above = line_ys["VDD"] + 1.0
+    pg, mirror_outline = draw_mirror(0.0, above, line_ys)
+    npn, npn_outline = draw_npn(mirror_outline[2] + 1.0, above)
+
+    right = max(res_outline[2], npn_outline[2])
+    for net, y in line_ys.items():
+        wire("Metal3", 0.0, y, mirror_outline[2] if net == "VDD" else right, y, LINE_WIDTH)
+        if net != "VC":
+            label("Metal3", net, 0.5, y)
+    label("Metal2", "PG", *pg)
+    for net, points in resistors.items():
+        for x, y in points:
+            riser(x, y, 1 if net == "VSS" else 2, line_ys[net], 3)
+    for net, (x, y) in npn.items():
+        riser(x, y, 1 if net == "VSS" else 2, line_ys[net], 3)
+
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    layout.write(args.out)
+    print(f"{args.out}: {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,31 @@
+"""Generates doc/bandgap_core_layout.png, a picture of the drawn bandgap core, from its GDS."""
+import argparse
+import os
+
+import klayout.lay as lay
+
+# cell names, device texts and thermal markers only clutter the picture
+HIDDEN = {(63, 0), (51, 0), (52, 0)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", nargs="?", default="build/gds/bandgap_core.gds")
+    parser.add_argument("png", nargs="?", default="doc/bandgap_core_layout.png")
+    parser.add_argument("--height", type=int, default=900, help="pixels")
+    args = parser.parse_args()
+
+    view = lay.LayoutView()
+    view.load_layout(args.gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.max_hier()
+    for layer in view.each_layer():
+        if (layer.source_layer, layer.source_datatype) in HIDDEN:
+            layer.visible = False
+    view.zoom_fit()
+    outline = view.active_cellview().cell.dbbox()
+    view.save_image(args.png, round(args.height * outline.width() / outline.height()), args.height)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,21 +1,72 @@
 # Layout
 
-Only the bandgap core is to be drawn, by layout/bandgap_core.py with klayout.db. Nothing is drawn yet, and every item below stands in signoff/pending until it lands.
+Only the bandgap core is drawn. layout/bandgap_core.py places the cells of design/bandgap_core.spice with klayout.db and writes build/gds/bandgap_core.gds, which `make gds` builds and which is never committed. At the sizes below the core is 103.2 by 155.7 um (16,057 um2).
 
-The npn pair is a 3 by 3 common-centroid array of the kit's npn13G2 cell from sg13g2_pr.gds, with Q1 in the middle and the eight Q2 devices around it. M1 to M3 are interdigitated with dummies, and the rhigh units share one array with dummies at both ends. Guard rings tie the substrate around each group.
+![bandgap core](../doc/bandgap_core_layout.png)
 
-The core gets its own configuration of kind analog (the kit's DRC, LVS and extraction), and the main configuration then simulates its extracted netlist in every testbench.
+The resistor array fills the bottom. Above it runs a bundle of Metal3 lines (VSS, VC, VA, VB, VREF and VDD) that joins the blocks, and above the lines the mirror and the npn array stand side by side. Every block has its own guard ring, and the lines are reached from below and above on Metal4 risers.
 
-## Own rule check
+## Matching
 
-Two of the kit's rules are also measured by a script of our own on the finished layout, because a deck that omits or only partly codes a rule reports no error. A guard ring cut for routing, or a wide line routed too close to its neighbour, would then ship unseen. The script fails on any violation of:
+The mirror is one row of eight upright PMOS fingers (sg13_lv_pmos from the kit's PCell), in the order dummy, M1, M2, M3, M3, M2, M1, dummy, so that all three devices share a centroid. The fingers stand with their long gates vertical, which keeps the row short. Gates are contacted along the right edge of each finger and joined on Metal2 as PG. The dummies have gate, source and drain on VDD, so LVS drops them. The row sits in an NWell with an N+ tie ring on VDD, inside a P+ ring on VSS.
 
-| Rule | What is measured |
+The npn pair is a 6 by 6 array of the kit's npn13G2 cell from sg13g2_pr.gds (6.7 by 7.1 um), because the kit's npn PCell generators give GDS that the DRC deck refuses. The four Q1 units take the middle 2 by 2 and the 32 Q2 units surround them. In each cell the collector and base bars are joined on Metal1 beside the emitter, and the pair goes to a Metal2 line of its row (VC above the emitters, VA below). The emitters go up to Metal3 columns that end on the guard ring. The cell's own P+ frame comes without contacts, so we contact it and join all frames and the guard ring in one Metal1 mesh on VSS. Every collector contact then has a real tie close by.
+
+The 176 rhigh units of R1 to R4 (b=0) share one array of three rows with two dummies or more at each end of every row. The units are not grouped by string. They follow one sequence in which each string is spread evenly over the whole length (B C D B C B C D B C A D B C ..., where A, B, C and D are units of R1 to R4), folded into the rows back and forth. Each string's centroid then lies within half a unit pitch of the array's centre, so a linear gradient moves R1 to R4 alike and their ratios hold. Neighbouring units overlap in their implant and salicide-block layers at a pitch of RES_W plus 0.3 um, since a small gap between those layers would break pSD.b, EXTB.b and Sal.b. Units are joined in series on Metal2 tracks, one per string above and below each row, and a string turns to the next row on Metal3 at the row's end. The dummies have both ends on the guard ring, so LVS drops them.
+
+## Ports
+
+The ports are labelled in the top cell, on their metal.
+
+| Port | Layer | Where |
+|---|---|---|
+| VDD | Metal3 | top line of the bundle, under the mirror |
+| VREF, VB, VA | Metal3 | lines of the bundle |
+| VSS | Metal3 | bottom line of the bundle |
+| PG | Metal2 | gate line across the mirror fingers |
+
+VC, the node between R1 and Q2, is internal and runs on its own line without a label.
+
+## Ties, latch-up and wide lines
+
+Every block is framed by a 1 um tie ring with one row of contacts: P+ on VSS around the resistors, the npn array and the mirror, and N+ on VDD inside the mirror's NWell. Latch-up and the wide-line spacing are checked by the kit's KLayout DRC deck that signoff runs, so the project has no rule script of its own. The rules sit in these files under libs.tech/klayout/tech/drc/rule_decks, with their values from sg13g2_tech_default.json:
+
+| Rule | File | Value |
+|---|---|---|
+| LU.b | feol/7_2_latchup.drc | N+ Activ outside an NWell within 20 um of a substrate tie |
+| M1.e, M1.f | beol/5_16_metal1.drc | 0.22 um beside a line wider than 0.3 um over a run above 1 um, 0.6 um where both pass 10 um |
+| Mn.e, Mn.f | beol/5_17_metaln.drc | Metal2 to Metal5, 0.24 um beside a line wider than 0.39 um over a run above 1 um, 0.6 um where both pass 10 um |
+| TM2.bR | beol/5_25_topmetal2.drc | 5 um beside a line wider than 5 um over a run above 50 um (a recommended rule, which signoff turns on) |
+
+Note that the deck's LU.b flags an N+ area only when no part of it comes within 20 um of P+ Activ in the substrate, and it counts P+ without contacts as a tie. Our ties are contacted rings, and every N+ area of the core lies wholly within 2.5 um of one. The core uses no TopMetal2.
+
+## Sizes
+
+Every size and count is a constant at the top of the script, and the placement follows them:
+
+| Constant | Now | Meaning |
+|---|---|---|
+| MIRROR_W, MIRROR_L | 4.0, 24.0 | um, each PMOS finger |
+| MIRROR_FINGERS | 2 | separate fingers of each of M1, M2 and M3 |
+| MIRROR_DUMMIES | 1 | dummies at each end of the mirror row |
+| NPN_ROWS, NPN_COLUMNS | 6, 6 | the npn array (3 by 3 for one Q1, 3 by 6 for two) |
+| Q1_COUNT | 4 | Q1 units in the middle, Q2 takes the rest |
+| RES_W, RES_L | 1.0, 23.77 | um, the rhigh unit |
+| STRINGS | R1 8, R2 65, R3 65, R4 38 | each string's nets and unit count |
+| RES_ROWS, RES_DUMMIES | 3, 2 | rows of the resistor array and dummies at each end of a row |
+
+A change of the schematic's sizes is a change of these constants only. LVS reports any constant that no longer agrees with the schematic.
+
+## Build and check
+
+| Command | What it does |
 |---|---|
-| LU.b | every part of an N+ area outside an NWell lies within 20 um of a substrate tie |
-| wide-line space, Metal1 | 0.22 um beside a line wider than 0.3 um over a parallel run above 1 um |
-| wide-line space, Metal2 to Metal5 | 0.24 um beside a line wider than 0.39 um over a run above 1 um |
-| wide-line space, Metal1 to Metal5 | 0.6 um where both width and run pass 10 um |
-| wide-line space, TopMetal2 | 5 um beside a line wider than 5 um over a run above 50 um |
+| `make gds` | writes build/gds/bandgap_core.gds |
+| `make png` | redraws doc/bandgap_core_layout.png with layout/plot_layout.py |
+| `signoff extract signoff/bandgap_core.toml bandgap_core` | LVS and the extracted netlist in seconds, while drawing |
+| `signoff run signoff/bandgap_core.toml --only drc,lvs` | the kit's DRC and LVS |
+| `signoff run signoff/bandgap_core.toml` | also extraction and the drift row with the core extracted |
 
-It comes with the layout and is tested on one small violating shape per rule (for example an N+ area 25 um from the nearest tie, and a 0.35 um Metal1 line running 2 um at 0.20 um from its neighbour), and it runs in CI.
+The four Q1 units share all their nets, so the extracted netlist cannot give them the schematic's names. A testbench that probes @q.xdut.xcore.xq1... finds nothing on the extracted core, and has to read the core current some other way.
+
+The planted fault tests/faults/fault_core_rhigh_unit.patch stops the script's interleaving loop one unit early, which leaves one string a unit short. LVS must fail on the GDS it makes.
