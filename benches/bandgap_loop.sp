@@ -1,6 +1,11 @@
 * tsubiasref bandgap loop gain at word 10000, opened at PG between the OTA output and the core
 .include benches/probed.spice
 .include benches/sink.spice
+.include design/bandgap_core.spice
+.include design/bandgap_amplifier.spice
+.include design/startup.spice
+.include design/converter.spice
+.include design/trim_resistor.spice
 
 * supply and pins
 Vsup SUP 0 {vdd}
@@ -23,7 +28,8 @@ Cvref VREF 0 1p
 Viref IREF SINKIN 0
 Xsink SINKIN 0 sink
 
-Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PGA PG PGS X XS tsubiasref_probed
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PGA PG PGS X XS VDDC tsubiasref_probed
+Vcore VDD VDDC 0
 Vpgs PGS PG 0
 Vxs X XS 0
 
@@ -31,15 +37,17 @@ Vxs X XS 0
 Vprobe PG PGA dc 0 ac 1
 Iprobe 0 PG dc 0 ac 0
 
-* Without a guess the operating point at 0 or 70 C can fall back to a transient
-* solution that takes minutes, so the main nets get one.
+* Without a guess the operating point at 0 or 70 C can fail to converge, so the
+* main nets get one.
 .nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
 
 .control
+* The default solver, because KLU lost this testbench's operating point at some ends.
+option sparse
 set wr_singlescale
 set wr_vecnames
 op
-let core_ua = @q.xdut.xcore.xq1.qnpn13g2[ic] * 1e6
+let core_ua = i(vcore) * 1e6
 echo "core_ua = $&core_ua"
 set core_ua = "$&core_ua"
 
@@ -52,7 +60,7 @@ ac dec 40 10 100meg
 wrdata loop_pg_i.txt i(vprobe)
 
 * A zero-state run leaves no tables, so the post finds none and fails.
-if $core_ua < 0.05
+if $core_ua < 0.9
   echo "core is off, tables removed"
   shell rm -f loop_pg_v.txt loop_pg_i.txt
 end

@@ -1,6 +1,11 @@
 * tsubiasref converter loop gain at words 00000, 10000 and 11111, opened between X and XS
 .include benches/probed.spice
 .include benches/sink.spice
+.include design/bandgap_core.spice
+.include design/bandgap_amplifier.spice
+.include design/startup.spice
+.include design/converter.spice
+.include design/trim_resistor.spice
 
 * supply and pins
 Vsup SUP 0 {vdd}
@@ -23,7 +28,10 @@ Cvref VREF 0 1p
 Viref IREF SINKIN 0
 Xsink SINKIN 0 sink
 
-Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PGA PG PGS X XS tsubiasref_probed
+.csparam supply = {vdd}
+
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PGA PG PGS X XS VDDC tsubiasref_probed
+Vcore VDD VDDC 0
 Vpga PGA PG 0
 Vpgs PGS PG 0
 
@@ -31,16 +39,16 @@ Vpgs PGS PG 0
 Vprobe XS X dc 0 ac 1
 Iprobe 0 XS dc 0 ac 0
 
-* Without a guess the operating point at 0 or 70 C can fall back to a transient
-* solution that takes minutes, so the main nets get one.
+* Without a guess the operating point at 0 or 70 C can fail to converge, so the
+* main nets get one.
 .nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
 
 .control
+* The default solver, because KLU lost this testbench's operating point at some ends.
+option sparse
 set wr_singlescale
 set wr_vecnames
 set core_off = 0
-op
-let supply = v(sup)
 set supply = "$&supply"
 
 foreach word 00000 10000 11111
@@ -64,8 +72,8 @@ foreach word 00000 10000 11111
   * operating point of the pass device and its gate node
   * C1 is estimated from the device capacitances on the pass gate, without Cc and wiring.
   op
-  let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
-  if core < 50e-9
+  let core = i(vcore)
+  if core < 0.9e-6
     set core_off = 1
   end
   let gm2_us = @n.xdut.xconv.xp.nsg13_lv_pmos[gm] * 1e6
@@ -80,11 +88,11 @@ foreach word 00000 10000 11111
   * voltage injection, then current injection
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  ac dec 40 10 100meg
+  ac dec 20 10 100meg
   wrdata loop_{$word}_v.txt v(xs) v(x)
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 40 10 100meg
+  ac dec 20 10 100meg
   wrdata loop_{$word}_i.txt i(vprobe)
 end
 

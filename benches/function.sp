@@ -1,6 +1,11 @@
 * tsubiasref power-up at word 10000: VREF, IREF, supply current and settling
-.include design/tsubiasref.spice
+.include benches/probed.spice
 .include benches/sink.spice
+.include design/bandgap_core.spice
+.include design/bandgap_amplifier.spice
+.include design/startup.spice
+.include design/converter.spice
+.include design/trim_resistor.spice
 
 * supply ramp over 10 us from 1 us, EN and the trim word follow it
 * The start-up's detector runs from EN, so EN's current counts as supply current.
@@ -20,16 +25,24 @@ Cvref VREF 0 1p
 Viref IREF SINKIN 0
 Xsink SINKIN 0 sink
 
-Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF tsubiasref
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
+Vcore VDD VDDC 0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) i(vsup) i(ven) i(viref) @q.xdut.xcore.xq1.qnpn13g2[ic]
+save v(vref) i(vsup) i(ven) i(viref) i(vcore)
 tran 0.5u 1m 0 1u uic
-let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
+let core = i(vcore)
+
+* A failed meas keeps the value set before it, and a window past the end of the run
+* reads as a short one, so the overshoot measures start from -1 and the run must reach 1 ms.
+let vref_avg = -1
+let vref_peak = -1
+let tran_end = time[length(time) - 1]
 meas tran core_avg avg core from=950u to=1m
 meas tran vref_avg avg v(vref) from=950u to=1m
+meas tran vref_peak max v(vref) from=1u to=1m
 meas tran iref_avg avg i(viref) from=950u to=1m
 let supply_current = i(vsup) + i(ven)
 meas tran idd_avg avg supply_current from=950u to=1m
@@ -37,7 +50,7 @@ let core_ua = core_avg * 1e6
 echo "core_ua = $&core_ua"
 
 * A zero-state run prints no figure and writes no wave, so the rows are not met.
-if core_ua > 0.05
+if core_ua > 0.9
   wrdata function_vref.txt v(vref)
   let vref_mv = vref_avg * 1e3
   let iref_na = iref_avg * 1e9
@@ -45,6 +58,14 @@ if core_ua > 0.05
   echo "vref_mv = $&vref_mv"
   echo "iref_na = $&iref_na"
   echo "idd_ua = $&idd_ua"
+
+  * peak after the ramp starts, above the final value
+  if tran_end > 0.999m and vref_avg > 0 and vref_peak >= vref_avg
+    let vref_peak_pct = (vref_peak - vref_avg) / vref_avg * 100
+    echo "vref_peak_pct = $&vref_peak_pct"
+  else
+    echo "overshoot measures did not run, no vref_peak_pct"
+  end
 else
   echo "core is off, no figures"
 end

@@ -123,6 +123,10 @@ def phase_margin(frequencies, gains):
             crossings.append((180 + phase, frequency))
     if not crossings:
         raise MeasureError("the loop gain never falls to one in the swept range")
+    for margin, frequency in crossings:
+        if not -180 < margin <= 180:
+            raise MeasureError(f"phase margin {margin:.1f} deg at {frequency:.3g} Hz lies outside"
+                               " -180 to 180 deg, so the loop's phase wrapped before unity gain")
     return min(crossings)
 
 

@@ -1,6 +1,11 @@
 * tsubiasref VREF supply rejection at 100 Hz, word 10000
-.include design/tsubiasref.spice
+.include benches/probed.spice
 .include benches/sink.spice
+.include design/bandgap_core.spice
+.include design/bandgap_amplifier.spice
+.include design/startup.spice
+.include design/converter.spice
+.include design/trim_resistor.spice
 
 * supply and pins
 Vsup SUP 0 dc {vdd} ac 1
@@ -19,20 +24,23 @@ Cvref VREF 0 1p
 Viref IREF SINKIN 0
 Xsink SINKIN 0 sink
 
-Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF tsubiasref
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
+Vcore VDD VDDC 0
 
-* Without a guess the operating point at 0 or 70 C can fall back to a transient
-* solution that takes minutes, so the main nets get one.
-.nodeset v(xdut.pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(xdut.x)=0.6
+* Without a guess the operating point at 0 or 70 C can fail to converge, so the
+* main nets get one.
+.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
 
 .control
+* The default solver, because KLU lost this testbench's operating point at some ends.
+option sparse
 op
-let core_ua = @q.xdut.xcore.xq1.qnpn13g2[ic] * 1e6
+let core_ua = i(vcore) * 1e6
 echo "core_ua = $&core_ua"
 set core_ua = "$&core_ua"
 ac lin 1 100 100
 let psrr_db = -db(v(vref))
-if $core_ua > 0.05
+if $core_ua > 0.9
   echo "psrr_db = $&psrr_db"
 else
   echo "core is off, no figure"

@@ -1,6 +1,11 @@
 * tsubiasref trim step from 10000 to 01111 with 1 ns bit edges at 20 us
-.include design/tsubiasref.spice
+.include benches/probed.spice
 .include benches/sink.spice
+.include design/bandgap_core.spice
+.include design/bandgap_amplifier.spice
+.include design/startup.spice
+.include design/converter.spice
+.include design/trim_resistor.spice
 
 * supply and pins
 Vsup SUP 0 {vdd}
@@ -23,23 +28,26 @@ Cvref VREF 0 1p
 Viref IREF SINKIN 0
 Xsink SINKIN 0 sink
 
-Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF tsubiasref
+Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
+Vcore VDD VDDC 0
 
-* Without a guess the operating point at 0 or 70 C can fall back to a transient
-* solution that takes minutes, so the main nets get one.
-.nodeset v(xdut.pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(xdut.x)=0.6
+* Without a guess the operating point at 0 or 70 C can fail to converge, so the
+* main nets get one.
+.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
 
 .control
+* The default solver, because KLU lost this testbench's operating point at some ends.
+option sparse
 set wr_singlescale
 set wr_vecnames
-save i(viref) @q.xdut.xcore.xq1.qnpn13g2[ic]
+save i(viref) i(vcore)
 tran 5n 170u 0 0.2u
-let core = @q.xdut.xcore.xq1.qnpn13g2[ic]
+let core = i(vcore)
 let core_min_ua = vecmin(core) * 1e6
 echo "core_min_ua = $&core_min_ua"
 
 * A zero-state run writes no wave, so the post finds none and fails.
-if core_min_ua > 0.05
+if core_min_ua > 0.9
   wrdata trim_step_iref.txt i(viref)
 else
   echo "core is off, no wave"

@@ -123,6 +123,18 @@ def test_worst_of_several_crossings_in_either_order(phases, worst):
     assert frequency == pytest.approx(expected_at, rel=0.01)
 
 
+def test_phase_wrapped_past_180_is_an_error():
+    # phase climbs from 0 to +200 deg by the crossing at 1 MHz, which would read as 380 deg
+    def gain(f):
+        x = math.log10(f)
+        magnitude = 1000 if x <= 3 else 1000 * 10 ** (3 - x)
+        phase = 0 if x <= 3 else 200 * (x - 3) / 3
+        return magnitude * cmath.exp(1j * math.radians(phase))
+    frequencies = sweep(stop=1e8)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.phase_margin(frequencies, [gain(f) for f in frequencies])
+
+
 def test_swapped_sign_is_an_error(tmp_path):
     write_ideal_loop(tmp_path, "neg", lambda f: -two_pole(1000, 1e3, 1e6)(f), sweep())
     result = run_loop(tmp_path, "neg")
