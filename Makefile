@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN := $(wildcard design/*.spice)
 PYTHON ?= python3
 
-.PHONY: all sim test unit-test generated check-generated signoff unit-steps clean
+.PHONY: all sim test unit-test generated check-generated signoff unit-steps mismatch-table crossings gds png clean
 
 all: sim
 
@@ -19,12 +19,13 @@ generated:
 check-generated:
 	$(PYTHON) design/units.py --check $(DESIGN)
 
-unit-test:
+# the zero-state tests simulate the drawn core, so the GDS comes first
+unit-test: gds
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off, OPEN lists what is pending
-signoff: check-generated
+signoff: check-generated gds
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit-test signoff
@@ -32,6 +33,24 @@ test: unit-test signoff
 # design run outside CI: R3 and R4 stepped by whole units at typical
 unit-steps:
 	$(PYTHON) benches/unit_steps.py
+
+# design run outside CI: VREF spread and drift under mismatch by device group at typical
+mismatch-table:
+	$(PYTHON) benches/mismatch_groups.py
+
+# design run outside CI: each block's shortest bench at the crossings of the ranges
+crossings:
+	$(PYTHON) benches/crossings.py
+
+# the drawn bandgap core, read by both configurations; always redrawn, it takes a second
+gds:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/bandgap_core.py --out build/gds/bandgap_core.gds
+
+# picture of the drawn core in doc/
+png: doc/bandgap_core_layout.png
+
+doc/bandgap_core_layout.png: gds layout/plot_layout.py
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot_layout.py build/gds/bandgap_core.gds $@
 
 clean:
 	rm -rf build

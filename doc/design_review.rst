@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported only faults they could show with a failing case. The plan was fixed as below, and each finding names the testbench or run that now covers it. A later reading of the plan against the specification added L1.
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported only faults they could show with a failing case. The plan was fixed as below, and each finding names the testbench or run that now covers it. A later reading of the plan against the specification added L1, and a reading of the landed circuit and its waveforms under mismatch added M1 to M4.
 
 .. list-table::
    :header-rows: 1
@@ -40,5 +40,25 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - L1
      - Bandgap core layout with a guard ring cut for routing, so part of an NMOS N+ area lies 25 um from the nearest substrate tie, or a Metal1 line wider than 0.3 um running 2 um beside another at 0.20 um. If the kit's deck omits or only partly codes either rule it reports no error, and the core ships with a latch-up or spacing fault. The plan relied on the kit's deck alone.
      - medium
-     - An own klayout.db script measures LU.b and the wide-line spacing rules on the finished layout and fails on any violation, tested on one small violating shape per rule and run in CI.
-     - Not built yet. It comes with the core layout and stands in the pending list (bandgap_core_layout_rule_script).
+     - No own script, because the kit's KLayout DRC deck that sign-off runs on the drawn core codes both rules with the specification's values, and the project writes no check that sign-off makes. Its rule files were read: the latch-up section (7.2) codes LU.b at 20 um, flagging N+ active in the substrate that has no P+ tie within 20 um. The Metal1 section codes M1.e (0.22 um beside a line wider than 0.3 um over a run above 1 um) and M1.f (0.6 um where width and run pass 10 um), the Metal2 to Metal5 section Mn.e (0.24 um beside a line wider than 0.39 um over a run above 1 um) and Mn.f, and the TopMetal2 section TM2.bR (5 um beside a line wider than 5 um over a run above 50 um), a recommended rule that sign-off turns on. The core uses no TopMetal2.
+     - DRC in ``signoff run signoff/bandgap_core.toml``, zero errors required.
+   * - M1
+     - Bandgap under mismatch at typical, 30 seeded samples. VREF drift averaged 91 ppm/C with a sigma of 88 (355 mean plus 3 sigma against the stretch row's 100), and VREF spread by 27 mV one sigma with no trim for it. The core mirror (8 um2 a device) and the npn pair, whose instances the kit draws with a 10% area sigma each, set the drift spread, and the OTA offset, the mirror, the npn pair and the rhigh units the VREF spread.
+     - high
+     - Resized from a contribution table by device group: Q1:Q2 as 4:32 npn13G2 instances, each mirror branch as two w=4u l=24u halves, OTA pair w=12u l=12u with w=2u l=30u loads, and a rhigh unit of w=1u l=23.77u at the same resistance. Drift is 33.8 mean and 98.6 mean plus 3 sigma on the schematic core. VREF spreads by 7.2 mV, so the own row for VREF under mismatch (582 to 618 mV for mean minus and plus 3 sigma) is missed at 580.6 to 624.0 mV after four attempts and stands in the pending list. The npn pair alone gives 8.7 mV.
+     - drift (vref_drift_mismatch) and function (vref_mismatch) over 30 samples at typical, and the contribution table (``make mismatch-table``, outside CI).
+   * - M2
+     - Start-up after the 10 us supply ramp. The kick pulled PG down with 6 to 14 uA before the core had headroom, and VREF peaked at 875 mV at typical, 961 mV at slow (1.32 V, 70 C) and 746 to 755 mV at fast, so every bias on the die briefly ran 1.25 to 1.6 times its value.
+     - medium
+     - The kick is an eighth of the current of a long NMOS gated by the VREF detector (17 to 81 nA), which the OTA overcomes as soon as the core runs. The detector's trip point is unchanged. The function testbench prints the peak above the final value as vref_peak_pct.
+     - function at every corner and at both supply and temperature ends (own row startup_peak, at most 10%).
+   * - M3
+     - Trim under mismatch, 30 samples. Into the sink every sample trimmed to within 2.5%, but the copy held at VDD - 0.3 V missed by 8 to 13% in 9 of 30 samples at fast and 10 at slow, because it was a second instance with its own mismatch draw, trimmed with the word chosen on the first.
+     - medium
+     - The trim testbench holds one instance, searches the word on it, and swaps its load between the sink and VDD - 0.3 V, so every trimmed figure comes from the die whose word was chosen.
+     - trim at every corner over 30 samples (own row iref_trimmed_mismatch, at most 5% for every sample).
+   * - M4
+     - Operating point under mismatch. Slow sample 19 lost its operating point at 1.32 V and 0 C after the 1.14 V points. Gmin and source stepping failed with singular matrices at rhigh string nodes, and ngspice fell back to a transient operating point that was still running after 10 minutes, which in CI is a time-out.
+     - high
+     - A failed operating point now stops the run at once (``optran 1 1 1 0 0 0`` in both configurations). The trim testbench reaches every supply and temperature end by a temperature sweep from 27 C and 1.2 V with the supply moving along it, so each point starts from the one before, and the drift testbench sweeps outwards from 27 C. The word search is one DC sweep through all 32 words. Only the first point of each sweep is a fresh operating point, and with the core extracted that point still fails in 5 of 90 trim samples (3 at slow, 2 at fast) and 1 of 30 drift samples. Those runs stop at once, and the rows they feed stand in the pending list.
+     - trim over 30 samples at every corner and drift over 30 samples at typical, in CI (own row iref_trimmed_mismatch, pending). Every nominal run converges.

@@ -10,7 +10,7 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
              │              │                              │
         ┌────▼────┐   PG ┌──▼───────────────┐  VREF  ┌─────▼─────────────────────┐
         │ startup ├─────►│ bandgap_core     ├───────►│ converter                 ├──► IREF
-        └────▲────┘      │ Q1:Q2 = 1:8      │        │ first stage, pass PMOS,   │
+        └────▲────┘      │ Q1:Q2 = 4:32     │        │ first stage, pass PMOS,   │
              │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, Cc + Rz        │
              │           └──┬──────────▲────┘        └─────┬───────▲──────▲──────┘
              │            VA│VB        │PG               X │    XS │      │PG (bias)
@@ -25,34 +25,44 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V, 0 to 70 C |
-| EN | input | high runs the reference, low powers it down (PG held at VDD, VREF and IREF go to 0); the start-up's VREF detector is supplied from EN and draws up to about 50 nA from it |
+| EN | input | high runs the reference, low powers it down (PG held at VDD, VREF and IREF go to 0); the start-up's VREF detector and kick are supplied from EN, which draws up to 0.57 uA while the kick is on and up to about 50 nA in operation |
 | TRIM4 to TRIM0 | input | trim word, binary weighted, nominal 10000; a 1 shorts its segment of the trim resistor |
 | VREF | output | 600 mV, about 1.3 MOhm source resistance, for gate loads only |
 | IREF | output | 250 nA sourced into the user's NMOS mirror, with its terminal from about 0.3 V up to VDD - 0.3 V |
 
 ## Results
 
-All figures are on transistors (schematics with estimated wire loads; no block is drawn yet). They come from one `signoff run signoff/tsubiasref.toml` (verdict SIGNOFF OPEN, open only for the model row) at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+The figures come from one `signoff run` of each configuration. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (218 devices and 6 ports), the extraction gives 1189 fF of wiring, and its planted fault is caught. signoff/tsubiasref.toml ends in SIGNOFF OPEN, open only for the rows in signoff/pending. Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| VREF at typical, 1.2 V, 27 C | 588 to 612 mV | 596.4 mV | function, typ |
-| IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 249.1 nA | function, typ |
-| Supply current with IREF, typical | at most 5 uA | 2.59 uA | function, typ |
-| VREF at every corner and end | 582 to 618 mV | 596.3 mV | function, typ at 1.14 V and 70 C |
-| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 16.6 us | function, slow at 1.14 V and 0 C |
-| VREF drift, box method, untrimmed | at most 60 ppm/C | 20.7 ppm/C | drift, slow at 1.32 V |
-| IREF error after trim, both loads | at most 5% | 2.05% | trim, fast |
+| VREF at typical, 1.2 V, 27 C | 588 to 612 mV | 602.2 mV | function, typ |
+| IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 251.7 nA | function, typ |
+| Supply current with IREF, typical | at most 5 uA | 2.60 uA | function, typ |
+| VREF at every corner and end | 582 to 618 mV | 604.2 mV | function, slow at 1.32 V and 70 C |
+| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 59.8 us | function, slow at 1.14 V and 0 C |
+| VREF drift, box method, untrimmed | at most 60 ppm/C | 21.4 ppm/C | drift, fast at 1.14 V |
+| VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 21.4 ppm/C | drift, fast at 1.14 V |
+| IREF error after trim, both loads | at most 5% | 1.95% | trim, slow |
 | Trim span each way from 10000 | at least 20% | 24.1% | trim, fast (word 11111) |
-| Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 92.2 deg | converter_loop, fast at 1.14 V and 70 C |
-| Bandgap phase margin | at least 45 deg | 72.0 deg | bandgap_loop, fast at 1.32 V and 0 C |
-| Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.36 us | trim_step, slow at 1.32 V and 70 C |
-| Trim step peak deviation | under 5% | 2.05% (positive) | trim_step, fast at 1.32 V and 70 C |
+| Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 94.6 deg | converter_loop, fast at 1.14 V and 70 C |
+| Bandgap phase margin | at least 45 deg | 55.8 deg | bandgap_loop, slow at 1.32 V and 0 C |
+| Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.28 us | trim_step, slow at 1.32 V and 70 C |
+| Trim step peak deviation | under 5% | 2.10% | trim_step, fast at 1.32 V and 70 C |
 | Model IREF against the transistors | at most 1.5% | not built | pending |
-| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 51.4 dB | psrr, fast |
-| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 355 ppm/C, unmet | drift, typ, 30 seeded samples |
+| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 63.6 dB | psrr, typ |
+| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 114.2 ppm/C, unmet | drift, typ, 30 seeded samples |
 
-The mismatch row is a stretch row and gates nothing. On this first cut the 30 samples spread VREF by 27 mV (one sigma), mostly from the offset of the bandgap OTA, and the row stays in signoff/pending until mismatch is worked on.
+The project adds three rows of its own to the same configuration:
+
+| Row | Limit | Worst | Run |
+|---|---|---|---|
+| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 6.75% | function, typ at 1.32 V and 0 C |
+| VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 579.0 to 624.7 mV, unmet | function, typ, 30 seeded samples |
+| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 2.78%, with 5 of 90 samples not run | trim, every corner, 30 seeded samples |
+
+Besides the model row and its planted fault, which come with the model, three rows stay in signoff/pending with their reasons. VREF spreads by about 7.2 mV one sigma under mismatch, and most of it comes from the npn pair, whose instances the kit draws with a 10% area sigma each (doc/mismatch.md has the share of each device group). The same pair sets the drift spread, which meets the stretch row on the core's schematic (98.6 ppm/C in the mismatch table's run) but not with the core extracted (114.2 ppm/C). In 5 of the 90 trim samples the fresh operating point that starts a DC sweep is not found with the core extracted, and those runs stop at once. doc/failures.md records the attempts on each.
+
 
 ## Blocks
 
@@ -65,19 +75,21 @@ The mismatch row is a stretch row and gates nothing. On this first cut the 30 sa
 | trim_resistor | design/trim_resistor.spice | VDD VSS X TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 |
 | tsubiasref | design/tsubiasref.spice | VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF |
 
-The converter senses X on its own port XS, which the top level joins to X. The loop testbenches open the converter loop there and the bandgap loop at PG, through benches/probed.spice, which is the top level with those nets brought out (a unit test checks that the two netlists agree once the breaks are joined).
+The converter senses X on its own port XS, which the top level joins to X. Every testbench instantiates benches/probed.spice, which is the top level with PG, XS and the core's supply pin (VDDC) brought out. The loop testbenches open the converter loop between X and XS and the bandgap loop at PG, and the others join the pairs directly. A unit test checks that the two netlists agree once the breaks are joined.
+
+Only the bandgap core is drawn (layout/README.md describes the layout). Its schematic carries no estimated wire loads, and every testbench simulates its extracted netlist, with the other four blocks as schematics with estimated wire loads.
 
 Resistor strings are instanced unit by unit. Each string is written as one `* units` line in the block file, and design/units.py types out the units below it between two marker lines that say the block is generated (`make generated`, checked by `make check-generated`).
 
 ## Testbenches
 
-Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each DC or AC testbench prints the Q1 collector current beside its figure and prints no figure when the core is off, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN.
+Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us |
-| drift | DC temperature sweep 0 to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
-| trim | word search at 27 C and 1.2 V, then both supply and temperature ends, into the sink and at VDD - 0.3 V | iref_error_pct span_pct |
+| function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct |
+| drift | DC temperature sweeps from 27 C to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
+| trim | one DC sweep through all 32 words at 27 C and 1.2 V, then temperature sweeps from there to each supply and temperature end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V, on the same die | iref_error_pct span_pct |
 | converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111 | pm_deg, with gm2, C1 and the unity-gain frequency |
 | bandgap_loop | loop gain by double injection at PG | pm_deg |
 | trim_step | transient, 10000 to 01111 with 1 ns edges | settle_us peak_pct, with the signed peak |
@@ -89,15 +101,25 @@ benches/measure.py turns the loop and transient tables that ngspice writes into 
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 PDK under PDK_ROOT. signoff judges what the project has built and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which is printed in CI.
 
-On a fresh machine these two commands do all the set-up:
+On a fresh machine these commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole reference at typical, 1.2 V and 27 C, printing VREF (vref_mv), IREF (iref_na) and supply current (idd_ua) |
-| `make test` | the unit tests, then `signoff run` whole on each configuration in signoff/ |
+| `make gds` | draws the bandgap core into build/gds/bandgap_core.gds, which both configurations read |
+| `make test` | the GDS, the unit tests, then `signoff run` whole on each configuration in signoff/ |
 
-`make unit-steps` is a design run outside CI that steps R3 (with R2) and R4 of the core by whole units and writes doc/unit_steps.md.
+signoff/tsubiasref.toml holds every row of the specification for the whole circuit, and signoff/bandgap_core.toml the drawn core's DRC, LVS, extraction and its drift row.
+
+These design runs stay outside CI, and each writes a table in doc/ that says it is generated:
+
+| Command | Table |
+|---|---|
+| `make unit-steps` | doc/unit_steps.md, R3 (with R2) and R4 of the core stepped by whole units |
+| `make mismatch-table` | doc/mismatch.md, VREF spread and drift under mismatch by device group |
+| `make crossings` | doc/crossings.md, the shortest testbench of each block at the crossings of the ranges (benches/crossings.toml) |
+| `make png` | doc/bandgap_core_layout.png, a picture of the drawn core |
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan with the testbench that covers each finding, and doc/failures.md the design failures met so far with their causes and fixes. The circuit follows *Sub-1V Bandgap Voltage Reference Circuit and Voltage to Current Converter* (M. J. C. D. C. Vaz, MSc thesis, Instituto Superior Tecnico, 2020), sections 3.1, 3.2, 4.1 and 4.2.
+doc/design_review.rst holds the review of the plan and of the landed circuit, with the testbench that covers each finding, and doc/failures.md the design failures met so far with their causes and fixes. The circuit follows *Sub-1V Bandgap Voltage Reference Circuit and Voltage to Current Converter* (M. J. C. D. C. Vaz, MSc thesis, Instituto Superior Tecnico, 2020), sections 3.1, 3.2, 4.1 and 4.2.

@@ -1,18 +1,18 @@
 # Design failures
 
-Each entry is a failure met while the first cut was brought up at typical and checked at the slow and fast corners, with its cause and the fix now in the design or the testbench.
+Each entry is a failure met while the design was brought up at typical, checked at the slow and fast corners, run under mismatch and drawn, with its cause and the fix now in the design, the testbench or the layout script. Where a later change replaced a fix, the entry says so.
 
 ## Bandgap
 
-**OTA offset of 3 mV.** The OTA load PMOS (w=1u l=2u) sat 85 mV away from PG, which gave a systematic offset that moved VREF by about 16 mV. The loads are now w=1u l=10u, at the current density of the core mirror, and the offset is about 0.3 mV.
+**OTA offset of 3 mV.** The OTA load PMOS (w=1u l=2u) sat 85 mV away from PG, which gave a systematic offset that moved VREF by about 16 mV. The loads were made w=1u l=10u, at the current density of the core mirror, and the offset fell to about 0.3 mV. The mismatch resizing later made them w=2u l=30u at the same density (0.22 mV).
 
-**Cycling after EN went high.** The bandgap loop had 43 degrees of margin at a crossover near 1.2 MHz, and after the start-up kick it cycled between overdrive and collapse. A 1 pF cap_cmim from PG to VDD sets the dominant pole (74 degrees at typical), and it settles in about 8 us.
+**Cycling after EN went high.** The bandgap loop had 43 degrees of margin at a crossover near 1.2 MHz, and after the start-up kick it cycled between overdrive and collapse. A 1 pF cap_cmim from PG to VDD set the dominant pole (74 degrees at typical), and it settled in about 8 us. Since the mismatch resizing, about 580 um2 of mirror gate on PG sets that pole and the capacitor is gone (57 degrees worst).
 
-**Start-up leakage of 1.7 nA out of PG at fast, 70 C.** DETECT sits about 30 mV above VSS there, and the two stacked kick NMOS still leaked. Longer or narrower devices barely helped, because narrow lv NMOS have a lower threshold. A minimum keeper PMOS now lifts the node between the two kick devices to VDD in operation, which reverses the upper device, and the net current into PG is 8 pA.
+**Start-up leakage of 1.7 nA out of PG at fast, 70 C.** DETECT sits about 30 mV above VSS there, and the two stacked kick NMOS still leaked. Longer or narrower devices barely helped, because narrow lv NMOS have a lower threshold. A minimum keeper PMOS now lifts the node between the two kick devices to VDD in operation, which reverses the upper device, and the net current into PG is 8 pA. The kick stack is now driven from the current-limited node MIRROR (see the start-up overshoot below), and the keeper still works the same way.
 
-**34 kOhm resistor unit over budget.** At the counts that gave zero slope, the branch current was 0.507 uA and the bandgap drew 1.915 uA. The unit is now 35.3 kOhm (w=0.5u l=10.8u) with the same ratios, which gives 0.483 uA a branch.
+**34 kOhm resistor unit over budget.** At the counts that gave zero slope, the branch current was 0.507 uA and the bandgap drew 1.915 uA. The unit was made 35.3 kOhm (w=0.5u l=10.8u) with the same ratios, which gives 0.483 uA a branch. The mismatch resizing kept that resistance in a unit twice as wide (w=1u l=23.77u).
 
-**Operating point on a wrong solution.** After gmin stepping a `.op` of the bandgap alone landed with KICK above VDD and the branch current 6% high. The testbenches give the main nets a `.nodeset` and every DC or AC figure is printed beside the Q1 collector current.
+**Operating point on a wrong solution.** After gmin stepping a `.op` of the bandgap alone landed with KICK above VDD and the branch current 6% high. The testbenches give the main nets a `.nodeset` and every DC or AC figure is printed beside the core current (the Q1 collector current at first, now the core's supply current, see below).
 
 ## Converter and trim
 
@@ -33,3 +33,58 @@ Each entry is a failure met while the first cut was brought up at typical and ch
 **Trim search with alterparam and reset.** Re-parsing the netlist for each trim word led to singular matrices and the same slow fallback. The search alters the trim sources in place instead.
 
 **Power-up at slow stopped with 'timestep too small'.** At ss, 1.14 V, 0 C the Q2 devices stalled at 7.3 us into the ramp, while they were still nearly off. A maximum step of 1 us in the power-up transient avoids it.
+
+## Testbenches under mismatch
+
+**Trimmed IREF at VDD - 0.3 V missed by 8 to 13%.** The trim testbench held two instances of the whole reference, one into the sink and one at VDD - 0.3 V, and trimmed the second with the word chosen on the first. Under mismatch each instance draws its own devices, so the second was trimmed with another die's word, and 9 or 10 of 30 samples missed at slow and fast. The testbench now holds one instance and holds its output at VDD - 0.3 V through a bench resistor switched from 1 TOhm to 1 Ohm, so every figure comes from the die whose word was chosen.
+
+**Operating point fell back to a transient solution for over 10 minutes.** One slow sample failed gmin and source stepping at 1.32 V and 0 C, and ngspice then ran its transient operating point. The run now stops at once when an operating point fails (`optran 1 1 1 0 0 0` in both configurations), and the trim testbench no longer starts an operating point at a supply or temperature end. It steps through the words in one DC sweep at 27 C and 1.2 V, and reaches each end by a temperature sweep from 27 C and 1.2 V, with the supply moving along the sweep to the end's value, so each point starts from the one before. The drift testbench sweeps from 27 C down to 0 C and up to 70 C in the same way. Only the first point of each sweep is a fresh operating point. Three attempts at making that point converge in every sample with the core extracted:
+1. Fresh operating points at each end with the default solver (no sweeps): 5 of 30 slow samples failed, most of them at an end, and each run took about a minute.
+2. Sweeps with KLU: 4 of 30 slow samples failed at the fresh point at 27 C and 1.2 V, with singular matrices at the MOS models' noise nodes and the npn's inner collector.
+3. The same with reltol at its default of 1e-3: 1 of 30 failed at slow and at fast, but the nominal typical run failed too, so it was dropped.
+
+The testbench keeps the sweeps of attempt 2 without a nodeset on PG, which follows the supply. Over 30 samples, 30 run at typical, 27 at slow and 28 at fast, and every failure stops at once, so the trimmed-current row under mismatch stands in the pending list.
+
+**Testbenches took minutes on the extracted core.** The extracted core brings about 2,000 wiring capacitors and a floating net for each resistor body. With the default solver a nine-point DC sweep took 16 s instead of 1 s, and the trim testbench 191 s instead of 12.5 s with KLU, with the same figures. The configurations select KLU, which the DC sweeps of the drift and trim testbenches and the power-up transient use. KLU lost operating points that the default solver found in 3 of 24 loop runs (singular matrices at the MOS models' noise nodes), and skipping direct Newton iteration or adding a node shunt moved those failures to other points without removing them, so the loop, PSRR and trim-step testbenches select the default solver themselves. The converter loop now takes 20 frequency points a decade instead of 40, and a run still takes about two minutes.
+
+**Core current read at the last point only.** The DC sweeps read the Q1 collector current as a device parameter, which ngspice keeps for the last point unless it is saved, so a zero-state point inside a sweep went unseen. Every testbench now reads the core's supply current, a source current that each sweep keeps at every point.
+
+**Word search over all 32 words.** Each operating point took about 0.75 s on the schematic, and 30 samples at three corners would have taken most of the CI budget. A successive-approximation search over the five bits with a check of the next word up took six operating points, but each was a fresh start. One DC sweep through all 32 words costs less than those six fresh starts, and each word starts from the one before.
+
+**Core current lost with the split Q1.** Once Q1 became four devices, the probe of the Q1 collector current named a device that no longer existed, and sign-off gives a device in the extracted core its schematic name only when it is alone on its nets. The testbenches now read the core's supply current through a zero-volt source on the core's VDD pin (VDDC of the probed top level), about 1.35 uA, and take the core as running above 0.9 uA. The false low-current states hold VREF under 0.25 V, which is under 0.6 uA.
+
+**Phase margin above 180 degrees passed.** With the compensation capacitor tied to the wrong node, the loop's phase rose past +180 degrees before unity gain, and the measurement printed 376 to 392 degrees, which met the row. A margin outside -180 to 180 degrees is now an error, so the row goes unmeasured and fails.
+
+## Start-up overshoot
+
+**VREF overshot by 25 to 67% after the supply ramp.** The kick pulled 6 to 14 uA from PG and switched on about 0.6 V into the ramp, before the core had headroom. PG was 0.6 to 0.73 V below VDD when the core started (its settled gate drive is about 0.48 V), and VREF rose to within about 70 mV of the ramping supply, then decayed through R4 and the VREF load in 1.2 to 1.5 us. The kick now copies an eighth of the current of a long NMOS (XM20) gated by DETECT, through a diode stack (XM18, XM19), so it is 17 to 81 nA, which the OTA overcomes as soon as the core runs. XM20 draws nothing from DETECT, so the trip point did not move. The peak is now at most 6.75% with the core extracted (function, typical, 1.32 V, 0 C). Four attempts before it missed or were dropped:
+1. A narrower kick stack still driven from DETECT (w=0.15u l=10u) gave 76.6% at slow, 0 C, 1.32 V, because the kick was still microamperes at full gate drive and the later start met a larger one.
+2. A diode stack on DETECT with an NMOS keeper gated by VREF met the peak but lowered the trip point to 0.15 to 0.27 V, and on a 100 us ramp the core lingered at VREF near 0.23 V.
+3. The diode fed from DETECT through a PMOS lowered the trip point further (0.13 to 0.21 V) in a DC sweep, so it was not run in transient.
+4. XM20 into a 1:1 stack met the peak (1.29%) but kicked with 0.15 to 0.45 uA, more than the OTA can take back.
+
+While the kick is on, EN draws 0.22 to 0.57 uA. In operation it still draws 3.7 to 46 nA.
+
+## Bandgap under mismatch
+
+The contribution table by device group is kept in the mismatch table (generated by `make mismatch-table`). At first the npn pair and the core mirror set the drift spread, and all four groups the VREF spread (21.4 mV one sigma in all). The final sizes are Q1:Q2 as 4:32 npn13G2 instances, each mirror branch as two w=4u l=24u halves, an OTA pair of w=12u l=12u with w=2u l=30u loads, and a rhigh unit of w=1u l=23.77u. Over 30 samples at typical, VREF drift is 33.8 ppm/C mean and 21.6 sigma (98.6 mean plus 3 sigma, at most 100 for the stretch row), and VREF spreads by 7.2 mV one sigma. The attempts on the way:
+1. **OTA latched with PG low.** With the mirror at two w=3u l=30u halves, a w=16u l=8u pair and w=1.5u l=45u loads, the two loads together had only the W/L of the tail bias device M4, which copies PG. Once PG fell they could not carry the tail, and the OTA latched with PG at 0.26 V and VREF at 1.11 V. The loads now have 1.2 times M4's W/L.
+2. **Drift missed on the resistor share.** With w=3u l=45u loads and R2 = R3 = 68, R4 = 39 units of the w=0.5u unit, VREF spread by 8.4 mV and drift reached 111.3 ppm/C mean plus 3 sigma. After the npn pair (8.8 mV), the resistors gave 4.4 mV and 40 ppm/C. The kit draws rhigh sheet resistance with 5% um over the square root of the area, so the unit was widened to w=1u l=23.77u at the same resistance.
+3. **Power-up transients stalled.** With the wider unit, 8 of 30 samples stopped with 'timestep too small' in an npn13G2 after its temperature limiting received NaN, during a slow undershoot with the 1 pF loop capacitor, and the OTA load pole near 100 kHz left 48 to 53 degrees of margin. The capacitor was removed (the mirror gates now set the pole), and every sample ran, but VREF spanned 570.7 to 616.3 mV (mean minus and plus 3 sigma).
+4. **PG too low at slow.** Mirror W/L of 0.2 left the OTA input device 0.11 V at ss, 1.14 V, 0 C, and PSRR at slow fell to 40.6 dB. Drift reached 102.9 ppm/C and VREF 574.9 to 615.9 mV. A wider OTA pair put its device in triode (26.4 dB at slow). The mirror is now W/L 1/3, which leaves 0.175 V.
+
+VREF under mismatch missed in attempts 2, 3 and 4 and in the final design (580.6 to 624.0 mV against 582 to 618). The npn pair alone gives 8.7 mV one sigma at 4:32 instances, because each instance's area is drawn on its own with a 10% sigma and the error enters VREF through the PTAT term, about 14 mV over the square root of the Q1 count. With the mean centred, the row needs sigma under 6 mV, so only more npn instances or a larger ratio than 1:8 would close it, and the row stays in the pending list.
+
+## Layout of the bandgap core
+
+**Dummy ties missed their pads.** Shape boxes read back from the PCells were converted to whole micrometres, and LVS found the dummies floating. They are read in micrometres now.
+
+**First DRC run.** A 0.9 um resistor pitch left 0.04 um pSD gaps (pSD.b, EXTB.b), so the pitch is w + 0.3 um and neighbours overlap. Ring corners drawn as four pieces left notches (M1.b), so each ring is one annulus. Via pads on adjacent tracks were 0.20 um apart (M2.b), so the track pitch is 0.65 um. The emitter column was too short for its top Via2 (M3.c1) and gate Via1s sat on the end contacts (V1.c1), and both were moved.
+
+**NWell with a hole.** The mirror's NWell was drawn as a ring, which broke LU.a and NW.b1 and left the PMOS body open in LVS. It is filled now.
+
+**Gate vias without Metal2.** The upright mirror fingers' gate Via1s had no Metal2 over them (M2.c1). A Metal2 strip covers each gate column.
+
+**VB shorted to VC.** With an even number of resistor rows, R1's last unit ended in the column where R1 starts, and LVS found VB and VC joined. String ends now get columns of their own.
+
+**Overlapping VSS risers and a short mesh.** Two VSS risers overlapped on the VSS line (V3.a), and the npn Metal1 mesh stopped 0.05 um short of the guard ring (M1.b). The resistor ring's riser moved to its right end and the mesh now overlaps the ring.
