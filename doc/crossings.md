@@ -47,17 +47,17 @@ The runs used these files (git blob, first ten digits).
 
 | File | Blob | State |
 |---|---|---|
-| design/bandgap_amplifier.spice | 8492506d2e | changed since the last commit |
-| design/bandgap_core.spice | 90a4b1ad2f | changed since the last commit |
+| design/bandgap_amplifier.spice | 8492506d2e | as committed |
+| design/bandgap_core.spice | 90a4b1ad2f | as committed |
 | design/converter.spice | c22750e1b5 | as committed |
-| design/startup.spice | 0a45f9140c | changed since the last commit |
+| design/startup.spice | 0a45f9140c | as committed |
 | design/trim_resistor.spice | 6e1462eb21 | as committed |
 | design/tsubiasref.spice | 972255cd4d | as committed |
-| benches/function.sp | 60aab4a5df | changed since the last commit |
-| benches/bandgap_loop.sp | cd827590bc | changed since the last commit |
-| benches/converter_loop.sp | 2d99a085dd | changed since the last commit |
-| benches/trim.sp | 79f1aefeb8 | changed since the last commit |
-| benches/trim_step.sp | d909c7314b | changed since the last commit |
-| benches/measure.py | b888280d96 | changed since the last commit |
-| benches/crossings.toml | 68c49fcc4b | not committed yet |
-| signoff/tsubiasref.toml | a85490cba7 | changed since the last commit |
+| benches/function.sp | 60aab4a5df | as committed |
+| benches/bandgap_loop.sp | cd827590bc | as committed |
+| benches/converter_loop.sp | 2d99a085dd | as committed |
+| benches/trim.sp | 79f1aefeb8 | as committed |
+| benches/trim_step.sp | d909c7314b | as committed |
+| benches/measure.py | b888280d96 | as committed |
+| benches/crossings.toml | 68c49fcc4b | as committed |
+| signoff/tsubiasref.toml | a85490cba7 | as committed |
