@@ -5,24 +5,56 @@ import math
 import os
 import sys
 
-# sizes and counts, as in design/bandgap_core.spice
-MIRROR_W = 4.0          # um, each finger
-MIRROR_L = 24.0         # um
-MIRROR_FINGERS = 2      # separate instances for each of M1, M2 and M3
-MIRROR_DUMMIES = 1      # at each end of the row
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "design"))
+import units  # noqa: E402  the parser of the schematic's '* units' lines
 
+
+def schematic_sizes(path):
+    """Sizes and counts of the core, read from its schematic so that the drawing follows it.
+
+    LVS compares the MOS sizes and every device count, but not the resistor bodies, so a
+    unit drawn at another length than the schematic's would pass it unseen.
+    """
+    mirror, npn, strings, res_sizes = [], [], [], set()
+    for line in open(path).read().splitlines():
+        fields = line.split()
+        directive = units.DIRECTIVE.match(line)
+        if directive:
+            name, first, last, _, count, model, params, _ = units.parse(directive.group(1))
+            size = dict(item.split("=") for item in params)
+            res_sizes.add((round(float(size["w"]) * 1e6, 4), round(float(size["l"]) * 1e6, 4)))
+            strings.append((name, first, last, count))
+        elif fields and fields[0].upper().startswith("XM"):
+            size = dict(item.split("=") for item in fields[6:])
+            mirror.append((fields[0], size["w"].rstrip("u"), size["l"].rstrip("u")))
+        elif fields and fields[0].upper().startswith("XQ"):
+            npn.append(fields[0])
+    if len(res_sizes) != 1 or len({(w, l) for _, w, l in mirror}) != 1:
+        raise SystemExit("bandgap_core.py: every rhigh unit, and every mirror PMOS, must have one size")
+    fingers = {branch: sum(1 for name, *_ in mirror if name.upper().startswith(f"XM{branch}_")) for branch in "123"}
+    if len(set(fingers.values())) != 1 or len(mirror) != sum(fingers.values()):
+        raise SystemExit(f"bandgap_core.py: M1, M2 and M3 must have as many fingers each, found {fingers}")
+    q1 = sum(1 for name in npn if name.upper().startswith("XQ1_"))
+    (res_w, res_l), = res_sizes
+    return float(mirror[0][1]), float(mirror[0][2]), fingers["1"], q1, len(npn), res_w, res_l, strings
+
+
+# sizes and counts, from design/bandgap_core.spice
+(MIRROR_W, MIRROR_L,        # um, each finger
+ MIRROR_FINGERS,            # separate instances for each of M1, M2 and M3
+ Q1_COUNT,                  # the middle cells of the npn array; Q2 takes every other cell
+ NPN_COUNT,
+ RES_W, RES_L,              # um, the rhigh unit
+ STRINGS,                   # name, first net, last net, units
+ ) = schematic_sizes(os.path.join(ROOT, "design", "bandgap_core.spice"))
+
+# layout choices
+MIRROR_DUMMIES = 1      # at each end of the row
 NPN_ROWS = 6
 NPN_COLUMNS = 6
-Q1_COUNT = 4            # the middle cells; Q2 takes every other cell
-
-RES_W = 1.0             # um
-RES_L = 23.77           # um
-STRINGS = [             # name, first net, last net, units
-    ("R1", "VB", "VC", 8),
-    ("R2", "VA", "VSS", 65),
-    ("R3", "VB", "VSS", 65),
-    ("R4", "VREF", "VSS", 38),
-]
+if NPN_ROWS * NPN_COLUMNS != NPN_COUNT:
+    raise SystemExit(f"bandgap_core.py: the {NPN_ROWS} by {NPN_COLUMNS} npn array does not hold {NPN_COUNT} npn")
 RES_ROWS = 3
 RES_DUMMIES = 2         # at each end of every row
 
@@ -35,7 +67,6 @@ RING_WIDTH = 1.0
 RING_CLEARANCE = 1.5
 MOS_GAP = 0.8           # between mirror fingers
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 NPN_LIBRARY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"), os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]

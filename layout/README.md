@@ -42,20 +42,15 @@ Note that the deck's LU.b flags an N+ area only when no part of it comes within 
 
 ## Sizes
 
-Every size and count is a constant at the top of the script, and the placement follows them:
+The script reads the sizes and counts of the devices from design/bandgap_core.spice (the mirror PMOS lines, the npn lines and the `* units` lines, through design/units.py's parser), so a change of the schematic's sizes needs no change here. LVS compares the MOS sizes and every device count, but not the resistor bodies, which is why the rhigh unit's width and length are read rather than typed again. The layout's own choices are constants at the top of the script:
 
 | Constant | Now | Meaning |
 |---|---|---|
-| MIRROR_W, MIRROR_L | 4.0, 24.0 | um, each PMOS finger |
-| MIRROR_FINGERS | 2 | separate fingers of each of M1, M2 and M3 |
 | MIRROR_DUMMIES | 1 | dummies at each end of the mirror row |
-| NPN_ROWS, NPN_COLUMNS | 6, 6 | the npn array (3 by 3 for one Q1, 3 by 6 for two) |
-| Q1_COUNT | 4 | Q1 units in the middle, Q2 takes the rest |
-| RES_W, RES_L | 1.0, 23.77 | um, the rhigh unit |
-| STRINGS | R1 8, R2 65, R3 65, R4 38 | each string's nets and unit count |
+| NPN_ROWS, NPN_COLUMNS | 6, 6 | the npn array, which must hold every npn of the schematic (3 by 3 for one Q1, 3 by 6 for two) |
 | RES_ROWS, RES_DUMMIES | 3, 2 | rows of the resistor array and dummies at each end of a row |
 
-A change of the schematic's sizes is a change of these constants only. LVS reports any constant that no longer agrees with the schematic.
+Read from the schematic now: mirror fingers of 4 by 24 um, two of each of M1, M2 and M3; Q1 four units in the middle of the array and Q2 the other 32; the rhigh unit 1 by 23.77 um; R1 8, R2 65, R3 65 and R4 38 units. The script stops with a message when the mirror branches differ in fingers, when the units or fingers differ in size, or when the npn array does not match the schematic's count.
 
 ## Build and check
 
