@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - M1
      - Bandgap under mismatch at typical, 30 seeded samples. VREF drift averaged 91 ppm/C with a sigma of 88 (355 mean plus 3 sigma against the stretch row's 100), and VREF spread by 27 mV one sigma with no trim for it. The core mirror (8 um2 a device) and the npn pair, whose instances the kit draws with a 10% area sigma each, set the drift spread, and the OTA offset, the mirror, the npn pair and the rhigh units the VREF spread.
      - high
-     - Resized from a contribution table by device group: Q1:Q2 as 4:32 npn13G2 instances, each mirror branch as two w=4u l=24u halves, OTA pair w=12u l=12u with w=2u l=30u loads, and a rhigh unit of w=1u l=23.77u at the same resistance. Drift is 33.8 mean and 98.6 mean plus 3 sigma on the schematic core. VREF spreads by 7.2 mV, so the own row for VREF under mismatch (582 to 618 mV for mean minus and plus 3 sigma) is missed at 580.6 to 624.0 mV after four attempts and stands in the pending list. The npn pair alone gives 8.7 mV.
+     - Resized from a contribution table by device group: Q1:Q2 as 4:32 npn13G2 instances, each mirror branch as two w=4u l=24u halves, OTA pair w=12u l=12u with w=2u l=30u loads, and a rhigh unit of w=1u l=23.77u at the same resistance. Drift is 33.8 mean and 98.6 mean plus 3 sigma on the schematic core, and 114.2 mean plus 3 sigma with the core extracted (stretch row, pending). VREF spreads by 7.2 mV, so the own row for VREF under mismatch (582 to 618 mV for mean minus and plus 3 sigma) is missed at 580.6 to 624.0 mV on the schematic core and 579.0 to 624.7 mV with the core extracted after four attempts and stands in the pending list. The npn pair alone gives 8.7 mV.
      - drift (vref_drift_mismatch) and function (vref_mismatch) over 30 samples at typical, and the contribution table (``make mismatch-table``, outside CI).
    * - M2
      - Start-up after the 10 us supply ramp. The kick pulled PG down with 6 to 14 uA before the core had headroom, and VREF peaked at 875 mV at typical, 961 mV at slow (1.32 V, 70 C) and 746 to 755 mV at fast, so every bias on the die briefly ran 1.25 to 1.6 times its value.
