@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures that ngspice's .meas does not give reliably: loop margin and settling.
+"""Figures that ngspice's .meas does not give reliably: loop margin, settling and the EN transient.
 
 Both read tables written by wrdata with wr_singlescale and wr_vecnames set,
 and print `name = number` lines for signoff. Any missing, short or garbled
@@ -163,6 +163,75 @@ def settling(rows, start, band, final_window):
     return settled_at - start, peak_pct, final
 
 
+# EN rise and fall
+
+# times of benches/enable.sp, in seconds
+EN_RISE = 20e-6
+EN_FALL = 420e-6
+EN_END = 520e-6
+EN_FINAL_WINDOW = 20e-6
+EN_OFF_WINDOW = (5e-6, 20e-6)
+CORE_RUNNING = 0.9e-6
+
+
+def window_mean(times, values, start, end):
+    """Time average of a piecewise-linear wave from start to end."""
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the record")
+    area = 0.0
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        low, high = max(t0, start), min(t1, end)
+        if high <= low:
+            continue
+        middle = (low + high) / 2
+        area += (high - low) * (v0 + (v1 - v0) * (middle - t0) / (t1 - t0))
+    return area / (end - start)
+
+
+def fall_time(times, values, start, level):
+    """Time after start until |value| stays under level to the end of the record."""
+    after = [(t, v) for t, v in zip(times, values) if t >= start]
+    if len(after) < 2:
+        raise MeasureError("no record after the event")
+    if abs(after[-1][1]) >= level:
+        raise MeasureError("still above the level at the end of the record")
+    last_above = start
+    for (t0, v0), (t1, v1) in zip(after, after[1:]):
+        if abs(v0) >= level and abs(v1) < level:
+            last_above = t0 + (t1 - t0) * (abs(v0) - level) / (abs(v0) - abs(v1))
+    return last_above - start
+
+
+def enable_figures(rows, band=0.01):
+    """Wake and stop times and supply currents from the EN transient's table.
+
+    The columns are time, VREF, IREF, the supply source's current, EN's source
+    current and the core current. The wake time runs from EN rising until VREF
+    stays within the band of its value before EN falls, and the stop time from
+    EN falling until VREF and IREF both stay under the band times that value.
+    """
+    times = [row[0] for row in rows]
+    if times[-1] < EN_END * (1 - 1e-6):
+        raise MeasureError(f"the record stops at {times[-1]:g} s, before {EN_END:g} s")
+    vref = [row[1] for row in rows]
+    iref = [row[2] for row in rows]
+    supply = [-(row[3] + row[4]) for row in rows]
+    core = [row[5] for row in rows if EN_FALL - EN_FINAL_WINDOW <= row[0] <= EN_FALL]
+    if not core or min(core) < CORE_RUNNING:
+        raise MeasureError("core is not running before EN falls")
+    on_rows = [(t, v) for t, v in zip(times, vref) if t <= EN_FALL]
+    wake, _, vref_on = settling(on_rows, EN_RISE, band, EN_FINAL_WINDOW)
+    iref_on = window_mean(times, iref, EN_FALL - EN_FINAL_WINDOW, EN_FALL)
+    stop = max(fall_time(times, vref, EN_FALL, band * abs(vref_on)),
+               fall_time(times, iref, EN_FALL, band * abs(iref_on)))
+    return {
+        "wake_us": wake * 1e6,
+        "stop_us": stop * 1e6,
+        "off_current_na": window_mean(times, supply, *EN_OFF_WINDOW) * 1e9,
+        "on_current_ua": window_mean(times, supply, EN_FALL - EN_FINAL_WINDOW, EN_FALL) * 1e6,
+    }
+
+
 # Command line
 
 def print_figure(name, value):
@@ -190,6 +259,11 @@ def run_settle(args):
     print_figure(args.name.rsplit("_", 1)[0] + "_final", final)
 
 
+def run_enable(args):
+    for name, value in enable_figures(read_table(Path(args.dir) / args.file, 6)).items():
+        print_figure(name, value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -208,6 +282,10 @@ def main(argv=None):
     settle.add_argument("--name", required=True)
     settle.add_argument("--peak-name")
     settle.set_defaults(run=run_settle)
+
+    enable = commands.add_parser("enable", help="wake and stop times and currents of the EN transient")
+    enable.add_argument("--file", required=True)
+    enable.set_defaults(run=run_enable)
 
     args = parser.parse_args(argv)
     try:

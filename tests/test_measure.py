@@ -252,3 +252,71 @@ def test_missing_and_garbled_wave_fail(tmp_path):
                                        "--start", "10e-6", "--window", "10e-6", "--name", "settle_us"],
                             capture_output=True, text=True)
     assert result.returncode == 1
+
+
+# EN transient
+
+def test_window_mean_known_answer():
+    times = [0.0, 1.0, 3.0, 4.0]
+    values = [0.0, 1.0, 3.0, 4.0]
+    assert measure.window_mean(times, values, 0.5, 3.5) == pytest.approx(2.0)
+    assert measure.window_mean(times, [2.0] * 4, 0.0, 4.0) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(times, values, 3.0, 5.0)
+
+
+def test_fall_time_of_an_exponential():
+    tau = 2e-6
+    times = [k * 1e-8 for k in range(3001)]
+    values = [1.0 if t < 5e-6 else -math.exp(-(t - 5e-6) / tau) for t in times]
+    assert measure.fall_time(times, values, 5e-6, 0.01) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_fall_time_fails_when_the_wave_stays_up():
+    times = [k * 1e-6 for k in range(10)]
+    with pytest.raises(measure.MeasureError):
+        measure.fall_time(times, [1.0] * 10, 2e-6, 0.01)
+
+
+def enable_rows(wake_tau=10e-6, stop_tau=2e-6, off_current=3e-9, on_current=2.6e-6):
+    """EN transient table: VREF and IREF rise and fall exponentially after the EN edges."""
+    rows = []
+    for step in range(5201):
+        t = step * 1e-7
+        if t < measure.EN_RISE:
+            level = 0.0
+        elif t < measure.EN_FALL:
+            level = 1 - math.exp(-(t - measure.EN_RISE) / wake_tau)
+        else:
+            level = (1 - math.exp(-(measure.EN_FALL - measure.EN_RISE) / wake_tau)) \
+                * math.exp(-(t - measure.EN_FALL) / stop_tau)
+        supply = off_current if level == 0.0 else on_current
+        rows.append([t, 0.6 * level, 250e-9 * level, -supply, 0.0, 1.35e-6 if level > 0.5 else 0.0])
+    return rows
+
+
+def test_enable_known_answer():
+    figures = measure.enable_figures(enable_rows())
+    assert figures["wake_us"] == pytest.approx(10 * math.log(100), rel=2e-3)
+    assert figures["stop_us"] == pytest.approx(2 * math.log(100), rel=2e-3)
+    assert figures["off_current_na"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["on_current_ua"] == pytest.approx(2.6, rel=1e-6)
+
+
+def test_enable_core_off_fails():
+    rows = enable_rows()
+    for row in rows:
+        row[5] = 0.2e-6
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(rows)
+
+
+def test_enable_short_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(enable_rows()[:4300])
+
+
+def test_enable_command_missing_or_garbled_file_fails(tmp_path):
+    assert subprocess.run(MEASURE + ["--dir", str(tmp_path), "enable", "--file", "enable.txt"]).returncode == 1
+    (tmp_path / "enable.txt").write_text("time a b c d e\n1 2 3\n4 5 6\n7 8 9\n")
+    assert subprocess.run(MEASURE + ["--dir", str(tmp_path), "enable", "--file", "enable.txt"]).returncode == 1

@@ -1,0 +1,40 @@
+* tsubiasref model bench: bandgap alone, VREF against temperature and supply
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* supply and enable
+Vsup SUP 0 $VDD
+Rsup SUP VDD 10
+Ren SUP EN 2k
+
+* core, amplifier and start-up as in the top level
+Xcore VDDC 0 PG VA VB VREF bandgap_core
+Vcore VDD VDDC 0
+Xamp VDD 0 VB VA PG bandgap_amplifier
+Xstart VDD 0 EN VREF PG startup
+
+* the converter's input and the wires of the top level
+Cvref VREF 0 1p
+Cw_pg PG 0 4f
+Cw_va VA 0 2f
+Cw_vb VB 0 2f
+Cw_en EN 0 3f
+
+.nodeset v(pg)={$VDD-0.48} v(vref)=0.6 v(va)=0.6 v(vb)=0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* temperature from the operating point outwards, then supply
+dc temp $TEMP 0 -3
+wrdata bandgap_cold.txt v(vref) i(vcore)
+dc temp $TEMP 70 4
+wrdata bandgap_hot.txt v(vref) i(vcore)
+option temp = $TEMP
+dc vsup $VDD 1.14 -0.02
+wrdata bandgap_low.txt v(vref) i(vcore)
+dc vsup $VDD 1.32 0.02
+wrdata bandgap_high.txt v(vref) i(vcore)
+.endc
+.end
