@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN := $(wildcard design/*.spice)
 PYTHON ?= python3
 
-.PHONY: all sim test unit-test generated check-generated signoff unit-steps mismatch-table crossings gds png clean
+.PHONY: all sim test unit-test model-test model-params generated check-generated signoff unit-steps mismatch-table crossings plots gds png clean
 
 all: sim
 
@@ -23,6 +23,22 @@ check-generated:
 unit-test: gds
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
+
+# the real-number model's self-checking testbench, in Icarus Verilog and then in Verilator
+model-test:
+	mkdir -p build/model/icarus build/model/verilator
+	iverilog -g2012 -Wall -o build/model/icarus/tsubiasref_model_tb.vvp model/tsubiasref_model.sv model/tsubiasref_model_tb.sv
+	vvp -n build/model/icarus/tsubiasref_model_tb.vvp +tsubiasref_params=tests/cases/model_params_typ.txt
+	verilator --binary --timing -j 1 -Wall --top-module tsubiasref_model_tb --Mdir build/model/verilator/model_tb -o tsubiasref_model_tb model/tsubiasref_model.sv model/tsubiasref_model_tb.sv
+	build/model/verilator/model_tb/tsubiasref_model_tb +tsubiasref_params=tests/cases/model_params_typ.txt
+
+# the model's parameter files for top-level runs, one a corner, as the model testbench writes them
+model-params:
+	@for corner in typ slow fast; do \
+	  rm -rf build/model-params/$$corner; \
+	  signoff sim signoff/tsubiasref.toml model --corner $$corner --out build/model-params/$$corner || exit 1; \
+	  cp build/model-params/$$corner/spec/model/*/model_params.txt model/tsubiasref_$$corner.params || exit 1; \
+	done
 
 # every configuration, whole; only SIGNOFF PASS is signed off, OPEN lists what is pending
 signoff: check-generated gds
@@ -45,6 +61,11 @@ crossings:
 # the drawn bandgap core, read by both configurations; always redrawn, it takes a second
 gds:
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/bandgap_core.py --out build/gds/bandgap_core.gds
+
+# design run outside CI: testbench curves drawn into doc/, PLOT_FLAGS=--no-model leaves out the model
+plots: gds
+	$(PYTHON) -c "import matplotlib" >/dev/null 2>&1 || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plot_curves.py $(PLOT_FLAGS)
 
 # picture of the drawn core in doc/
 png: doc/bandgap_core_layout.png

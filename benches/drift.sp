@@ -58,6 +58,7 @@ echo "startup_pg_70c_na = $&pg_leak_na"
 
 * A zero-state point anywhere in the sweep, or a short sweep, voids the figure.
 if core_min_ua > 0.9 & points = 72
+  wrdata drift_vref.txt {$cold}.cold_vref v(vref)
   echo "tc_ppm = $&tc_ppm"
 else
   echo "core is off in the sweep or the sweep is short, no figure"
