@@ -2,7 +2,7 @@
 
 tsubiasref is a 600 mV bandgap voltage reference and a trimmed 250 nA current reference on IHP SG13G2, for the bias network of a wearable biopotential chip. It runs from a 1.14 to 1.32 V rail over 0 to 70 C and draws under 5 uA with IREF included. A current-mode (Banba) bandgap with a 1:8 npn13G2 pair and rhigh resistors makes VREF. A converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim and copies the resulting current out through a PMOS. Its amplifier is a two-stage Miller OTA whose second stage is the pass PMOS, so the unity-gain frequency does not follow the trim resistance, and a series Rz keeps the right-half-plane zero of the 250 nA pass device out of the loop.
 
-Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_cmim. Trim and enable are pins that drive transistor-level switch drivers, so the IP holds no synthesised logic.
+Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_cmim. The IP holds no logic. Trim and enable are pins that drive transistor inverters and switches, so there is no synthesis and no OpenROAD flow. A real-number SystemVerilog model of VREF and IREF (model/) serves the chip's top-level runs, and doc/datasheet.md describes the IP for the designer who integrates it.
 
 ```
               VDD
@@ -32,7 +32,7 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 
 ## Results
 
-The figures come from one `signoff run` of each configuration. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (218 devices and 6 ports), the extraction gives 1189 fF of wiring, and its planted fault is caught. signoff/tsubiasref.toml ends in SIGNOFF OPEN, open only for the rows in signoff/pending. Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+The figures come from one `signoff run` of each configuration. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (218 devices and 6 ports), the extraction gives 1189 fF of wiring, and its planted fault is caught. signoff/tsubiasref.toml ends in SIGNOFF OPEN, open only for the rows in signoff/pending, and both of its planted faults are caught (fault_converter_compensation fails converter_phase_margin, fault_trim_segment_weight fails model_agreement by about 14.6% at every corner). Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
@@ -49,7 +49,7 @@ The figures come from one `signoff run` of each configuration. signoff/bandgap_c
 | Bandgap phase margin | at least 45 deg | 55.8 deg | bandgap_loop, slow at 1.32 V and 0 C |
 | Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.28 us | trim_step, slow at 1.32 V and 70 C |
 | Trim step peak deviation | under 5% | 2.10% | trim_step, fast at 1.32 V and 70 C |
-| Model IREF against the transistors | at most 1.5% | not built | pending |
+| Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.064% | model, fast |
 | VREF PSRR at 100 Hz (stretch) | at least 40 dB | 63.6 dB | psrr, typ |
 | VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 114.2 ppm/C, unmet | drift, typ, 30 seeded samples |
 
@@ -61,7 +61,7 @@ The project adds three rows of its own to the same configuration:
 | VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 579.0 to 624.7 mV, unmet | function, typ, 30 seeded samples |
 | IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 2.78%, with 5 of 90 samples not run | trim, every corner, 30 seeded samples |
 
-Besides the model row and its planted fault, which come with the model, three rows stay in signoff/pending with their reasons. VREF spreads by about 7.2 mV one sigma under mismatch, and most of it comes from the npn pair, whose instances the kit draws with a 10% area sigma each (doc/mismatch.md has the share of each device group). The same pair sets the drift spread, which meets the stretch row on the core's schematic (98.6 ppm/C in the mismatch table's run) but not with the core extracted (114.2 ppm/C). In 5 of the 90 trim samples the fresh operating point that starts a DC sweep is not found with the core extracted, and those runs stop at once. doc/failures.md records the attempts on each.
+Three rows stay in signoff/pending with their reasons. VREF spreads by about 7.2 mV one sigma under mismatch, and most of it comes from the npn pair, whose instances the kit draws with a 10% area sigma each (doc/mismatch.md has the share of each device group). The same pair sets the drift spread, which meets the stretch row on the core's schematic (98.6 ppm/C in the mismatch table's run) but not with the core extracted (114.2 ppm/C). In 5 of the 90 trim samples the fresh operating point that starts a DC sweep is not found with the core extracted, and those runs stop at once. doc/failures.md records the attempts on each.
 
 
 ## Blocks
@@ -94,12 +94,17 @@ Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM t
 | bandgap_loop | loop gain by double injection at PG | pm_deg |
 | trim_step | transient, 10000 to 01111 with 1 ns edges | settle_us peak_pct, with the signed peak |
 | psrr | AC from VDD to VREF at 100 Hz | psrr_db |
+| model | a command (benches/model.py): block simulations for the model's parameters, the whole circuit at all 32 words at 27 C and 1.2 V, then the model at the same words in Icarus Verilog and Verilator | iref_error_pct, with the parameters it measured |
+| enable | EN rising at 20 us and falling at 420 us, word 10000 | wake_us stop_us off_current_na on_current_ua |
+| noise | .noise of VREF and of IREF (through a 1 V/A sense), word 10000 | densities at 100 Hz and 10 kHz, VREF noise from 0.1 to 10 Hz |
 
-benches/measure.py turns the loop and transient tables that ngspice writes into phase margin and settling figures. It has its own tests in tests/test_measure.py.
+The enable and noise testbenches carry no row, so `signoff run` leaves them out. Their figures in the datasheet come from `signoff sim` at each corner, which `make plots` runs.
+
+benches/measure.py turns the loop and transient tables that ngspice writes into phase margin, settling and EN timing figures. It has its own tests in tests/test_measure.py, and the model testbench's own measurement code has its tests in tests/test_model_bench.py.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 PDK under PDK_ROOT. signoff judges what the project has built and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which is printed in CI.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Verilator and the IHP SG13G2 PDK under PDK_ROOT. `make plots` also needs matplotlib, which it installs with pip when it is missing. signoff judges what the project has built and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which is printed in CI.
 
 On a fresh machine these commands do all the set-up:
 
@@ -107,11 +112,12 @@ On a fresh machine these commands do all the set-up:
 |---|---|
 | `make sim` | the whole reference at typical, 1.2 V and 27 C, printing VREF (vref_mv), IREF (iref_na) and supply current (idd_ua) |
 | `make gds` | draws the bandgap core into build/gds/bandgap_core.gds, which both configurations read |
-| `make test` | the GDS, the unit tests, then `signoff run` whole on each configuration in signoff/ |
+| `make test` | the GDS, the unit tests (the model's self-checking testbench in Icarus Verilog and Verilator among them), then `signoff run` whole on each configuration in signoff/ |
+| `make model-test` | the model's self-checking testbench alone, in both simulators |
 
 signoff/tsubiasref.toml holds every row of the specification for the whole circuit, and signoff/bandgap_core.toml the drawn core's DRC, LVS, extraction and its drift row.
 
-These design runs stay outside CI, and each writes a table in doc/ that says it is generated:
+These design runs stay outside CI, and each writes files that say they are generated:
 
 | Command | Table |
 |---|---|
@@ -119,7 +125,13 @@ These design runs stay outside CI, and each writes a table in doc/ that says it 
 | `make mismatch-table` | doc/mismatch.md, VREF spread and drift under mismatch by device group |
 | `make crossings` | doc/crossings.md, the shortest testbench of each block at the crossings of the ranges (benches/crossings.toml) |
 | `make png` | doc/bandgap_core_layout.png, a picture of the drawn core |
+| `make plots` | the datasheet's curves in doc/ (doc/plot_curves.py, through `signoff sim`) |
+| `make model-params` | model/tsubiasref_typ.params, _slow and _fast, the model's parameters at each corner from the model testbench |
+
+## Model
+
+model/tsubiasref_model.sv gives VREF and IREF as real numbers against temperature, supply, EN and the trim word, with its parameters read from a file at time zero (`+tsubiasref_params=PATH`). The model testbench makes those parameters from block simulations at the same corner and holds the model to the transistors at all 32 words. model/tsubiasref_model_tb.sv checks the model itself (no NaN after EN rises, zero with EN low, IREF falling as the trim resistance rises, VREF within 582 to 618 mV over the ranges) and runs in both simulators among the unit tests. Verilator has two-state logic, so its run leaves out the checks of an unknown EN or trim bit, and says so. The datasheet gives the equations and shows how to instantiate the model.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and of the landed circuit, with the testbench that covers each finding, and doc/failures.md the design failures met so far with their causes and fixes. The circuit follows *Sub-1V Bandgap Voltage Reference Circuit and Voltage to Current Converter* (M. J. C. D. C. Vaz, MSc thesis, Instituto Superior Tecnico, 2020), sections 3.1, 3.2, 4.1 and 4.2.
+doc/datasheet.md is the IP's datasheet. doc/design_review.rst holds the review of the plan and of the landed circuit, with the testbench that covers each finding, and doc/failures.md the design failures met so far with their causes and fixes. The circuit follows *Sub-1V Bandgap Voltage Reference Circuit and Voltage to Current Converter* (M. J. C. D. C. Vaz, MSc thesis, Instituto Superior Tecnico, 2020), sections 3.1, 3.2, 4.1 and 4.2.

@@ -1,0 +1,185 @@
+# tsubiasref datasheet
+
+tsubiasref is a 600 mV bandgap voltage reference with a trimmed 250 nA current reference, on IHP SG13G2 at 1.2 V. It biases the amplifiers of a wearable biopotential chip and draws 2.6 uA at typical with IREF included. A current-mode (Banba) bandgap makes VREF, and a converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim. A PMOS copy of the resistor current leaves the IP on IREF. The converter's amplifier is a two-stage Miller OTA whose second stage is the pass PMOS, so its phase margin holds at every trim word.
+
+## Block diagram
+
+```
+              VDD
+   EN ───────┬──────────────┬──────────────────────────────┐
+             │              │                              │
+        ┌────▼────┐   PG ┌──▼───────────────┐  VREF  ┌─────▼─────────────────────┐
+        │ startup ├─────►│ bandgap_core     ├───────►│ converter                 ├──► IREF
+        └────▲────┘      │ Q1:Q2 = 4:32     │        │ first stage, pass PMOS,   │
+             │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, Cc + Rz        │
+             │           └──┬──────────▲────┘        └─────┬───────▲──────▲──────┘
+             │            VA│VB        │PG               X │    XS │      │PG (bias)
+             │           ┌──▼──────────┴────┐        ┌─────▼───────┴──────┴──────┐
+             └───────────┤ bandgap_amplifier│        │ trim_resistor             │◄── TRIM[4:0]
+                         └──────────────────┘        │ 47 fixed + 16..1 rppd     │
+                                                     └───────────────────────────┘
+```
+
+The IP holds no logic. EN and TRIM4 to TRIM0 drive transistor inverters and switches directly, so there is nothing to synthesise.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.14 to 1.32 V |
+| VSS | supply | ground |
+| EN | input, CMOS at VDD | high runs the reference, low powers it down |
+| TRIM4 to TRIM0 | input, CMOS at VDD | trim word, TRIM4 the most significant bit, nominal 10000 |
+| VREF | output | 600 mV, about 1.3 MOhm source resistance, for gate loads only |
+| IREF | output | 250 nA sourced into an NMOS mirror |
+
+A 1 on a trim pin shorts its segment of the trim resistor, so a higher word gives more current. The start-up's VREF detector is supplied from EN, so the EN driver delivers up to 0.57 uA while the start-up kick is on and up to about 50 nA in operation.
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| Supply VDD | 1.14 | 1.32 | V |
+| Temperature | 0 | 70 | C |
+| IREF terminal voltage | 0.3 | VDD - 0.3 | V |
+| VREF load | | 1 | pF, gates only |
+| EN and TRIM edges | 1 | | ns |
+
+## Electrical characteristics
+
+Every figure below comes from ngspice with the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is one `signoff run signoff/tsubiasref.toml` of the committed sources, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots`.
+
+### Voltage reference
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| VREF | untrimmed, ends | 601.5 | 602.2 | 604.2 | mV | signoff run, function |
+| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 1.9 | 2.1 | 21.4 | ppm/C | signoff run, drift |
+| VREF under mismatch | typical, mean minus and plus 3 sigma, 30 samples | 579.0 | | 624.7 | mV | signoff run, function |
+| VREF drift under mismatch | typical, mean plus 3 sigma, 30 samples | | | 114.2 | ppm/C | signoff run, drift |
+| VREF PSRR at 100 Hz | each corner | 63.6 | 63.6 | 82.7 | dB | signoff run, psrr |
+| VREF noise density at 100 Hz | each corner | 2.62 | 2.90 | 3.21 | uV/sqrt(Hz) | sim, noise |
+| VREF noise density at 10 kHz | each corner | 1.05 | 1.21 | 1.37 | uV/sqrt(Hz) | sim, noise |
+| VREF noise, 0.1 to 10 Hz | each corner | 51.8 | 57.0 | 62.6 | uV rms | sim, noise |
+| Bandgap loop phase margin | ends | 55.8 | | 63.9 | deg | signoff run, bandgap_loop |
+
+Two rows under mismatch miss the specification's limits (582 to 618 mV, and 100 ppm/C as a stretch goal). Most of the spread comes from the npn pair, whose instances the kit draws with a 10% area sigma each. In one .noise run at typical with the contribution of each device printed (outside the committed testbenches), about two thirds of the VREF noise power at 100 Hz was flicker noise of the core's mirror PMOS, and most of the rest came from the bandgap amplifier.
+
+### Current reference
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| IREF at word 10000, untrimmed | ends | 227.6 | 251.7 | 281.2 | nA | signoff run, function |
+| IREF error from 250 nA after trim | one word a corner chosen at 27 C and 1.2 V, ends, into the mirror and at VDD - 0.3 V | | | 1.95 | % | signoff run, trim |
+| IREF error after trim under mismatch | 90 samples over the corners | | | 2.78 | % | signoff run, trim, 85 samples that ran |
+| Trim range each way from word 10000 | each corner | 24.1 | | 25.8 | % | signoff run, trim |
+| Trim step 10000 to 01111, settling to 1% | 1 ns edges, ends | 0.86 | | 1.28 | us | signoff run, trim_step |
+| Trim step peak deviation | 1 ns edges, ends | 1.69 | | 2.10 | % | signoff run, trim_step |
+| Converter loop phase margin | words 00000, 10000, 11111, ends | 94.6 | | 120.9 | deg | signoff run, converter_loop |
+| IREF noise density at 100 Hz | each corner | 2.45 | 2.46 | 2.46 | pA/sqrt(Hz) | sim, noise |
+| IREF noise density at 10 kHz | each corner | 0.83 | 0.86 | 0.90 | pA/sqrt(Hz) | sim, noise |
+
+In 5 of the 90 trim samples under mismatch the operating point that starts the DC sweep was not found with the core extracted, so those samples gave no figure. The specification's row stays open for that reason.
+
+### Supply and timing
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Supply current, EN high, IREF included | ends | 2.02 | 2.60 | 3.72 | uA | signoff run, function |
+| Supply current, EN low | each corner at its own supply and temperature | 0.28 | 2.25 | 39.0 | nA | sim, enable |
+| Start-up, VREF within 1% after a 10 us supply ramp | ends | 25.9 | | 59.8 | us | signoff run, function |
+| VREF overshoot after the supply ramp | ends | 0.82 | | 6.75 | % | signoff run, function |
+| Wake time, EN rising to VREF within 1% | each corner at its own supply and temperature | 22.1 | 30.5 | 53.4 | us | sim, enable |
+| Stop time, EN falling to VREF and IREF under 1% | each corner at its own supply and temperature | 5.2 | 7.3 | 9.5 | us | sim, enable |
+
+The supply current with EN high includes what the EN driver delivers. With EN low it is the current into VDD and EN together, and it rises steeply with temperature.
+
+### Model
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Model IREF against the transistors | all 32 words, 27 C, 1.2 V, Icarus Verilog and Verilator | 0.052 | 0.053 | 0.064 | % | signoff run, model |
+
+## Trimming
+
+IREF follows the trim resistance, which is 47 fixed rppd units plus each open segment (16, 8, 4, 2 and 1 units for TRIM4 to TRIM0), about 38.7 kOhm a unit at typical. Word w (as a number, 0 to 31) shorts w units, so
+
+    IREF(w) = IREF(16) * 62 / (78 - w)
+
+to within 0.2% at typical (the model testbench's 32 words on transistors), where the switch resistance makes the difference. One step moves IREF by 1.3% from word 00000 and by 2.1% into word 11111.
+
+Trim once, at 27 C and 1.2 V, with IREF sunk into its real load:
+
+1. Measure IREF at word 10000.
+2. Compute w = 78 - 62 * IREF(16) / 250 nA, and try the two whole words around it.
+3. Keep the word whose IREF lies nearer 250 nA.
+
+For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench chooses the word the same way from all 32 words on one die, and the error then stays under 1.95% at every corner and end.
+
+## Using the model
+
+model/tsubiasref_model.sv is a real-number SystemVerilog model of VREF and IREF for top-level runs. It reads as its equations:
+
+    VREF = vref_v + vref_temp1_v_per_c (T - 27) + vref_temp2_v_per_c2 (T - 27)^2 + vref_supply_v_per_v (VDD - 1.2)
+    Rtrim = unit_ohm (47 + open segment units) (1 + unit_temp1_per_c (T - 27) + unit_temp2_per_c2 (T - 27)^2) + closed switch resistances
+    IREF = copy_ratio (VREF + offset_v) / Rtrim
+
+The outputs are zero until start_us after EN rises, and fall to zero stop_us after EN falls. The latest edge wins when EN toggles faster than that. An unknown trim bit makes IREF NaN, and an unknown EN counts as low.
+
+| Port | Type | Unit |
+|---|---|---|
+| temp_c | input real | C |
+| vdd | input real | V |
+| en | input logic | |
+| trim | input logic [4:0] | |
+| vref | output real | V |
+| iref | output real | A |
+
+```systemverilog
+tsubiasref_model bias_reference (
+    .temp_c(die_temperature), .vdd(supply_level), .en(bias_enable), .trim(bias_trim),
+    .vref(vref), .iref(iref)
+);
+```
+
+The parameters come from a file given by the plusarg `+tsubiasref_params=PATH`. model/tsubiasref_typ.params, tsubiasref_slow.params and tsubiasref_fast.params hold one set for each corner's process models, and `make model-params` writes them again from the model testbench. A missing file, a missing or unknown name or a garbled line stops the run. The same sources compile in Icarus Verilog (`iverilog -g2012`) and Verilator (`verilator --binary --timing`).
+
+The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors.
+
+Note that the model holds no noise, supply rejection, loop dynamics, trim-step glitch or mismatch. It is compared with the transistors at 27 C and 1.2 V only, and away from there it follows the block simulations' temperature and supply terms. IREF does not depend on its terminal voltage in the model. On transistors the trim testbench holds IREF both into the mirror and at VDD - 0.3 V, and the trimmed error stays under 1.95% in both cases.
+
+## Curves
+
+All curves come from `make plots` (doc/plot_curves.py), which runs `signoff sim` for each testbench and says in each PNG's metadata which run made it.
+
+VREF against temperature at each corner's own supply (drift testbench, word 10000):
+
+![VREF against temperature](vref_temperature.png)
+
+IREF against trim word on transistors and in the model, typical corner, 27 C, 1.2 V (model testbench):
+
+![IREF against trim word](model_iref.png)
+
+Trim step from 10000 to 01111, typical, 1.2 V, 27 C (trim_step testbench):
+
+![Trim step](trim_step_iref.png)
+
+Converter loop gain at words 00000 and 11111, typical, 1.2 V, 27 C (converter_loop testbench):
+
+![Converter loop gain](converter_loop_gain.png)
+
+Start-up after the 10 us supply ramp, typical, 1.2 V, 27 C (function testbench):
+
+![Start-up](startup_vref.png)
+
+VREF after EN rises and after it falls, each corner at its own supply and temperature (enable testbench):
+
+![EN rise and fall](enable_vref.png)
+
+VREF and IREF noise density at each corner (noise testbench). The kit's rppd and rhigh resistors make both thermal and flicker noise in .noise, as one run of a single resistor of each kind at typical showed:
+
+![Noise density](noise_density.png)
+
+The drawn bandgap core (layout/bandgap_core.py, `make png`):
+
+![Bandgap core layout](bandgap_core_layout.png)
