@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the model's parameters from block simulations, then its IREF against the transistors.
+"""Model testbench: the model's parameters from block simulations, then its IREF against the transistors.
 
 signoff runs it once for each corner with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_VDD and SIGNOFF_TEMP set. It prints `name = number` lines, iref_error_pct
@@ -164,10 +164,10 @@ class Bench:
     def log(self, text):
         print(text, file=sys.stderr)
 
-    def run(self, command, name, cwd=None):
+    def run(self, command, name):
         log_path = self.directory / f"{name}.log"
         with open(log_path, "w") as log:
-            result = subprocess.run(command, cwd=cwd or self.directory, stdout=log,
+            result = subprocess.run(command, cwd=self.directory, stdout=log,
                                     stderr=subprocess.STDOUT, text=True)
         text = log_path.read_text()
         if result.returncode != 0:
@@ -213,7 +213,9 @@ class Bench:
             core_running(rows, 2)
             supply_points += [(row[0], row[1]) for row in rows]
         vref, temp1, temp2 = quadratic_about(temperature_points, 27.0)
-        # the supply term is taken at the operating point's temperature
+
+        # The fit is moved onto the simulated point at the operating temperature,
+        # where the model is compared with the transistors.
         at_operating = [v for t, v in temperature_points if math.isclose(t, self.temp, abs_tol=1e-6)]
         if not at_operating:
             raise MeasureError("no bandgap point at the operating temperature")
@@ -270,7 +272,6 @@ class Bench:
                   "-Mdir", str(verilator), *sources], "verilator_compile")
         verilator_text = self.run([str(verilator / f"V{SWEEP_TOP}"), *plusargs], "verilator_run")
         return {"icarus": parse_sweep(icarus_text), "verilator": parse_sweep(verilator_text)}
-
 
 
 def plain_to_template(text):

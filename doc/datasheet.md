@@ -41,7 +41,7 @@ A 1 on a trim pin shorts its segment of the trim resistor, so a higher word give
 |---|---|---|---|
 | Supply VDD | 1.14 | 1.32 | V |
 | Temperature | 0 | 70 | C |
-| IREF terminal voltage | 0.3 | VDD - 0.3 | V |
+| IREF terminal voltage | a cascoded NMOS mirror's input (0.33 V at typical) | VDD - 0.3 | V |
 | VREF load | | 1 | pF, gates only |
 | EN and TRIM edges | 1 | | ns |
 
@@ -92,7 +92,7 @@ In 5 of the 90 trim samples under mismatch the operating point that starts the D
 | Wake time, EN rising to VREF within 1% | each corner at its own supply and temperature | 22.1 | 30.5 | 53.4 | us | sim, enable |
 | Stop time, EN falling to VREF and IREF under 1% | each corner at its own supply and temperature | 5.2 | 7.3 | 9.5 | us | sim, enable |
 
-The supply current with EN high includes what the EN driver delivers. With EN low it is the current into VDD and EN together, and it rises steeply with temperature.
+The supply current with EN high includes what the EN driver delivers. With EN low it is the current into VDD and EN together, and it is lowest at the slow corner (0 C) and highest at the fast corner (70 C).
 
 ### Model
 
@@ -114,7 +114,7 @@ Trim once, at 27 C and 1.2 V, with IREF sunk into its real load:
 2. Compute w = 78 - 62 * IREF(16) / 250 nA, and try the two whole words around it.
 3. Keep the word whose IREF lies nearer 250 nA.
 
-For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench chooses the word the same way from all 32 words on one die, and the error then stays under 1.95% at every corner and end.
+For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench measures all 32 words on one die and keeps the one nearest 250 nA, and the error then stays under 1.95% at every corner and end.
 
 ## Using the model
 
@@ -144,7 +144,7 @@ tsubiasref_model bias_reference (
 
 The parameters come from a file given by the plusarg `+tsubiasref_params=PATH`. model/tsubiasref_typ.params, tsubiasref_slow.params and tsubiasref_fast.params hold one set for each corner's process models, and `make model-params` writes them again from the model testbench. A missing file, a missing or unknown name or a garbled line stops the run. The same sources compile in Icarus Verilog (`iverilog -g2012`) and Verilator (`verilator --binary --timing`).
 
-The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors.
+The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench (benches/enable.sp) at the same corner's models, 27 C and 1.2 V. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors.
 
 Note that the model holds no noise, supply rejection, loop dynamics, trim-step glitch or mismatch. It is compared with the transistors at 27 C and 1.2 V only, and away from there it follows the block simulations' temperature and supply terms. IREF does not depend on its terminal voltage in the model. On transistors the trim testbench holds IREF both into the mirror and at VDD - 0.3 V, and the trimmed error stays under 1.95% in both cases.
 
