@@ -24,16 +24,13 @@ unit-test: gds
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
-# the real-number model's self-checking testbench, in Icarus Verilog and then in Verilator
+# the real-number model's testbenches, in Icarus Verilog and in Verilator
 model-test:
-	mkdir -p build/model/icarus build/model/verilator
-	iverilog -g2012 -Wall -o build/model/icarus/tsubiasref_model_tb.vvp model/tsubiasref_model.sv model/tsubiasref_model_tb.sv
-	vvp -n build/model/icarus/tsubiasref_model_tb.vvp +tsubiasref_params=tests/cases/model_params_typ.txt
-	verilator --binary --timing -j 1 -Wall --top-module tsubiasref_model_tb --Mdir build/model/verilator/model_tb -o tsubiasref_model_tb model/tsubiasref_model.sv model/tsubiasref_model_tb.sv
-	build/model/verilator/model_tb/tsubiasref_model_tb +tsubiasref_params=tests/cases/model_params_typ.txt
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
+	$(PYTHON) -m pytest -q tests/test_model.py
 
 # the model's parameter files for top-level runs, one a corner, as the model testbench writes them
-model-params:
+model-params: gds
 	@for corner in typ slow fast; do \
 	  rm -rf build/model-params/$$corner; \
 	  signoff sim signoff/tsubiasref.toml model --corner $$corner --out build/model-params/$$corner || exit 1; \

@@ -58,8 +58,12 @@ echo "startup_pg_70c_na = $&pg_leak_na"
 
 * A zero-state point anywhere in the sweep, or a short sweep, voids the figure.
 if core_min_ua > 0.9 & points = 72
-  wrdata drift_vref.txt {$cold}.cold_vref v(vref)
   echo "tc_ppm = $&tc_ppm"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata drift_hot.txt v(vref)
+  setplot $cold
+  wrdata drift_cold.txt v(vref)
 else
   echo "core is off in the sweep or the sweep is short, no figure"
 end

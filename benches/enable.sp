@@ -28,9 +28,6 @@ Xsink SINKIN 0 sink
 Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
 Vcore VDD VDDC 0
 
-* The 100 TOhm shunt keeps gmin stepping clear of singular matrices at the resistor
-* strings' inner nodes, as in the trim testbench.
-.option rshunt=1e14
 
 .control
 set wr_singlescale

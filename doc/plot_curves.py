@@ -110,34 +110,13 @@ def corner_label(corners, corner):
 
 # Drift sweeps
 
-def read_drift(path):
-    """VREF against temperature from the drift bench's two sweeps, coldest point first.
-
-    The table holds the sweep from 27 to 0 C in its first two columns and the longer
-    one from 27 to 70 C in the last two, whose extra rows are indented.
-    """
-    cold, hot = [], []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        try:
-            values = [float(value) for value in fields]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-        if len(values) == 4:
-            cold.append(values[:2])
-            hot.append(values[2:])
-        elif len(values) == 2 and len(line) - len(line.lstrip()) > 20:
-            hot.append(values)
-        elif len(values) == 2:
-            cold.append(values)
-        elif values:
-            raise PlotError(f"{path}:{number}: {len(values)} columns")
-    if not all(math.isfinite(value) for point in cold + hot for value in point):
-        raise PlotError(f"{path}: a value is not finite")
-    ends = [cold[0][0], cold[-1][0], hot[0][0], hot[-1][0]] if cold and hot else []
-    if not all(math.isclose(end, expected, abs_tol=1e-6) for end, expected in zip(ends, (27, 0, 27, 70))) \
-            or len(ends) != 4:
-        raise PlotError(f"{path}: the sweeps do not run from 27 C to 0 C and to 70 C")
+def read_drift(run):
+    """VREF against temperature from the drift bench's two sweeps, coldest point first."""
+    cold = measure.read_table(run.file("drift_cold.txt"), 2)
+    hot = measure.read_table(run.file("drift_hot.txt"), 2)
+    ends = [cold[0][0], cold[-1][0], hot[0][0], hot[-1][0]]
+    if not all(math.isclose(end, expected, abs_tol=1e-6) for end, expected in zip(ends, (27, 0, 27, 70))):
+        raise PlotError(f"{run.text()}: the sweeps do not run from 27 C to 0 C and to 70 C")
     points = cold[::-1] + hot[1:]
     return [point[0] for point in points], [point[1] for point in points]
 
@@ -145,7 +124,7 @@ def read_drift(path):
 def draw_drift(runs, corners):
     figure, axes = new_figure(f"VREF against temperature, {', '.join(CORNERS)} corners, word 10000\n{BLOCKS}")
     for run in runs:
-        temperatures, vref = read_drift(run.file("drift_vref.txt"))
+        temperatures, vref = read_drift(run)
         axes.plot(temperatures, [value * 1e3 for value in vref], color=COLORS[run.corner],
                   label=corner_label(corners, run.corner))
     axes.set_xlabel("temperature (C)")

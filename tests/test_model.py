@@ -3,32 +3,26 @@ import functools
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "model" / "tsubiasref_model.sv"
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
 TYPICAL = ROOT / "tests" / "cases" / "model_params_typ.txt"
 BUILD = ROOT / "build" / "model"
-SIMULATORS = ["icarus", "verilator"]
+SIMULATORS = list(model.SIMULATORS)
 NUMBER = r"-?\d\.\d{9}e[-+]\d\d"
 
 
 @functools.cache
 def build(simulator, bench):
-    source = ROOT / "model" / f"{bench}.sv"
-    if simulator == "icarus":
-        image = BUILD / "icarus" / f"{bench}.vvp"
-        image.parent.mkdir(parents=True, exist_ok=True)
-        compile_command = ["iverilog", "-g2012", "-Wall", "-o", str(image), str(MODEL), str(source)]
-        run_command = ["vvp", "-n", str(image)]
-    else:
-        folder = BUILD / "verilator" / bench.removeprefix("tsubiasref_")
-        folder.mkdir(parents=True, exist_ok=True)
-        compile_command = ["verilator", "--binary", "--timing", "-j", "1", "-Wall", "--top-module", bench,
-                           "--Mdir", str(folder), "-o", bench, str(MODEL), str(source)]
-        run_command = [str(folder / bench)]
+    folder = BUILD / simulator / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_command, run_command = model.simulator_commands(simulator, bench, ROOT, folder)
     assert shutil.which(compile_command[0]), f"{compile_command[0]} is not on PATH"
     result = subprocess.run(compile_command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -35,9 +35,6 @@ Cw_x XR 0 3f
 Cw_en EN 0 3f
 Cw_iref IREF 0 3f
 
-* The 100 TOhm shunt keeps gmin stepping clear of singular matrices at the resistor
-* strings' inner nodes, as in the trim testbench.
-.option rshunt=1e14
 .nodeset v(pg)={$VDD-0.48} v(vref)=0.6 v(va)=0.6 v(vb)=0.6 v(xr)=0.6
 
 .control

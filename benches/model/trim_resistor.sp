@@ -21,9 +21,6 @@ Rt0 T0S TRIM0 2k
 
 Xtrim VDD 0 X TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_resistor
 
-* The 100 TOhm shunt keeps gmin stepping clear of singular matrices at the resistor
-* strings' inner nodes, as in the trim testbench.
-.option rshunt=1e14
 
 .control
 set wr_singlescale

@@ -113,7 +113,7 @@ On a fresh machine these commands do all the set-up:
 | `make sim` | the whole reference at typical, 1.2 V and 27 C, printing VREF (vref_mv), IREF (iref_na) and supply current (idd_ua) |
 | `make gds` | draws the bandgap core into build/gds/bandgap_core.gds, which both configurations read |
 | `make test` | the GDS, the unit tests (the model's self-checking testbench in Icarus Verilog and Verilator among them), then `signoff run` whole on each configuration in signoff/ |
-| `make model-test` | the model's self-checking testbench alone, in both simulators |
+| `make model-test` | the model's tests alone (tests/test_model.py), its testbenches in both simulators |
 
 signoff/tsubiasref.toml holds every row of the specification for the whole circuit, and signoff/bandgap_core.toml the drawn core's DRC, LVS, extraction and its drift row.
 
