@@ -9,8 +9,9 @@ PYTHON ?= python3
 all: sim
 
 # the main job: power-up at typical, prints VREF, IREF and supply current
-sim: check-generated
-	signoff sim signoff/tsubiasref.toml function --corner typ --at vdd=1.2 --at temp=27 --out build/sim
+# The core is simulated from its drawn layout, so the GDS comes first.
+sim: check-generated gds
+	signoff sim signoff/tsubiasref.toml function --corner typ --at vdd=1.2 --at temp=27 --samples 0 --out build/sim
 
 # resistor strings typed out from their directives
 generated:

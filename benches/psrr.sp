@@ -1,4 +1,4 @@
-* tsubiasref VREF supply rejection at 100 Hz, word 10000
+* tsubiasref VREF supply rejection at 100 Hz, and VREF and IREF against supply frequency, word 10000
 .include benches/probed.spice
 .include benches/sink.spice
 .include design/bandgap_core.spice
@@ -38,12 +38,23 @@ op
 let core_ua = i(vcore) * 1e6
 echo "core_ua = $&core_ua"
 set core_ua = "$&core_ua"
+set iref_dc = "$&i(viref)"
 ac lin 1 100 100
 let psrr_db = -db(v(vref))
 if $core_ua > 0.9
   echo "psrr_db = $&psrr_db"
 else
   echo "core is off, no figure"
+end
+
+* curves for the datasheet: VREF rejection, and IREF's relative change per volt of VDD
+if $core_ua > 0.9
+  ac dec 10 10 10meg
+  let vref_rejection_db = -db(v(vref))
+  let iref_percent_per_v = mag(i(viref)) / abs($iref_dc) * 100
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr_sweep.txt vref_rejection_db iref_percent_per_v
 end
 .endc
 .end

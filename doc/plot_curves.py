@@ -206,6 +206,27 @@ def draw_converter_loop(run, corners):
     save(figure, "converter_loop_gain.png", [run])
 
 
+# Supply rejection
+
+def draw_supply_rejection(runs, corners):
+    figure, (vref_axes, iref_axes) = new_figure(
+        f"VREF rejection and IREF sensitivity against supply frequency, word 10000, "
+        f"{', '.join(CORNERS)} corners\n{BLOCKS}", columns=2)
+    for run in runs:
+        label = corner_label(corners, run.corner)
+        rows = measure.read_table(run.file("psrr_sweep.txt"), 3)
+        frequencies = [row[0] for row in rows]
+        vref_axes.semilogx(frequencies, [row[1] for row in rows], color=COLORS[run.corner], label=label)
+        iref_axes.loglog(frequencies, [row[2] for row in rows], color=COLORS[run.corner], label=label)
+    vref_axes.set_ylabel("VREF supply rejection (dB)")
+    iref_axes.set_ylabel("IREF change per volt on VDD (%/V)")
+    for axes in (vref_axes, iref_axes):
+        axes.set_xlabel("frequency (Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend()
+    save(figure, "supply_rejection.png", runs)
+
+
 # Noise
 
 def draw_noise(runs, corners):
@@ -274,6 +295,7 @@ def main():
     drift = [Run("drift", name, at_settings(corners[name], ["vdd"])) for name in CORNERS]
     noise = [Run("noise", name) for name in CORNERS]
     enable = [Run("enable", name) for name in CORNERS]
+    psrr = [Run("psrr", name) for name in CORNERS]
     startup = Run("function", "typ", at_settings(typical, ["vdd", "temp"]))
     trim_step = Run("trim_step", "typ", at_settings(typical, ["vdd", "temp"]))
     converter_loop = Run("converter_loop", "typ", at_settings(typical, ["vdd", "temp"]))
@@ -284,6 +306,7 @@ def main():
         (drift, lambda: draw_drift(drift, corners)),
         (noise, lambda: draw_noise(noise, corners)),
         (enable, lambda: draw_enable(enable, corners)),
+        (psrr, lambda: draw_supply_rejection(psrr, corners)),
     ]
     if not args.no_model:
         model = Run("model", "typ")
