@@ -132,8 +132,12 @@ def phase_margin(frequencies, gains):
 
 # Settling after an event
 
-def settling(rows, start, band, final_window):
-    """Settling time to a relative band, and the signed peak deviation in percent."""
+def settling(rows, start, band, final_window, flat=None):
+    """Settling time to a relative band, and the signed peak deviation in percent.
+
+    With flat set, the wave must also stay within flat times the band over the
+    final window, so a plateau that still drifts is an error, not a final value.
+    """
     times = [row[0] for row in rows]
     values = [row[1] for row in rows]
     end = times[-1]
@@ -146,6 +150,9 @@ def settling(rows, start, band, final_window):
     if final == 0:
         raise MeasureError("final value is zero")
     limit = band * abs(final)
+    if flat is not None and max(tail) - min(tail) > flat * limit:
+        raise MeasureError(f"still moving by {100 * (max(tail) - min(tail)) / abs(final):.3g}%"
+                           " over the final window")
     after = [(t, v) for t, v in zip(times, values) if t >= start]
     if abs(after[-1][1] - final) > limit:
         raise MeasureError("still outside the band at the end of the record")
@@ -161,6 +168,27 @@ def settling(rows, start, band, final_window):
     peak = max(after, key=lambda point: abs(point[1] - final))
     peak_pct = 100 * (peak[1] - final) / abs(final)
     return settled_at - start, peak_pct, final
+
+
+def event_records(rows, starts):
+    """The part of the record that belongs to each event, up to the next event.
+
+    Each part keeps the rows from the event before, so the event lies inside it,
+    and its final value is taken just before the next event.
+    """
+    if not starts:
+        raise MeasureError("no event time")
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise MeasureError(f"event times do not rise: {starts}")
+    records = []
+    for k, start in enumerate(starts):
+        low = starts[k - 1] if k else -math.inf
+        high = starts[k + 1] if k + 1 < len(starts) else math.inf
+        part = [row for row in rows if low <= row[0] < high]
+        if len(part) < 3:
+            raise MeasureError(f"only {len(part)} rows around the event at {start:g} s")
+        records.append((part, start))
+    return records
 
 
 # EN rise and fall
@@ -249,14 +277,24 @@ def run_loop(args):
         print_figure(f"pm_deg_{label}", margin)
 
 
+def event_times(text):
+    try:
+        return [float(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of times: {text!r}") from None
+
+
 def run_settle(args):
     rows = read_table(Path(args.dir) / args.file, 2)
-    seconds, peak_pct, final = settling(rows, args.start, args.band, args.window)
-    print_figure(args.name, seconds * 1e6)
-    if args.peak_name:
-        print_figure(args.peak_name, abs(peak_pct))
-        print_figure(args.peak_name + "_signed", peak_pct)
-    print_figure(args.name.rsplit("_", 1)[0] + "_final", final)
+    # measure every event before printing, so a failed one leaves no figure at all
+    results = [settling(part, start, args.band, args.window, args.flat)
+               for part, start in event_records(rows, args.start)]
+    for seconds, peak_pct, final in results:
+        print_figure(args.name, seconds * 1e6)
+        if args.peak_name:
+            print_figure(args.peak_name, abs(peak_pct))
+            print_figure(args.peak_name + "_signed", peak_pct)
+        print_figure(args.name.rsplit("_", 1)[0] + "_final", final)
 
 
 def run_enable(args):
@@ -276,9 +314,13 @@ def main(argv=None):
 
     settle = commands.add_parser("settle", help="settling time and peak of a transient")
     settle.add_argument("--file", required=True)
-    settle.add_argument("--start", type=float, required=True, help="event time in s")
+    settle.add_argument("--start", type=event_times, required=True,
+                        help="event times in s, comma-separated; each event settles before the next")
     settle.add_argument("--band", type=float, default=0.01)
-    settle.add_argument("--window", type=float, required=True, help="final-value window in s")
+    settle.add_argument("--window", type=float, required=True,
+                        help="final-value window in s, at the end of each event's part")
+    settle.add_argument("--flat", type=float,
+                        help="largest spread over the final window, as a share of the band")
     settle.add_argument("--name", required=True)
     settle.add_argument("--peak-name")
     settle.set_defaults(run=run_settle)

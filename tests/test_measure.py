@@ -254,6 +254,67 @@ def test_missing_and_garbled_wave_fail(tmp_path):
     assert result.returncode == 1
 
 
+def two_event_rows(events, stop=200e-6, points=20000):
+    """Plateaus after events at 20 and 120 us, each reached by a decaying exponential.
+
+    events holds (final, amplitude, tau) for each plateau; the record starts on 1.0.
+    """
+    starts = [20e-6, 120e-6]
+    rows = []
+    for k in range(points + 1):
+        t = stop * k / points
+        value = 1.0
+        for start, (final, amplitude, tau) in zip(starts, events):
+            if t >= start:
+                value = final * (1 + amplitude * math.exp(-(t - start) / tau))
+        rows.append([t, value])
+    return rows
+
+
+def run_events(directory, rows, starts="20e-6,120e-6", flat="0.1"):
+    write_table(directory / "wave.txt", ["time", "value"], rows)
+    return subprocess.run(MEASURE + ["--dir", str(directory), "settle", "--file", "wave.txt",
+                                     "--start", starts, "--window", "10e-6", "--flat", flat,
+                                     "--name", "settle_us", "--peak-name", "peak_pct"],
+                          capture_output=True, text=True)
+
+
+def test_two_events_known_answer(tmp_path):
+    result = run_events(tmp_path, two_event_rows([(1.1, -0.5, 2e-6), (0.95, 0.2, 4e-6)]))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_us"] == pytest.approx([2 * math.log(50), 4 * math.log(20)], rel=0.01)
+    assert values["peak_pct"] == pytest.approx([50, 20], rel=0.01)
+    assert values["peak_pct_signed"] == pytest.approx([-50, 20], rel=0.01)
+    # each event settles on its own plateau, taken before the next event
+    assert values["settle_final"] == pytest.approx([1.1, 0.95], rel=1e-4)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.08, -0.03), (-0.03, 0.08)])
+def test_two_events_in_either_order(tmp_path, amplitudes):
+    events = [(1.0, amplitudes[0], 3e-6), (1.0, amplitudes[1], 3e-6)]
+    values = figures(run_events(tmp_path, two_event_rows(events)).stdout)
+    assert values["peak_pct"] == pytest.approx([100 * abs(a) for a in amplitudes], rel=0.01)
+    assert values["settle_us"] == pytest.approx([3 * math.log(100 * abs(a)) for a in amplitudes], rel=0.01)
+
+
+@pytest.mark.parametrize("starts", ["120e-6,20e-6", "20e-6,20e-6", "20e-6,250e-6", "20e-6,x"])
+def test_bad_event_times_fail(tmp_path, starts):
+    result = run_events(tmp_path, two_event_rows([(1.1, -0.5, 2e-6), (0.95, 0.2, 4e-6)]), starts)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout
+
+
+def test_plateau_still_drifting_fails(tmp_path):
+    # 0.46% of drift over the first plateau's final window, inside the 1% band but not flat
+    rows = two_event_rows([(1.1, -0.5, 25e-6), (0.95, 0.2, 4e-6)])
+    assert run_events(tmp_path, rows, flat="1").returncode == 0
+    result = run_events(tmp_path, rows)
+    assert result.returncode == 1
+    assert "still moving" in result.stderr
+    assert "settle_us" not in result.stdout
+
+
 # EN transient
 
 def test_window_mean_known_answer():

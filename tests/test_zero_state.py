@@ -21,6 +21,7 @@ BENCHES = {
     "converter_loop": ("converter_phase_margin", ["--at", "vdd=1.2", "--at", "temp=27"]),
     "bandgap_loop": ("bandgap_phase_margin", ["--at", "vdd=1.2", "--at", "temp=27"]),
     "psrr": ("vref_psrr", []),
+    "supply_step": ("iref_supply_step_peak", ["--at", "temp=27"]),
 }
 
 
