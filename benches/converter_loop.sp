@@ -69,8 +69,9 @@ foreach word 00000 10000 11111
     alter vt0 dc = $supply
   end
 
-  * operating point of the pass device and its gate node
-  * C1 is estimated from the device capacitances on the pass gate, without Cc and wiring.
+  * operating point of the pass device, its gate node and the cascode that Cc feeds
+  * C1 is estimated from the device capacitances on the pass gate, overlaps included,
+  * without wiring. gmc is the conductance into the source of XK2.
   op
   let core = i(vcore)
   if core < 0.9e-6
@@ -78,21 +79,27 @@ foreach word 00000 10000 11111
   end
   let gm2_us = @n.xdut.xconv.xp.nsg13_lv_pmos[gm] * 1e6
   let c1 = @n.xdut.xconv.xp.nsg13_lv_pmos[cgg] + @n.xdut.xconv.xc.nsg13_lv_pmos[cgg]
-  let c1 = c1 + @n.xdut.xconv.xl2.nsg13_lv_pmos[cdd] + @n.xdut.xconv.xn2.nsg13_lv_nmos[cdd]
+  let c1 = c1 + @n.xdut.xconv.xp.nsg13_lv_pmos[cgsol] + @n.xdut.xconv.xp.nsg13_lv_pmos[cgdol]
+  let c1 = c1 + @n.xdut.xconv.xc.nsg13_lv_pmos[cgsol] + @n.xdut.xconv.xc.nsg13_lv_pmos[cgdol]
+  let c1 = c1 + @n.xdut.xconv.xl2.nsg13_lv_pmos[cdd] + @n.xdut.xconv.xk2.nsg13_lv_nmos[cdd]
   let c1_pf = (c1 + @n.xdut.xconv.xen.nsg13_lv_pmos[cdd]) * 1e12
+  let gmc_us = (@n.xdut.xconv.xk2.nsg13_lv_nmos[gm] + @n.xdut.xconv.xk2.nsg13_lv_nmos[gmb]) * 1e6
   let core_ua = core * 1e6
   echo "gm2_us_$word = $&gm2_us"
   echo "c1_pf_$word = $&c1_pf"
+  echo "gmc_us_$word = $&gmc_us"
   echo "core_ua_$word = $&core_ua"
 
   * voltage injection, then current injection
+  * The sweep starts at 0.1 Hz, because the cascoded first stage puts the dominant pole
+  * near 10 Hz at slow and 0 C.
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  ac dec 20 10 100meg
+  ac dec 20 0.1 100meg
   wrdata loop_{$word}_v.txt v(xs) v(x)
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 20 10 100meg
+  ac dec 20 0.1 100meg
   wrdata loop_{$word}_i.txt i(vprobe)
 end
 

@@ -1,6 +1,6 @@
 # tsubiasref
 
-tsubiasref is a 600 mV bandgap voltage reference and a trimmed 250 nA current reference on IHP SG13G2, for the bias network of a wearable biopotential chip. It runs from a 1.14 to 1.32 V rail over 0 to 70 C and draws under 5 uA with IREF included. A current-mode (Banba) bandgap with a 1:8 npn13G2 pair and rhigh resistors makes VREF. A converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim and copies the resulting current out through a PMOS. Its amplifier is a two-stage Miller OTA whose second stage is the pass PMOS, so the unity-gain frequency does not follow the trim resistance, and a series Rz keeps the right-half-plane zero of the 250 nA pass device out of the loop.
+tsubiasref is a 600 mV bandgap voltage reference and a trimmed 250 nA current reference on IHP SG13G2, for the bias network of a wearable biopotential chip. It runs from a 1.14 to 1.32 V rail over 0 to 70 C and draws under 5 uA with IREF included. A current-mode (Banba) bandgap with a 1:8 npn13G2 pair and rhigh resistors makes VREF. A converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim and copies the resulting current out through a PMOS. Its amplifier is a two-stage OTA whose second stage is the pass PMOS, so the unity-gain frequency does not follow the trim resistance. The compensation capacitor runs from X to the source of a cascode in the first stage (indirect compensation), so it leaves the pass gate free to follow VDD on a supply edge and puts no right-half-plane zero in the loop. The pass device and the IREF copy are cascoded at the same drain voltage.
 
 Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_cmim. The IP holds no logic. Trim and enable are pins that drive transistor inverters and switches, so there is no synthesis and no OpenROAD flow. A real-number SystemVerilog model of VREF and IREF (model/) serves the chip's top-level runs, and doc/datasheet.md describes the IP for the designer who integrates it.
 
@@ -11,7 +11,7 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
         ┌────▼────┐   PG ┌──▼───────────────┐  VREF  ┌─────▼─────────────────────┐
         │ startup ├─────►│ bandgap_core     ├───────►│ converter                 ├──► IREF
         └────▲────┘      │ Q1:Q2 = 4:32     │        │ first stage, pass PMOS,   │
-             │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, Cc + Rz        │
+             │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, cascodes, Cc   │
              │           └──┬──────────▲────┘        └─────┬───────▲──────▲──────┘
              │            VA│VB        │PG               X │    XS │      │PG (bias)
              │           ┌──▼──────────┴────┐        ┌─────▼───────┴──────┴──────┐
@@ -90,9 +90,10 @@ Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM t
 | function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct |
 | drift | DC temperature sweeps from 27 C to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
 | trim | one DC sweep through all 32 words at 27 C and 1.2 V, then temperature sweeps from there to each supply and temperature end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V, on the same die | iref_error_pct span_pct |
-| converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111 | pm_deg, with gm2, C1 and the unity-gain frequency |
+| converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111 | pm_deg, with gm2, C1, gmc and the unity-gain frequency |
 | bandgap_loop | loop gain by double injection at PG | pm_deg |
 | trim_step | transient, 10000 to 01111 with 1 ns edges | settle_us peak_pct, with the signed peak |
+| supply_step | transient from an operating point at 1.14 V, supply up to 1.32 V and back with 1 us edges 100 us apart, word 10000 | settle_us peak_pct for IREF after each edge, vref_settle_us vref_peak_pct for VREF |
 | psrr | AC from VDD to VREF at 100 Hz | psrr_db |
 | model | a command (benches/model.py): block simulations for the model's parameters, the whole circuit at all 32 words at 27 C and 1.2 V, then the model at the same words in Icarus Verilog and Verilator | iref_error_pct, with the parameters it measured |
 | enable | EN rising at 20 us and falling at 420 us, word 10000 | wake_us stop_us off_current_na on_current_ua |

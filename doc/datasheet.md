@@ -1,6 +1,6 @@
 # tsubiasref datasheet
 
-tsubiasref is a 600 mV bandgap voltage reference with a trimmed 250 nA current reference, on IHP SG13G2 at 1.2 V. It biases the amplifiers of a wearable biopotential chip and draws 2.6 uA at typical with IREF included. A current-mode (Banba) bandgap makes VREF, and a converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim. A PMOS copy of the resistor current leaves the IP on IREF. The converter's amplifier is a two-stage Miller OTA whose second stage is the pass PMOS, so its phase margin holds at every trim word.
+tsubiasref is a 600 mV bandgap voltage reference with a trimmed 250 nA current reference, on IHP SG13G2 at 1.2 V. It biases the amplifiers of a wearable biopotential chip and draws 2.6 uA at typical with IREF included. A current-mode (Banba) bandgap makes VREF, and a converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim. A PMOS copy of the resistor current leaves the IP on IREF. The converter's amplifier is a two-stage OTA whose second stage is the pass PMOS, so its phase margin holds at every trim word. Its compensation capacitor works into a cascode of the first stage instead of the pass gate, so IREF holds through supply edges.
 
 ## Block diagram
 
@@ -11,7 +11,7 @@ tsubiasref is a 600 mV bandgap voltage reference with a trimmed 250 nA current r
         ┌────▼────┐   PG ┌──▼───────────────┐  VREF  ┌─────▼─────────────────────┐
         │ startup ├─────►│ bandgap_core     ├───────►│ converter                 ├──► IREF
         └────▲────┘      │ Q1:Q2 = 4:32     │        │ first stage, pass PMOS,   │
-             │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, Cc + Rz        │
+             │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, cascodes, Cc   │
              │           └──┬──────────▲────┘        └─────┬───────▲──────▲──────┘
              │            VA│VB        │PG               X │    XS │      │PG (bias)
              │           ┌──▼──────────┴────┐        ┌─────▼───────┴──────┴──────┐
