@@ -22,7 +22,7 @@ XN2 FOLD2 VREF TAIL VSS sg13_lv_nmos w=8u l=2u ng=1 m=1
 * wide for weak inversion, so gm + gmb near I/VT
 XK1 MIRROR CASN FOLD1 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 XK2 GATE CASN FOLD2 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
-* same current density as the pass device
+* VSG within 20 mV of the pass device's, so XL1 and XL2 see nearly equal VSD
 XL1 MIRROR MIRROR VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=1
 XL2 GATE MIRROR VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=1
 
@@ -75,19 +75,20 @@ XCC X FOLD2 cap_cmim w=51.6u l=51.6u m=1
 *   wiring (CW_GATE)                                5 fF
 * Through the load mirror, MIRROR's share off VDD (XK1 drain 3.6 fF and wiring
 * 2 fF) reaches the gate as XL2 current, as if tied to it   5.6 fF
-* XP and XC overlaps go to SP and SC (2 x 14.4 fF), which follow CASP. CASP lags
-* VDD by about 10 fF/gm(XPB) = 24 ns, or 2.4% of a 1 us edge       0.7 fF
+* XP and XC overlaps go to SP and SC (2 x 14.4 fF), which follow CASP. CASP has
+* 10 fF off VDD against gm of XPB, so it lags VDD by 24 ns, 2.4% of a 1 us edge   0.7 fF
 * Sum 15 fF, 0.7% of 2.18 pF, so a 180 mV edge moves VSG by about 1.3 mV and IREF
 * by about 3% before the loop takes over.
 *
 * Second pole
 * Cc works into the source of XK2 instead of the gate, so the gate carries no Cc.
-* The gate pole is gm2 Cc / (C1 (Cc + C2)), with C1 of 1.9 to 2.2 pF, C2 of about
+* The gate pole is gm2 Cc / (C1 (Cc + C2)), with C1 of 1.9 to 2.6 pF, C2 of about
 * 0.4 pF at X (trim string, XPK drain, wiring) and Cc of 4 pF. At 00000 and 70 C,
 * gm2 is 4.3 uS at slow and 5.1 uS at fast, which puts it at 320 and 360 kHz
 * against unity-gain frequencies of 80 and 195 kHz. Cc in series with 1/gmc of XK2
-* (gm + gmb, 2.7 uS) adds a left-half-plane zero near gmc/Cc = 105 kHz. The mirror
-* pole is near 1.4 MHz and the cascode poles at FOLD1, SP and SC are above 10 MHz.
+* (gm + gmb, 2.1 to 3.6 uS) adds a left-half-plane zero at gmc/Cc, 85 to 140 kHz.
+* The mirror pole is near 1.4 MHz and the cascode poles at FOLD1, SP and SC are
+* above 10 MHz.
 
 * wire estimates
 CW_VDD VDD VSS 5f
