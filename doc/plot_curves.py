@@ -185,6 +185,27 @@ def draw_enable(runs, corners):
     save(figure, "enable_vref.png", runs)
 
 
+def draw_supply_step(runs, corners):
+    figure, (iref_axes, vref_axes) = new_figure(
+        f"IREF and VREF through the supply step, 1.14 to 1.32 V at 20 us and back at 120 us, 1 us edges, "
+        f"word 10000\n{', '.join(CORNERS)} corners at their own temperature, {BLOCKS}", rows=2, sharex=True)
+    for run in runs:
+        label = f"{run.corner}, {corners[run.corner]['temp']} C"
+        iref = measure.read_table(run.file("supply_step_iref.txt"), 2)
+        vref = measure.read_table(run.file("supply_step_vref.txt"), 2)
+        iref_axes.plot([row[0] * 1e6 for row in iref], [row[1] * 1e9 for row in iref],
+                       color=COLORS[run.corner], label=label)
+        vref_axes.plot([row[0] * 1e6 for row in vref], [row[1] * 1e3 for row in vref],
+                       color=COLORS[run.corner], label=label)
+    iref_axes.set_ylabel("IREF into the sink (nA)")
+    vref_axes.set_ylabel("VREF (mV)")
+    vref_axes.set_xlabel("time (us)")
+    for axes in (iref_axes, vref_axes):
+        axes.grid(True, alpha=0.3)
+        axes.legend()
+    save(figure, "supply_step.png", runs)
+
+
 # Converter loop
 
 def draw_converter_loop(run, corners):
@@ -296,6 +317,7 @@ def main():
     noise = [Run("noise", name) for name in CORNERS]
     enable = [Run("enable", name) for name in CORNERS]
     psrr = [Run("psrr", name) for name in CORNERS]
+    supply_step = [Run("supply_step", name, at_settings(corners[name], ["temp"])) for name in CORNERS]
     startup = Run("function", "typ", at_settings(typical, ["vdd", "temp"]))
     trim_step = Run("trim_step", "typ", at_settings(typical, ["vdd", "temp"]))
     converter_loop = Run("converter_loop", "typ", at_settings(typical, ["vdd", "temp"]))
@@ -307,6 +329,7 @@ def main():
         (noise, lambda: draw_noise(noise, corners)),
         (enable, lambda: draw_enable(enable, corners)),
         (psrr, lambda: draw_supply_rejection(psrr, corners)),
+        (supply_step, lambda: draw_supply_step(supply_step, corners)),
     ]
     if not args.no_model:
         model = Run("model", "typ")
