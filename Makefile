@@ -47,8 +47,9 @@ test: unit-test signoff
 unit-steps:
 	$(PYTHON) benches/unit_steps.py
 
-# design run outside CI: VREF spread and drift under mismatch by device group at typical
-mismatch-table:
+# design run outside CI: VREF spread and drift under mismatch by device group at typical,
+# then VREF over 100 samples with the core extracted
+mismatch-table: gds
 	$(PYTHON) benches/mismatch_groups.py
 
 # design run outside CI: each block's shortest bench at the crossings of the ranges

@@ -32,7 +32,9 @@ Vcore VDD VDDC 0
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(vsup) i(ven) i(viref) i(vcore)
-tran 0.5u 1m 0 1u uic
+* Steps are held to 0.25 us: at 0.5 to 1 us the extracted core lost convergence in 1 to 9
+* of 30 mismatch samples as the start-up kick released, with 'timestep too small'.
+tran 0.5u 1m 0 0.25u uic
 let core = i(vcore)
 
 * A failed meas keeps the value set before it, and a window past the end of the run

@@ -3,7 +3,8 @@
 
 Each case is a copy of the project under build/mismatch_groups in which the devices
 of some groups get mm_ok=0, run through the drift bench at typical and 1.2 V over
-the fixed-seed samples. The table goes to doc/mismatch.md.
+the fixed-seed samples. A longer run of the function bench on the project itself,
+with the core extracted, follows. The tables go to doc/mismatch.md.
 """
 import argparse
 import re
@@ -25,6 +26,8 @@ GROUPS = {
     "rest": [("startup", r"X"), ("converter", r"X"), ("trim_resistor", r"X")],
 }
 CELLS = ("bandgap_core", "bandgap_amplifier", "startup", "converter", "trim_resistor")
+WHOLE_SAMPLES = 100
+WHOLE_OUT = "build/core-mc100"
 
 
 def instance_lines(text):
@@ -51,6 +54,17 @@ def switch_off(folder, groups_off):
         path.write_text("\n".join(lines) + "\n")
 
 
+def default_solver(folder):
+    """The cases run the core's schematic, on which KLU loses operating points that the
+    default solver finds, so the copy's configuration drops it."""
+    config = folder / "signoff" / "tsubiasref.toml"
+    text = config.read_text()
+    changed = re.sub(r'^(options = ".*?) klu(.*")$', r"\1\2", text, flags=re.M)
+    if changed == text:
+        raise SystemExit("mismatch_groups: no klu option found in the copied configuration")
+    config.write_text(changed)
+
+
 def run_case(work, label, groups_off, samples, jobs):
     case = work / re.sub(r"\W+", "_", label).strip("_")
     if case.exists():
@@ -58,6 +72,7 @@ def run_case(work, label, groups_off, samples, jobs):
     for folder in ("design", "benches", "signoff"):
         shutil.copytree(ROOT / folder, case / folder)
     switch_off(case, groups_off)
+    default_solver(case)
     result = subprocess.run(["signoff", "sim", "signoff/tsubiasref.toml", "drift", "--corner", "typ",
                              "--samples", str(samples), "--at", "vdd=1.2", "-j", str(jobs), "--schematic",
                              "--out", "build/sim"],
@@ -80,6 +95,28 @@ def run_case(work, label, groups_off, samples, jobs):
     return row
 
 
+def whole_circuit_command(samples, jobs):
+    return ["signoff", "sim", "signoff/tsubiasref.toml", "function", "--corner", "typ", "--at", "vdd=1.2",
+            "--at", "temp=27", "--samples", str(samples), "--out", WHOLE_OUT, "-j", str(jobs)]
+
+
+def run_whole_circuit(samples, jobs):
+    """VREF of the function bench over the seeded samples, core extracted, as the own row reads it."""
+    command = whole_circuit_command(samples, jobs)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    vref = []
+    for log in sorted((ROOT / WHOLE_OUT / "spec" / "function").glob("*_sample_*/run.log")):
+        match = re.search(r"^vref_mv = (\S+)", log.read_text(), flags=re.M)
+        if match:
+            vref.append(float(match.group(1)))
+    if len(vref) < 2:
+        raise SystemExit(f"mismatch_groups: the function bench gave {len(vref)} of {samples} samples:\n"
+                         f"{result.stdout}{result.stderr}")
+    mean, sigma = statistics.mean(vref), statistics.stdev(vref)
+    print(f"function: {len(vref)} of {samples} samples, VREF {mean:.1f} sigma {sigma:.2f} mV", flush=True)
+    return " ".join(command), len(vref), mean, sigma
+
+
 def core_summary():
     core = (ROOT / "design" / "bandgap_core.spice").read_text()
     mirror = [line.split() for line in core.splitlines() if re.match(r"XM\S*\s", line)]
@@ -91,7 +128,7 @@ def core_summary():
             f"instances, rhigh unit {unit}")
 
 
-def write_table(rows, samples, command):
+def write_table(rows, samples, command, whole):
     lines = [
         "# Bandgap mismatch by device group",
         "",
@@ -99,7 +136,8 @@ def write_table(rows, samples, command):
         "",
         f"The drift bench runs at typical and 1.2 V over {samples} fixed-seed mismatch samples on",
         "copies of the design in which the devices of some groups have their mismatch switched",
-        "off (mm_ok=0). VREF is read at 27 C, and the drift is the box method over 0 to 70 C.",
+        "off (mm_ok=0), with the core as its schematic and the default solver in place of KLU.",
+        "VREF is read at 27 C, and the drift is the box method over 0 to 70 C.",
         "The seeds are the same in every case, but a device with mm_ok=0 draws no random number,",
         "so the devices after it in the netlist get other draws than in the all-vary case.",
         "Each row is therefore its own estimate, with a sigma known to about 15%, and the shares",
@@ -122,6 +160,20 @@ def write_table(rows, samples, command):
     for label, count, vref_mean, vref_sigma, drift_mean, drift_sigma in rows:
         lines.append(f"| {label} | {count} | {vref_mean:.1f} | {vref_sigma:.2f} | {drift_mean:.1f} | "
                      f"{drift_sigma:.1f} | {drift_mean + 3 * drift_sigma:.1f} |")
+    whole_command, whole_count, whole_mean, whole_sigma = whole
+    lines += [
+        "",
+        "## Whole circuit with the core extracted",
+        "",
+        "The function bench runs the whole circuit with the core extracted from its layout, as the",
+        "own row on VREF under mismatch reads it (582 to 618 mV for the mean minus and plus 3 sigma),",
+        f"over more samples than that row's 30. It was run as `{whole_command}`.",
+        "",
+        "| Samples run | VREF mean (mV) | VREF sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |",
+        "|---|---|---|---|---|",
+        f"| {whole_count} | {whole_mean:.1f} | {whole_sigma:.2f} | {whole_mean - 3 * whole_sigma:.1f} | "
+        f"{whole_mean + 3 * whole_sigma:.1f} |",
+    ]
     TABLE.write_text("\n".join(lines) + "\n")
 
 
@@ -143,10 +195,13 @@ def main():
     cases.append(("none vary", names))
 
     rows = [run_case(work, label, off, args.samples, args.jobs) for label, off in cases]
-    write_table(rows, args.samples, "make mismatch-table")
+    whole = run_whole_circuit(WHOLE_SAMPLES, args.jobs)
+    write_table(rows, args.samples, "make mismatch-table", whole)
 
     # A case with a failed sample keeps its row, but the run fails.
     short = [row[0] for row in rows if row[1] != args.samples]
+    if whole[1] != WHOLE_SAMPLES:
+        short.append("whole circuit")
     if short:
         raise SystemExit(f"mismatch_groups: samples failed in: {', '.join(short)}")
 

@@ -13,8 +13,9 @@ import units  # noqa: E402  the parser of the schematic's '* units' lines
 def schematic_sizes(path):
     """Sizes and counts of the core, read from its schematic so that the drawing follows it.
 
-    LVS compares the MOS sizes and every device count, but not the resistor bodies, so a
-    unit drawn at another length than the schematic's would pass it unseen.
+    The schematic is then the one place for the sizes. LVS would catch a unit drawn at
+    another length too, since it reduces each string to one device with the sum of the
+    units' lengths and compares W and L.
     """
     mirror, npn, strings, res_sizes = [], [], [], set()
     for line in open(path).read().splitlines():
@@ -43,7 +44,7 @@ def schematic_sizes(path):
 # sizes and counts, from design/bandgap_core.spice
 (MIRROR_W, MIRROR_L,        # um, each finger
  MIRROR_FINGERS,            # separate instances for each of M1, M2 and M3
- Q1_COUNT,                  # the middle cells of the npn array; Q2 takes every other cell
+ Q1_COUNT,                  # spread over the middle of the npn array; Q2 takes every other cell
  NPN_COUNT,
  RES_W, RES_L,              # um, the rhigh unit
  STRINGS,                   # name, first net, last net, units
@@ -51,11 +52,18 @@ def schematic_sizes(path):
 
 # layout choices
 MIRROR_DUMMIES = 1      # at each end of the row
-NPN_ROWS = 6
-NPN_COLUMNS = 6
+NPN_ROWS = 9
+NPN_COLUMNS = 16
+# Q1 cells, every other row and every third column, symmetric about the array's centre
+Q1_ROWS = (1, 3, 5, 7)
+Q1_COLUMNS = (3, 6, 9, 12)
 if NPN_ROWS * NPN_COLUMNS != NPN_COUNT:
     raise SystemExit(f"bandgap_core.py: the {NPN_ROWS} by {NPN_COLUMNS} npn array does not hold {NPN_COUNT} npn")
-RES_ROWS = 3
+if len(Q1_ROWS) * len(Q1_COLUMNS) != Q1_COUNT:
+    raise SystemExit(f"bandgap_core.py: {len(Q1_ROWS)} by {len(Q1_COLUMNS)} Q1 cells do not make the schematic's {Q1_COUNT}")
+if 2 * sum(Q1_ROWS) != len(Q1_ROWS) * (NPN_ROWS - 1) or 2 * sum(Q1_COLUMNS) != len(Q1_COLUMNS) * (NPN_COLUMNS - 1):
+    raise SystemExit("bandgap_core.py: the Q1 cells must share the array's centre")
+RES_ROWS = 2
 RES_DUMMIES = 2         # at each end of every row
 
 # pitches and clearances, um
@@ -292,17 +300,14 @@ def draw_resistors(x0, y0):
 
 
 def draw_npn(x0, y0):
-    """The npn array with Q1 in the middle, lower left of its ring at (x0, y0)."""
+    """The npn array with Q1 spread over its middle, lower left of its ring at (x0, y0)."""
     library = db.Layout()
     library.read(NPN_LIBRARY)
     npn = layout.create_cell("npn13G2")
     npn.copy_tree(library.cell("npn13G2"))
     outline = npn.dbbox()
     pitch_x, pitch_y = outline.width(), outline.height()
-    middle = ((NPN_ROWS - 1) / 2, (NPN_COLUMNS - 1) / 2)
-    cells = sorted(((r, c) for r in range(NPN_ROWS) for c in range(NPN_COLUMNS)),
-                   key=lambda rc: ((rc[0] - middle[0]) ** 2 + (rc[1] - middle[1]) ** 2, rc))
-    q1 = set(cells[:Q1_COUNT])
+    q1 = {(r, c) for r in Q1_ROWS for c in Q1_COLUMNS}
 
     inner_x1, inner_y1 = x0 + RING_WIDTH, y0 + RING_WIDTH
     array_x1, array_y1 = inner_x1 + RING_CLEARANCE, inner_y1 + RING_CLEARANCE + 0.6

@@ -63,9 +63,11 @@ def test_no_multiplier_on_own_subcircuits():
                     assert not any(field.lower().startswith("m=") for field in line), line
 
 
-def test_thirty_two_separate_q2_devices():
+def test_npn_pair_is_sixteen_to_one_hundred_twenty_eight_separate_devices():
     _, core = subckt(ROOT / "design" / "bandgap_core.spice", "bandgap_core")
-    q2 = [line for line in core if line[0].upper().startswith("XQ2")]
-    assert len(q2) == 32
-    assert all("npn13G2" in line for line in q2)
-    assert all(not any(field.lower().startswith("m=") and field != "m=1" for field in line) for line in q2)
+    for prefix, count in (("XQ1", 16), ("XQ2", 128)):
+        devices = [line for line in core if line[0].upper().startswith(prefix + "_")]
+        assert len(devices) == count, prefix
+        assert all("npn13G2" in line for line in devices)
+        assert all("Nx=1" in line for line in devices)
+        assert all(not any(field.lower().startswith("m=") for field in line) for line in devices)

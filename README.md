@@ -10,7 +10,7 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
              │              │                              │
         ┌────▼────┐   PG ┌──▼───────────────┐  VREF  ┌─────▼─────────────────────┐
         │ startup ├─────►│ bandgap_core     ├───────►│ converter                 ├──► IREF
-        └────▲────┘      │ Q1:Q2 = 4:32     │        │ first stage, pass PMOS,   │
+        └────▲────┘      │ Q1:Q2 = 16:128   │        │ first stage, pass PMOS,   │
              │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, Cc + Rz        │
              │           └──┬──────────▲────┘        └─────┬───────▲──────▲──────┘
              │            VA│VB        │PG               X │    XS │      │PG (bias)

@@ -1,18 +1,18 @@
 # Layout
 
-Only the bandgap core is drawn. layout/bandgap_core.py places the cells of design/bandgap_core.spice with klayout.db and writes build/gds/bandgap_core.gds, which `make gds` builds and which is never committed. At the sizes below the core is 103.2 by 155.7 um (16,057 um2).
+Only the bandgap core is drawn. layout/bandgap_core.py places the cells of design/bandgap_core.spice with klayout.db and writes build/gds/bandgap_core.gds, which `make gds` builds and which is never committed. At the sizes below the core is 170.2 by 134.4 um (22,863 um2 as signoff measures it).
 
 ![bandgap core](../doc/bandgap_core_layout.png)
 
-The resistor array fills the bottom. Above it runs a bundle of Metal3 lines (VSS, VC, VA, VB, VREF and VDD) that joins the blocks, and above the lines the mirror and the npn array stand side by side. Every block has its own guard ring, and the lines are reached from below and above on Metal4 risers.
+The resistor array fills the bottom in two long rows. Above it runs a bundle of Metal3 lines (VSS, VC, VA, VB, VREF and VDD) that joins the blocks, and above the lines the mirror and the npn array stand side by side. Every block has its own guard ring, and the lines are reached from below and above on Metal4 risers. The npn array is wider than it is tall and the resistor rows are long, so that both match the width of the mirror and the array together. A square 12 by 12 array over three resistor rows would need about 26,900 um2.
 
 ## Matching
 
 The mirror is one row of eight upright PMOS fingers (sg13_lv_pmos from the kit's PCell), in the order dummy, M1, M2, M3, M3, M2, M1, dummy, so that all three devices share a centroid. The fingers stand with their long gates vertical, which keeps the row short. Gates are contacted along the right edge of each finger and joined on Metal2 as PG. The dummies have gate, source and drain on VDD, so LVS drops them. The row sits in an NWell with an N+ tie ring on VDD, inside a P+ ring on VSS.
 
-The npn pair is a 6 by 6 array of the kit's npn13G2 cell from sg13g2_pr.gds (6.7 by 7.1 um), because the kit's npn PCell generators give GDS that the DRC deck refuses. The four Q1 units take the middle 2 by 2 and the 32 Q2 units surround them. In each cell the collector and base bars are joined on Metal1 beside the emitter, and the pair goes to a Metal2 line of its row (VC above the emitters, VA below). The emitters go up to Metal3 columns that end on the guard ring. The cell's own P+ frame comes without contacts, so we contact it and join all frames and the guard ring in one Metal1 mesh on VSS. Every collector contact then has a real tie close by.
+The npn pair is a 9 by 16 array of the kit's npn13G2 cell from sg13g2_pr.gds (6.7 by 7.1 um), because the kit's npn PCell generators give GDS that the DRC deck refuses. The 16 Q1 units sit in rows 1, 3, 5 and 7 and columns 3, 6, 9 and 12 (counted from 0), which is symmetric about the array's centre in both directions, so Q1 and Q2 share a centroid. Every Q1 unit has Q2 units on all four sides, and the 128 Q2 units fill the rest. In each cell the collector and base bars are joined on Metal1 beside the emitter, and the pair goes to a Metal2 line of its row (VC above the emitters, VA below). The emitters go up to Metal3 columns that end on the guard ring. The cell's own P+ frame comes without contacts, so we contact it and join all frames and the guard ring in one Metal1 mesh on VSS. Every collector contact then has a real tie close by.
 
-The 176 rhigh units of R1 to R4 (b=0) share one array of three rows with two dummies or more at each end of every row. The units are not grouped by string. They follow one sequence in which each string is spread evenly over the whole length (B C D B C B C D B C A D B C ..., where A, B, C and D are units of R1 to R4), folded into the rows back and forth. Each string's centroid then lies within half a unit pitch of the array's centre, so a linear gradient moves R1 to R4 alike and their ratios hold. Neighbouring units overlap in their implant and salicide-block layers at a pitch of RES_W plus 0.3 um, since a small gap between those layers would break pSD.b, EXTB.b and Sal.b. Units are joined in series on Metal2 tracks, one per string above and below each row, and a string turns to the next row on Metal3 at the row's end. The dummies have both ends on the guard ring, so LVS drops them.
+The 213 rhigh units of R1 to R4 (b=0) share one array of two rows with two dummies or more at each end of every row. The units are not grouped by string. They follow one sequence in which each string is spread evenly over the whole length (B C D B C B C D B C D A B C ..., where A, B, C and D are units of R1 to R4), folded into the rows back and forth. Each string's centroid then lies within one unit pitch of the array's centre (R1, with nine units, is the farthest at 0.9 pitch), so a linear gradient moves R1 to R4 nearly alike and their ratios hold. Neighbouring units overlap in their implant and salicide-block layers at a pitch of RES_W plus 0.3 um, since a small gap between those layers would break pSD.b, EXTB.b and Sal.b. Units are joined in series on Metal2 tracks, one per string above and below each row, and a string turns to the next row on Metal3 at the row's end. The dummies have both ends on the guard ring, so LVS drops them.
 
 ## Ports
 
@@ -42,15 +42,16 @@ Note that the deck's LU.b flags an N+ area only when no part of it comes within 
 
 ## Sizes
 
-The script reads the sizes and counts of the devices from design/bandgap_core.spice (the mirror PMOS lines, the npn lines and the `* units` lines, through design/units.py's parser), so a change of the schematic's sizes needs no change here. LVS compares the MOS sizes and every device count, but not the resistor bodies, which is why the rhigh unit's width and length are read rather than typed again. The layout's own choices are constants at the top of the script:
+The script reads the sizes and counts of the devices from design/bandgap_core.spice (the mirror PMOS lines, the npn lines and the `* units` lines, through design/units.py's parser), so the schematic is the one place for them and a change of its sizes needs no change here. LVS compares the MOS sizes, every device count and the resistors' W and L. It reduces a string of units in series to one device whose L is the sum of the units' lengths, so a unit drawn at another length fails it (one of eight R1 units drawn 10% short failed as L 187.79 against 190.16). The layout's own choices are constants at the top of the script:
 
 | Constant | Now | Meaning |
 |---|---|---|
 | MIRROR_DUMMIES | 1 | dummies at each end of the mirror row |
-| NPN_ROWS, NPN_COLUMNS | 6, 6 | the npn array, which must hold every npn of the schematic (3 by 3 for one Q1, 3 by 6 for two) |
-| RES_ROWS, RES_DUMMIES | 3, 2 | rows of the resistor array and dummies at each end of a row |
+| NPN_ROWS, NPN_COLUMNS | 9, 16 | the npn array, which must hold every npn of the schematic |
+| Q1_ROWS, Q1_COLUMNS | 1 3 5 7, 3 6 9 12 | the Q1 cells, which must make the schematic's Q1 count and share the array's centre |
+| RES_ROWS, RES_DUMMIES | 2, 2 | rows of the resistor array and dummies at each end of a row |
 
-Read from the schematic now: mirror fingers of 4 by 24 um, two of each of M1, M2 and M3; Q1 four units in the middle of the array and Q2 the other 32; the rhigh unit 1 by 23.77 um; R1 8, R2 65, R3 65 and R4 38 units. The script stops with a message when the mirror branches differ in fingers, when the units or fingers differ in size, or when the npn array does not match the schematic's count.
+Read from the schematic now: mirror fingers of 4 by 24 um, two of each of M1, M2 and M3; Q1 16 units and Q2 128; the rhigh unit 1 by 18 um; R1 9, R2 79, R3 79 and R4 46 units. The script stops with a message when the mirror branches differ in fingers, when the units or fingers differ in size, when the npn array does not match the schematic's count, or when the Q1 cells do not match the Q1 count or the array's centre.
 
 ## Build and check
 
@@ -62,6 +63,6 @@ Read from the schematic now: mirror fingers of 4 by 24 um, two of each of M1, M2
 | `signoff run signoff/bandgap_core.toml --only drc,lvs` | the kit's DRC and LVS |
 | `signoff run signoff/bandgap_core.toml` | also extraction and the drift row with the core extracted |
 
-The four Q1 units share all their nets, so the extracted netlist cannot give them the schematic's names. A testbench that probes @q.xdut.xcore.xq1... finds nothing on the extracted core, and has to read the core current some other way.
+The 16 Q1 units share all their nets, so the extracted netlist cannot give them the schematic's names. A testbench that probes @q.xdut.xcore.xq1... finds nothing on the extracted core, and has to read the core current some other way.
 
 The planted fault tests/faults/fault_core_rhigh_unit.patch stops the script's interleaving loop one unit early, which leaves one string a unit short. LVS must fail on the GDS it makes.
