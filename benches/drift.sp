@@ -32,7 +32,10 @@ Vpgs PGS PG 0
 Vxs X XS 0
 
 * Without a guess the operating point can fail to converge, so the main nets get one.
+* The OTA's inner nets and the Q2 node are guessed too: with 144 npn in the extracted
+* core, KLU lost the first point of some sweeps without them.
 .nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
+.nodeset v(xdut.xamp.tail)=0.42 v(xdut.xamp.load)={vdd-0.51} v(xdut.xamp.bias)=0.25 v(xdut.xcore.vc)=0.49
 
 .control
 * Both halves start at 27 C and step outwards, so every point starts from the

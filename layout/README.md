@@ -4,7 +4,7 @@ Only the bandgap core is drawn. layout/bandgap_core.py places the cells of desig
 
 ![bandgap core](../doc/bandgap_core_layout.png)
 
-The resistor array fills the bottom in two long rows. Above it runs a bundle of Metal3 lines (VSS, VC, VA, VB, VREF and VDD) that joins the blocks, and above the lines the mirror and the npn array stand side by side. Every block has its own guard ring, and the lines are reached from below and above on Metal4 risers. The npn array is wider than it is tall and the resistor rows are long, so that both match the width of the mirror and the array together. A square 12 by 12 array over three resistor rows would need about 26,900 um2.
+The resistor array fills the bottom in two long rows. Above it runs a bundle of Metal3 lines (VSS, VC, VA, VB, VREF and VDD) that joins the blocks, and above the lines the mirror and the npn array stand side by side. Every block has its own guard ring, and the lines are reached from below and above on Metal4 risers. The npn array is wider than it is tall and the resistor rows are long, so that both match the width of the mirror and the array together. A square 12 by 12 array would stand taller than the mirror by about 44 um and make the core about 26,000 um2, more than the 25,000 um2 it may take.
 
 ## Matching
 
@@ -51,7 +51,7 @@ The script reads the sizes and counts of the devices from design/bandgap_core.sp
 | Q1_ROWS, Q1_COLUMNS | 1 3 5 7, 3 6 9 12 | the Q1 cells, which must make the schematic's Q1 count and share the array's centre |
 | RES_ROWS, RES_DUMMIES | 2, 2 | rows of the resistor array and dummies at each end of a row |
 
-Read from the schematic now: mirror fingers of 4 by 24 um, two of each of M1, M2 and M3; Q1 16 units and Q2 128; the rhigh unit 1 by 18 um; R1 9, R2 79, R3 79 and R4 46 units. The script stops with a message when the mirror branches differ in fingers, when the units or fingers differ in size, when the npn array does not match the schematic's count, or when the Q1 cells do not match the Q1 count or the array's centre.
+Read from the schematic now: mirror fingers of 4 by 24 um, two of each of M1, M2 and M3; Q1 16 units and Q2 128; the rhigh unit 1 by 20 um; R1 9, R2 79, R3 79 and R4 46 units. The script stops with a message when the mirror branches differ in fingers, when the units or fingers differ in size, when the npn array does not match the schematic's count, or when the Q1 cells do not match the Q1 count or the array's centre.
 
 ## Build and check
 
