@@ -1,6 +1,6 @@
 # Layout
 
-Only the bandgap core is drawn. layout/bandgap_core.py places the cells of design/bandgap_core.spice with klayout.db and writes build/gds/bandgap_core.gds, which `make gds` builds and which is never committed. At the sizes below the core is 170.2 by 134.4 um (22,863 um2 as signoff measures it).
+Only the bandgap core is drawn. layout/bandgap_core.py places the cells of design/bandgap_core.spice with klayout.db and writes build/gds/bandgap_core.gds, which `make gds` builds and which is never committed. At the sizes below the core is 170.2 by 138.4 um (23,543 um2 as signoff measures it).
 
 ![bandgap core](../doc/bandgap_core_layout.png)
 
