@@ -8,11 +8,13 @@
 .include design/trim_resistor.spice
 
 * supply and pins
-Vsup SUP 0 {vdd}
+* The supply, EN and TRIM4 rise over 10 us in the power-up that finds the operating
+* point, and stay at VDD in the DC sweeps.
+Vsup SUP 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 Rsup SUP VDD 10
-Ven ENS 0 {vdd}
+Ven ENS 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 Ren ENS EN 2k
-Vt4 T4S 0 {vdd}
+Vt4 T4S 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 Rt4 T4S TRIM4 2k
 Rt3 0 TRIM3 2k
 Rt2 0 TRIM2 2k
@@ -31,10 +33,73 @@ Vpga PGA PG 0
 Vpgs PGS PG 0
 Vxs X XS 0
 
-* Without a guess the operating point can fail to converge, so the main nets get one.
-.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
+* operating point guesses
+* The control section sets these from the power-up before the sweeps; the values here
+* are never used. HOLD, between two PMOS that are both off, settles over milliseconds
+* and is left out.
+.param g_vref=0 g_x=0 g_pg=0 g_va=0 g_vb=0 g_iref=0
++ g_sink_cas=0 g_sink_bmid=0 g_sink_mid=0 g_sink_omid=0
++ g_detect=0 g_diode=0 g_kick=0 g_mirror=0
++ g_gate0=0 g_gate1=0 g_gate2=0 g_gate3=0 g_gate4=0
++ g_trim0_b=0 g_trim1_b=0 g_trim2_b=0 g_trim3_b=0 g_trim4_b=0
++ g_vdrv=0 g_t16=0 g_t8=0 g_t4=0 g_t2=0 g_t1=0
++ g_conv_bias=0 g_conv_gate=0 g_conv_mirror=0 g_stack1=0 g_stack2=0 g_stack3=0
++ g_conv_tail=0 g_zero=0 g_amp_bias=0 g_amp_load=0 g_amp_tail=0
+.nodeset v(vref)={g_vref} v(x)={g_x} v(pg)={g_pg} v(xdut.va)={g_va} v(xdut.vb)={g_vb}
++ v(iref)={g_iref} v(xsink.cas)={g_sink_cas} v(xsink.bmid)={g_sink_bmid}
++ v(xsink.mid)={g_sink_mid} v(xsink.omid)={g_sink_omid}
++ v(xdut.xstart.detect)={g_detect} v(xdut.xstart.diode)={g_diode}
++ v(xdut.xstart.kick)={g_kick} v(xdut.xstart.mirror)={g_mirror}
++ v(xdut.xtrim.gate0)={g_gate0} v(xdut.xtrim.gate1)={g_gate1} v(xdut.xtrim.gate2)={g_gate2}
++ v(xdut.xtrim.gate3)={g_gate3} v(xdut.xtrim.gate4)={g_gate4}
++ v(xdut.xtrim.trim0_b)={g_trim0_b} v(xdut.xtrim.trim1_b)={g_trim1_b}
++ v(xdut.xtrim.trim2_b)={g_trim2_b} v(xdut.xtrim.trim3_b)={g_trim3_b}
++ v(xdut.xtrim.trim4_b)={g_trim4_b} v(xdut.xtrim.vdrv)={g_vdrv}
++ v(xdut.xtrim.t16)={g_t16} v(xdut.xtrim.t8)={g_t8} v(xdut.xtrim.t4)={g_t4}
++ v(xdut.xtrim.t2)={g_t2} v(xdut.xtrim.t1)={g_t1}
++ v(xdut.xconv.bias)={g_conv_bias} v(xdut.xconv.gate)={g_conv_gate}
++ v(xdut.xconv.mirror)={g_conv_mirror} v(xdut.xconv.stack1)={g_stack1}
++ v(xdut.xconv.stack2)={g_stack2} v(xdut.xconv.stack3)={g_stack3}
++ v(xdut.xconv.tail)={g_conv_tail} v(xdut.xconv.zero)={g_zero}
++ v(xdut.xamp.bias)={g_amp_bias} v(xdut.xamp.load)={g_amp_load} v(xdut.xamp.tail)={g_amp_tail}
 
 .control
+* operating point at 27 C from a power-up
+* The first point of a DC sweep is a fresh operating point, which ngspice's gmin
+* stepping does not find for every sample of this netlist. A power-up transient
+* (with the default solver, which does not stall on it as KLU can) reaches it
+* instead. Its end values become the guesses, and the reset circuit starts the
+* sweeps from them.
+set guesses = ( vref g_vref x g_x pg g_pg xdut.va g_va xdut.vb g_vb iref g_iref
++ xsink.cas g_sink_cas xsink.bmid g_sink_bmid xsink.mid g_sink_mid xsink.omid g_sink_omid
++ xdut.xstart.detect g_detect xdut.xstart.diode g_diode
++ xdut.xstart.kick g_kick xdut.xstart.mirror g_mirror
++ xdut.xtrim.gate0 g_gate0 xdut.xtrim.gate1 g_gate1 xdut.xtrim.gate2 g_gate2
++ xdut.xtrim.gate3 g_gate3 xdut.xtrim.gate4 g_gate4
++ xdut.xtrim.trim0_b g_trim0_b xdut.xtrim.trim1_b g_trim1_b xdut.xtrim.trim2_b g_trim2_b
++ xdut.xtrim.trim3_b g_trim3_b xdut.xtrim.trim4_b g_trim4_b xdut.xtrim.vdrv g_vdrv
++ xdut.xtrim.t16 g_t16 xdut.xtrim.t8 g_t8 xdut.xtrim.t4 g_t4 xdut.xtrim.t2 g_t2
++ xdut.xtrim.t1 g_t1 xdut.xconv.bias g_conv_bias xdut.xconv.gate g_conv_gate
++ xdut.xconv.mirror g_conv_mirror xdut.xconv.stack1 g_stack1 xdut.xconv.stack2 g_stack2
++ xdut.xconv.stack3 g_stack3 xdut.xconv.tail g_conv_tail xdut.xconv.zero g_zero
++ xdut.xamp.bias g_amp_bias xdut.xamp.load g_amp_load xdut.xamp.tail g_amp_tail )
+option temp = 27
+option sparse
+tran 0.5u 200u 0 1u uic
+let last = length(time) - 1
+set pending = 0
+foreach word $guesses
+  if $pending = 0
+    let guess = v($word)[last]
+    set pending = 1
+  else
+    alterparam $word = $&guess
+    set pending = 0
+  end
+end
+reset
+option klu
+
 * Both halves start at 27 C and step outwards, so every point starts from the
 * solution before it.
 dc temp 27 0 -1

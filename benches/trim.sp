@@ -8,16 +8,17 @@
 .include design/trim_resistor.spice
 
 * supply and pins
-* The pins follow the supply, and VCODE holds the trim word as a number (0 to 31),
-* so one alter sets the whole word. The supply runs from 1.2 V at 27 C to VEND at
-* TEND along a temperature sweep, so each supply and temperature end is reached
-* from the 27 C, 1.2 V solution in small steps.
-Vcode CODE 0 0
-Vend VEND 0 1.2
-Vtend TEND 0 70
-Bsup SUP 0 V = 1.2 + (v(vend) - 1.2) * (temper - 27) / (v(tend) - 27)
+* Each figure comes from a transient that powers the die up, as in use, and then holds
+* each word, load and supply until IREF has settled. No run needs a DC operating point,
+* which ngspice's gmin stepping does not find for every sample of this netlist.
+* The supply rises over 10 us to LEVEL, which the control section steps during a run.
+* VCODE holds the trim word as a number (0 to 31), so one source sets the whole word.
+Vramp RAMP 0 pwl(0 0 1u 0 11u 1)
+Vlevel LEVEL 0 1.2
+Bsup SUP 0 V = v(ramp) * v(level)
 Rsup SUP VDD 10
 Ben ENS 0 V = v(sup)
+Vcode CODE 0 0
 Bt4 T4S 0 V = v(sup) * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
 Bt3 T3S 0 V = v(sup) * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
 Bt2 T2S 0 V = v(sup) * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
@@ -31,115 +32,191 @@ Rt1 T1S TRIM1 2k
 Rt0 T0S TRIM0 2k
 
 * loads
-* One die serves both cases: IREF goes into the cascoded sink, or is held at
-* VDD - 0.3 V once Rtop drops from 1 TOhm to 1 Ohm. The sink then draws its current
-* from Btop, and Viref still reads the copy's output alone.
+* One die serves both cases: IREF goes into the cascoded sink through 1 TOhm to
+* VDD - 0.3 V (HELD at 0), or is held there through 1 Ohm (HELD at 1). The sink then
+* draws its current from the hold, and Viref still reads the copy's output alone.
+* The conductance moves by decades, so a switch over 20 us is gradual.
 Cvref VREF 0 1p
 Viref IREF LOAD 0
 Rsink LOAD SINKIN 1
 Xsink SINKIN 0 sink
-Rtop LOAD TOP 1e12
-Btop TOP 0 V = v(sup) - 0.3
+Vheld HELD 0 0
+Bhold LOAD 0 I = pow(10, 12 * v(held) - 12) * (v(load) - v(sup) + 0.3)
 
 .csparam corner_vdd = {vdd}
 
 Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
 Vcore VDD VDDC 0
 
-* Without a guess the operating point can fail to converge, so VREF, VA, VB and X
-* get one. PG gets none, because it follows the supply, which the testbench moves.
-* A 100 TOhm shunt on every node keeps gmin stepping clear of singular matrices at
-* the resistor strings' inner nodes, and it moves IREF by under 0.01%.
-.option rshunt=1e14
-.nodeset v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
-
 .control
 set target = 250e-9
 set core_off = 0
+set unsettled = 0
+save i(viref) i(vcore) v(x) v(sup)
+
+* The default solver, because with KLU one power-up in 90 samples stopped with
+* 'timestep too small' in an npn13G2, which the default solver runs through.
+option sparse
+
+* timing
+* The core starts within 60 us at the slow end, so 150 us after the supply starts
+* every run is settled. A word step settles to 1% in under 2 us, so a word is held
+* for 20 us. A load or supply change gets 60 us, of which the change itself takes
+* the first 20 us. Each reading is compared with one 5 us earlier, and a difference
+* above 1e-4 of the target voids the figures.
+let t_step = 0.2e-6
+let t_up = 150e-6
+let t_word = 20e-6
+let t_case = 60e-6
+let t_check = 5e-6
+let k_up = floor(t_up / t_step + 0.5)
+let k_check = floor(t_check / t_step + 0.5)
 
 * word search at 27 C and 1.2 V into the sink
-* One DC sweep steps VCODE through all 32 words, each from the solution of the word
-* before, which costs less than a fresh operating point for each word of a search.
+* One run steps VCODE through all 32 words and reads IREF at the end of each word.
+let t_end = t_up + 32 * t_word
+set steps = ( 0 0 )
+let word = 0
+while word < 31
+  let t_change = t_up + (word + 1) * t_word
+  let t_next = t_change + 0.1e-6
+  let next = word + 1
+  set steps = ( $steps "$&t_change" "$&word" "$&t_next" "$&next" )
+  let word = word + 1
+end
+alter @vcode[pwl] = [ $steps ]
 option temp = 27
-dc vcode 0 31 1
-let core_min = vecmin(i(vcore))
+tran $&t_step $&t_end 0 1u uic
+linearize
+let k_end = floor(t_end / t_step + 0.5)
+let core_min = vecmin(i(vcore)[k_up, k_end])
 if core_min < 0.9e-6
   set core_off = 1
 end
-if length(i(viref)) <> 32
+if length(time) < k_end + 1
   set core_off = 1
 end
-let error_words = abs(i(viref) - $target)
-let code = 0
-let word = 1
+let best = 0
+let best_error = 1
+let word = 0
 while word < 32
-  if error_words[word] < error_words[code]
-    let code = word
+  let k = floor((t_up + (word + 1) * t_word - 0.5e-6) / t_step + 0.5)
+  let k_early = k - k_check
+  let iref_word = i(viref)[k]
+  if abs(iref_word - i(viref)[k_early]) > 1e-4 * $target
+    set unsettled = 1
+    echo "word $&word has not settled"
+  end
+  let error = abs(iref_word - $target) / $target
+  if error < best_error
+    let best = word
+    let best_error = error
+  end
+  * span from the resistance at words 00000, 10000 and 11111
+  * The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
+  if word = 0
+    let rx_low = v(x)[k] / iref_word
+  end
+  if word = 16
+    let rx_mid = v(x)[k] / iref_word
+  end
+  if word = 31
+    let rx_high = v(x)[k] / iref_word
   end
   let word = word + 1
 end
-set code = "$&code"
-let iref_chosen = i(viref)[$code]
-echo "chosen word $code: iref $&iref_chosen A, core min $&core_min A"
-
-* span from the resistance at words 00000, 10000 and 11111
-* The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
-let rx = v(x) / i(viref)
-let span_up = (rx[0] / rx[16] - 1) * 100
-let span_down = (1 - rx[31] / rx[16]) * 100
+set code = "$&best"
+let best_pct = best_error * 100
+echo "chosen word $code: error $&best_pct %, core min $&core_min A"
+let span_up = (rx_low / rx_mid - 1) * 100
+let span_down = (1 - rx_high / rx_mid) * 100
 set span_up = "$&span_up"
 set span_down = "$&span_down"
 
-* chosen word at the supply and temperature ends, into the sink (load 0), then held
-* at VDD - 0.3 V (load 1)
+* chosen word at the supply and temperature ends, into the sink (load 0) and held at
+* VDD - 0.3 V (load 1)
 * The corner's own supply joins the two ends where it lies between them (typical).
+* Each run powers up at the first supply, and the loads alternate so that every
+* change moves one thing.
 set corner_vdd = "$&corner_vdd"
 set supplies = ( 1.14 1.32 )
 if $corner_vdd > 1.15 & $corner_vdd < 1.31
   set supplies = ( 1.14 $corner_vdd 1.32 )
 end
-alter vcode dc = $code
+alter @vcode[pwl] = [ 0 $code ]
 set errors = ( )
-foreach load 0 1
-  if $load = 1
-    alter rtop = 1
-  end
+foreach celsius 0 70
+  set levels = ( )
+  set holds = ( 0 0 )
+  set reads = ( )
+  set loads = ( )
+  let held = 0
+  let t_change = t_up
   foreach supply $supplies
-    alter vend dc = $supply
-    foreach celsius 0 70
-      alter vtend dc = $celsius
-      option temp = $celsius
-      if $celsius = 0
-        dc temp 27 0 -3.375
-      else
-        dc temp 27 70 5.375
-      end
-      let points = 9
-      let core = i(vcore)
-      let core_min = vecmin(core)
-      if core_min < 0.9e-6
-        set core_off = 1
-      end
-      if length(core) <> points
-        set core_off = 1
-      end
-      let end_supply = v(sup)[points - 1]
-      let error = abs(i(viref)[points - 1] - $target) / $target * 100
-      echo "load $load at $&end_supply V and $celsius C: error $&error %, core min $&core_min A"
-      set errors = ( $errors "$&error" )
+    if $#levels = 0
+      set levels = ( 0 $supply )
+      let t_read = t_up - 0.5e-6
+    else
+      let t_ramp = t_change + 20e-6
+      set levels = ( $levels "$&t_change" "$&level" "$&t_ramp" $supply )
+      let t_read = t_change + t_case - 0.5e-6
+      let t_change = t_change + t_case
     end
+    let level = $supply
+    set reads = ( $reads "$&t_read" )
+    set loads = ( $loads "$&held" )
+    let t_switch = t_change + 20e-6
+    let other = 1 - held
+    set holds = ( $holds "$&t_change" "$&held" "$&t_switch" "$&other" )
+    let held = other
+    let t_read = t_change + t_case - 0.5e-6
+    let t_change = t_change + t_case
+    set reads = ( $reads "$&t_read" )
+    set loads = ( $loads "$&held" )
+  end
+  let t_end = t_change
+  alter @vlevel[pwl] = [ $levels ]
+  alter @vheld[pwl] = [ $holds ]
+  option temp = $celsius
+  tran $&t_step $&t_end 0 1u uic
+  linearize
+  let k_end = floor(t_end / t_step + 0.5)
+  let core_min = vecmin(i(vcore)[k_up, k_end])
+  if core_min < 0.9e-6
+    set core_off = 1
+  end
+  if length(time) < k_end + 1
+    set core_off = 1
+  end
+  foreach t_read $reads
+    let k = floor($t_read / t_step + 0.5)
+    let k_early = k - k_check
+    let iref_case = i(viref)[k]
+    if abs(iref_case - i(viref)[k_early]) > 1e-4 * $target
+      set unsettled = 1
+      echo "IREF has not settled at $t_read s"
+    end
+    let supply = v(sup)[k]
+    let error = abs(iref_case - $target) / $target * 100
+    echo "load $loads[1] at $&supply V and $celsius C: error $&error %, core min $&core_min A"
+    set errors = ( $errors "$&error" )
+    shift loads
   end
 end
 
-* A zero-state point anywhere voids every figure.
-if $core_off = 0
-  echo "span_pct = $span_up"
-  echo "span_pct = $span_down"
-  foreach error $errors
-    echo "iref_error_pct = $error"
-  end
-else
+* A zero-state or unsettled reading anywhere voids every figure.
+if $core_off = 1
   echo "core is off at some point, no figures"
+else
+  if $unsettled = 1
+    echo "IREF has not settled at some reading, no figures"
+  else
+    echo "span_pct = $span_up"
+    echo "span_pct = $span_down"
+    foreach error $errors
+      echo "iref_error_pct = $error"
+    end
+  end
 end
 .endc
 .end

@@ -60,5 +60,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - M4
      - Operating point under mismatch. Slow sample 19 lost its operating point at 1.32 V and 0 C after the 1.14 V points. Gmin and source stepping failed with singular matrices at rhigh string nodes, and ngspice fell back to a transient operating point that was still running after 10 minutes, which in CI is a time-out.
      - high
-     - A failed operating point now stops the run at once (``optran 1 1 1 0 0 0`` in both configurations). The trim testbench reaches every supply and temperature end by a temperature sweep from 27 C and 1.2 V with the supply moving along it, so each point starts from the one before, and the drift testbench sweeps outwards from 27 C. The word search is one DC sweep through all 32 words. Only the first point of each sweep is a fresh operating point, and with the core extracted that point still fails in 5 of 90 trim samples (3 at slow, 2 at fast) and 1 of 30 drift samples. Those runs stop at once, and the rows they feed stand in the pending list.
-     - trim over 30 samples at every corner and drift over 30 samples at typical, in CI (own row iref_trimmed_mismatch, pending). Every nominal run converges.
+     - A failed operating point now stops the run at once (``optran 1 1 1 0 0 0`` in both configurations). The trim testbench reaches every supply and temperature end by a temperature sweep from 27 C and 1.2 V with the supply moving along it, so each point starts from the one before, and the drift testbench sweeps outwards from 27 C. The word search was one DC sweep through all 32 words. With the core extracted the first point of each sweep, a fresh operating point, still failed in 5 of 90 trim samples (3 at slow, 2 at fast) and 1 of 30 drift samples, because gmin stepping on this netlist meets neighbouring solutions and stalls. The trim testbench now measures in power-up transients and takes no DC operating point, and the drift testbench takes its operating point at 27 C from a power-up and sweeps outwards from it. Every sample of both runs.
+     - trim over 30 samples at every corner and drift over 30 samples at typical, in CI (own row iref_trimmed_mismatch, met). Every nominal run converges.

@@ -59,9 +59,9 @@ The project adds three rows of its own to the same configuration:
 |---|---|---|---|
 | VREF overshoot after the supply ramp (startup_peak) | at most 10% | 6.75% | function, typ at 1.32 V and 0 C |
 | VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 579.0 to 624.7 mV, unmet | function, typ, 30 seeded samples |
-| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 2.78%, with 5 of 90 samples not run | trim, every corner, 30 seeded samples |
+| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 2.78% | trim, every corner, 30 seeded samples |
 
-Three rows stay in signoff/pending with their reasons. VREF spreads by about 7.2 mV one sigma under mismatch, and most of it comes from the npn pair, whose instances the kit draws with a 10% area sigma each (doc/mismatch.md has the share of each device group). The same pair sets the drift spread, which meets the stretch row on the core's schematic (98.6 ppm/C in the mismatch table's run) but not with the core extracted (114.2 ppm/C). In 5 of the 90 trim samples the fresh operating point that starts a DC sweep is not found with the core extracted, and those runs stop at once. doc/failures.md records the attempts on each.
+Two rows stay in signoff/pending with their reasons. VREF spreads by about 7.2 mV one sigma under mismatch, and most of it comes from the npn pair, whose instances the kit draws with a 10% area sigma each (doc/mismatch.md has the share of each device group). The same pair sets the drift spread, which meets the stretch row on the core's schematic (98.6 ppm/C in the mismatch table's run) but not with the core extracted (114.2 ppm/C). doc/failures.md records the attempts on each.
 
 
 ## Blocks
@@ -83,13 +83,13 @@ Resistor strings are instanced unit by unit. Each string is written as one `* un
 
 ## Testbenches
 
-Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback.
+Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. Under mismatch ngspice's gmin stepping does not find every fresh operating point of this netlist, so the trim testbench measures in power-up transients and the drift testbench takes its operating point from one.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
 | function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct |
-| drift | DC temperature sweeps from 27 C to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
-| trim | one DC sweep through all 32 words at 27 C and 1.2 V, then temperature sweeps from there to each supply and temperature end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V, on the same die | iref_error_pct span_pct |
+| drift | power-up transient for the operating point at 27 C, then DC temperature sweeps from there to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
+| trim | power-up transients on one die: at 27 C and 1.2 V through all 32 words, then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
 | converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111 | pm_deg, with gm2, C1 and the unity-gain frequency |
 | bandgap_loop | loop gain by double injection at PG | pm_deg |
 | trim_step | transient, 10000 to 01111 with 1 ns edges | settle_us peak_pct, with the signed peak |

@@ -43,7 +43,18 @@ Each entry is a failure met while the design was brought up at typical, checked 
 2. Sweeps with KLU: 4 of 30 slow samples failed at the fresh point at 27 C and 1.2 V, with singular matrices at the MOS models' noise nodes and the npn's inner collector.
 3. The same with reltol at its default of 1e-3: 1 of 30 failed at slow and at fast, but the nominal typical run failed too, so it was dropped.
 
-The testbench keeps the sweeps of attempt 2 without a nodeset on PG, which follows the supply. Over 30 samples, 30 run at typical, 27 at slow and 28 at fast, and every failure stops at once, so the trimmed-current row under mismatch stands in the pending list.
+The testbench kept the sweeps of attempt 2 without a nodeset on PG, which follows the supply. Over 30 samples, 30 ran at typical, 27 at slow and 28 at fast, until the operating points came from a power-up (next entry).
+
+**Fresh operating points lost under mismatch with the core extracted.** Each DC sweep starts with a fresh operating point, and on this netlist its plain Newton start fails in every sample: the npn13G2 junctions start at their critical voltage with self-heating on, and the next iterate carries NaN into the thermal node ("The temperature limiting function received NaN"), or KLU reports a singular matrix at once when no shunt is set. The point then comes from gmin stepping, which puts one conductance on each of about 1,800 nodes, two of them inside every rhigh and rppd unit. Around 1e-8 S those shunts draw several times the core's own current (5.9 uA against 1.3 uA in typical sample 25), and the loaded circuit can hold more than one solution. In slow sample 5, VREF solves at both 0.831 V and 0.923 V at 2.2e-9 S, and KLU's stepping followed the second, whose branch ends at 2.17e-9 S. In fast sample 30 the branch that the default solver's stepping follows ends at 2.09e-8 S, and the branch beyond it lies 1.7 uA lower. Elsewhere KLU stalls where the branch goes on and the default solver passes (typical sample 25 at 1.92e-8 S with gminfactor 2). KLU keeps the pivot order of its first factorization and picks a new one only at an exact zero pivot. Which sample meets which depends on rounding, so the node that the warning names (n.xdut.xcore.x116.nr1#i1, inside an rhigh unit and 80 Ohm from its terminal) is only where the factorization broke. Attempts, over the 90 trim samples unless noted:
+1. No shunt option: 82 ran. A shunt of 1e13 Ohm: 82, of 1e12 Ohm: 87, against 85 with 1e14 Ohm. The losses moved between samples.
+2. gminfactor 2 for smaller gmin steps: 89 ran. Typical sample 25 stalled as above.
+3. The spice3 gmin ladder (gminsteps 10 and 20, noopiter): slow sample 5 and typical sample 25 failed at the first steps.
+4. Nodesets on the start-up's, the trim drivers' and the sink's nodes at their design values, so that the plain Newton start converges: it did in 38 of 90 first operating points (62 with VB 20 mV under VA). A start within 2 mV of the solution on VA and VB could still fail, so the start stayed a lottery.
+5. The operating point with the default solver and noopiter, then the sweep with KLU: ngspice switches solvers between analyses, but each sweep starts from its own fresh operating point. The default solver lost none of 180 operating points at 27 C (words 00000 and 11111), but lost fast sample 30 with other nodesets.
+6. Its values copied into nodesets of 42 nodes (alterparam and reset) before each KLU sweep: the sweep's first point converged directly in 96 to 99% of the samples. The rest need the npn thermal nodes and the core's inner nets too, whose names the extraction sets, and fell to KLU's gmin stepping, which found them. 89 of 90 ran, since the default solver lost fast sample 30 (attempt 5).
+7. The default solver for the whole testbench: the six samples that had failed all ran, at 2 to 3 minutes a sample, because each sweep's first point still tries the plain Newton start, which costs the default solver about 11 s.
+
+The trim testbench now takes no DC operating point at all. Three transients power the die up as in use: at 27 C and 1.2 V it steps through the 32 words, and at 0 C and at 70 C it holds the chosen word while the supply moves to each end and the load switches between the sink and VDD - 0.3 V. Each reading waits until IREF has settled (checked against a reading 5 us earlier) and matches the DC sweeps' figures within 0.0002 percentage points. With KLU one power-up (fast sample 26) stopped with 'timestep too small' in an npn13G2 25 us into the ramp, so the testbench runs the default solver, and all 90 samples run in about 18 s each. The drift testbench needs its DC temperature sweeps, so a power-up transient gives the operating point at 27 C, its values become nodesets on 41 nodes, and the reset circuit sweeps with KLU. All 30 samples ran at typical, and no run needed gmin stepping.
 
 **Testbenches took minutes on the extracted core.** The extracted core brings about 2,000 wiring capacitors and a floating net for each resistor body. With the default solver a nine-point DC sweep took 16 s instead of 1 s, and the trim testbench 191 s instead of 12.5 s with KLU, with the same figures. The configurations select KLU, which the DC sweeps of the drift and trim testbenches and the power-up transient use. KLU lost operating points that the default solver found in 3 of 24 loop runs (singular matrices at the MOS models' noise nodes), and skipping direct Newton iteration or adding a node shunt moved those failures to other points without removing them, so the loop, PSRR and trim-step testbenches select the default solver themselves. The converter loop now takes 20 frequency points a decade instead of 40, and a run still takes about two minutes.
 
