@@ -33,7 +33,9 @@ Vcore VDD VDDC 0
 
 .control
 * The default solver, because KLU lost this testbench's operating point at some ends.
-option sparse
+* The plain Newton start of every operating point fails on this netlist, and the
+* default solver takes about 10 s to give it up, so noopiter begins with gmin stepping.
+option sparse noopiter
 op
 let core_ua = i(vcore) * 1e6
 echo "core_ua = $&core_ua"

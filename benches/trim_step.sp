@@ -37,7 +37,9 @@ Vcore VDD VDDC 0
 
 .control
 * The default solver, because KLU lost this testbench's operating point at some ends.
-option sparse
+* The plain Newton start of every operating point fails on this netlist, and the
+* default solver takes about 10 s to give it up, so noopiter begins with gmin stepping.
+option sparse noopiter
 set wr_singlescale
 set wr_vecnames
 save i(viref) i(vcore)

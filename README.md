@@ -83,7 +83,7 @@ Resistor strings are instanced unit by unit. Each string is written as one `* un
 
 ## Testbenches
 
-Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. Under mismatch ngspice's gmin stepping does not find every fresh operating point of this netlist, so the trim testbench measures in power-up transients and the drift testbench takes its operating point from one.
+Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. Under mismatch ngspice's gmin stepping does not find every fresh operating point of this netlist, so the trim testbench measures in power-up transients and the drift testbench takes its operating point from one. The testbenches that select the default solver skip its plain Newton start (noopiter), which always fails here.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
