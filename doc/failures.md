@@ -56,7 +56,7 @@ The testbench kept the sweeps of attempt 2 without a nodeset on PG, which follow
 
 The trim testbench now takes no DC operating point at all. Three transients power the die up as in use: at 27 C and 1.2 V it steps through the 32 words, and at 0 C and at 70 C it holds the chosen word while the supply moves to each end and the load switches between the sink and VDD - 0.3 V. Each reading waits until IREF has settled (checked against a reading 5 us earlier) and matches the DC sweeps' figures within 0.0002 percentage points. With KLU one power-up (fast sample 26) stopped with 'timestep too small' in an npn13G2 25 us into the ramp, so the testbench runs the default solver, and all 90 samples run in about 18 s each. The drift testbench needs its DC temperature sweeps, so a power-up transient gives the operating point at 27 C, its values become nodesets on 41 nodes, and the reset circuit sweeps with KLU. All 30 samples ran at typical, and no run needed gmin stepping.
 
-**Testbenches took minutes on the extracted core.** The extracted core brings about 2,000 wiring capacitors and a floating net for each resistor body. With the default solver a nine-point DC sweep took 16 s instead of 1 s, and the trim testbench 191 s instead of 12.5 s with KLU, with the same figures. The configurations select KLU, which the DC sweeps of the drift and trim testbenches and the power-up transient use. KLU lost operating points that the default solver found in 3 of 24 loop runs (singular matrices at the MOS models' noise nodes), and skipping direct Newton iteration or adding a node shunt moved those failures to other points without removing them, so the loop, PSRR and trim-step testbenches select the default solver themselves. The converter loop now takes 20 frequency points a decade instead of 40. Most of what was left was the plain Newton start of each operating point, which fails on this netlist and takes the default solver about 10 s to give up. With noopiter a converter loop run at typical takes 28 s instead of 124 s, with the same figures, so every testbench that selects the default solver also selects noopiter.
+**Testbenches took minutes on the extracted core.** The extracted core brings about 2,000 wiring capacitors and a floating net for each resistor body. With the default solver a nine-point DC sweep took 16 s instead of 1 s, and the trim testbench 191 s instead of 12.5 s with KLU, with the same figures. The configurations select KLU, which the drift testbench's DC sweeps and the function and enable transients use. KLU lost operating points that the default solver found in 3 of 24 loop runs (singular matrices at the MOS models' noise nodes), and skipping direct Newton iteration or adding a node shunt moved those failures to other points without removing them, so the loop, PSRR and trim-step testbenches select the default solver themselves. The converter loop now takes 20 frequency points a decade instead of 40. Most of what was left was the plain Newton start of each operating point, which fails on this netlist and takes the default solver about 10 s to give up. With noopiter a converter loop run at typical takes 28 s instead of 124 s, with the same figures, so every testbench that selects the default solver also selects noopiter.
 
 **Core current read at the last point only.** The DC sweeps read the Q1 collector current as a device parameter, which ngspice keeps for the last point unless it is saved, so a zero-state point inside a sweep went unseen. Every testbench now reads the core's supply current, a source current that each sweep keeps at every point.
 
