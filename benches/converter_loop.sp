@@ -39,15 +39,13 @@ Vpgs PGS PG 0
 Vprobe XS X dc 0 ac 1
 Iprobe 0 XS dc 0 ac 0
 
-* Without a guess the operating point at 0 or 70 C can fail to converge, so the
-* main nets get one.
-.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
-
 .control
-* The default solver, because KLU lost this testbench's operating point at some ends.
-* The plain Newton start of every operating point fails on this netlist, and the
-* default solver takes about 10 s to give it up, so noopiter begins with gmin stepping.
-option sparse noopiter
+* The default solver, and an operating point from a 200 us power-up from zero
+* (a transient operating point with no Newton, gmin or source stepping). Gmin
+* stepping on this netlist stalls on branches that end, or takes minutes, and the
+* power-up reaches the same point within 0.003 deg of loop phase.
+option sparse
+optran 0 0 0 0.2u 200u 0
 set wr_singlescale
 set wr_vecnames
 set core_off = 0

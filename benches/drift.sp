@@ -94,7 +94,9 @@ set guesses = ( vref g_vref x g_x pg g_pg xdut.va g_va xdut.vb g_vb iref g_iref
 + xdut.xcore.vc g_vc )
 option temp = 27
 option sparse
-tran 0.5u 200u 0 1u uic
+* Steps are held to 0.25 us, because longer ones stall an npn13G2 as the start-up
+* kick releases, as in the function testbench.
+tran 0.5u 200u 0 0.25u uic
 let last = length(time) - 1
 set pending = 0
 foreach word $guesses

@@ -35,17 +35,13 @@ Hiref ISENSE 0 Viref 1
 Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
 Vcore VDD VDDC 0
 
-* Without a guess the operating point at 0 or 70 C can fail to converge, so the
-* main nets get one.
-.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
-
 .control
-* KLU breaks .noise, so this testbench keeps the default solver. With it the direct
-* Newton solve of the operating point fails after 100 slow iterations and leaves
-* gmin stepping a bad start, 13 s in all, so noopiter starts with gmin stepping,
-* which finds the same point in about a second. Its first steps make the rppd and
-* rhigh models warn of vmax in the log, and the final point is clear of it.
-option sparse noopiter
+* KLU breaks .noise, so this testbench keeps the default solver. The operating point
+* comes from a 200 us power-up from zero (a transient operating point with no Newton,
+* gmin or source stepping), because gmin stepping on this netlist stalls on branches
+* that end, or takes minutes.
+option sparse
+optran 0 0 0 0.2u 200u 0
 set wr_singlescale
 set wr_vecnames
 op

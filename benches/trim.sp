@@ -55,7 +55,9 @@ set unsettled = 0
 save i(viref) i(vcore) v(x) v(sup)
 
 * The default solver, because with KLU one power-up in 90 samples stopped with
-* 'timestep too small' in an npn13G2, which the default solver runs through.
+* 'timestep too small' in an npn13G2, which the default solver runs through. Steps
+* are held to 0.25 us, because longer ones stall an npn13G2 of the 16:128 core as the
+* start-up kick releases, as in the function testbench.
 option sparse
 
 * timing
@@ -86,7 +88,7 @@ while word < 31
 end
 alter @vcode[pwl] = [ $steps ]
 option temp = 27
-tran $&t_step $&t_end 0 1u uic
+tran $&t_step $&t_end 0 0.25u uic
 linearize
 let k_end = floor(t_end / t_step + 0.5)
 let core_min = vecmin(i(vcore)[k_up, k_end])
@@ -178,7 +180,7 @@ foreach celsius 0 70
   alter @vlevel[pwl] = [ $levels ]
   alter @vheld[pwl] = [ $holds ]
   option temp = $celsius
-  tran $&t_step $&t_end 0 1u uic
+  tran $&t_step $&t_end 0 0.25u uic
   linearize
   let k_end = floor(t_end / t_step + 0.5)
   let core_min = vecmin(i(vcore)[k_up, k_end])

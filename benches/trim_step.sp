@@ -31,15 +31,13 @@ Xsink SINKIN 0 sink
 Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
 Vcore VDD VDDC 0
 
-* Without a guess the operating point at 0 or 70 C can fail to converge, so the
-* main nets get one.
-.nodeset v(pg)={vdd-0.48} v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
-
 .control
-* The default solver, because KLU lost this testbench's operating point at some ends.
-* The plain Newton start of every operating point fails on this netlist, and the
-* default solver takes about 10 s to give it up, so noopiter begins with gmin stepping.
-option sparse noopiter
+* The default solver, and an operating point from a 200 us power-up from zero
+* (a transient operating point with no Newton, gmin or source stepping). Gmin
+* stepping on this netlist stalls on branches that end, or takes minutes, and the
+* power-up reaches the same point within 0.003 deg of loop phase.
+option sparse
+optran 0 0 0 0.2u 200u 0
 set wr_singlescale
 set wr_vecnames
 save i(viref) i(vcore)

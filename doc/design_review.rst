@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported only faults they could show with a failing case. The plan was fixed as below, and each finding names the testbench or run that now covers it. A later reading of the plan against the specification added L1, and a reading of the landed circuit and its waveforms under mismatch added M1 to M4.
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported only faults they could show with a failing case. The plan was fixed as below, and each finding names the testbench or run that now covers it. A later reading of the plan against the specification added L1, and a reading of the landed circuit and its waveforms under mismatch added M1 to M4. A second review of the landed circuit, against the plan's second phase, added M5, M6, S1, L2 and N1.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - Converter at fast or slow, 70 C, word 00000. Long pass and copy devices (L of 8 um or more) put 1 to 3.5 pF on the pass gate and gm2 falls to 3 to 4.5 uS, while the first-stage tail copied from PG raises gm1. The second pole and 1/(Rz C1) fall to twice the unity-gain frequency or less and Rz gm2 drops below 1, giving 5 to 40 degrees.
      - high
-     - Compensation sized at the worst corner. Cc is 4 pF of cap_cmim, pass and copy use L = 4 um (C1 of 0.8 to 1.0 pF), and Rz is 8 rppd units (Rz gm2 = 1.58 at slow, 70 C, word 00000).
+     - Compensation sized at the worst corner. Cc is 4 pF of cap_cmim, pass and copy use L = 4 um (C1 of 0.8 to 1.0 pF), and Rz is 8 rppd units (Rz gm2 = 1.58 at slow, 70 C, word 00000). S1 later moved Cc off the pass gate, which removed Rz and its zero.
      - converter_loop at every corner and at both supply and temperature ends, for words 00000, 10000 and 11111, printing gm2, C1 and the unity-gain frequency beside the phase margin.
    * - R2
      - Bandgap core with R3/R1 = 11.5 and a 135 kOhm unit. The npn13G2 card gives dVBE/dT near -1.45 mV/K, so the slope overshoots to 470 to 630 ppm/C, and one unit moves the slope by 83 to 90 ppm/C and VREF by 11%.
@@ -60,5 +60,30 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - M4
      - Operating point under mismatch. Slow sample 19 lost its operating point at 1.32 V and 0 C after the 1.14 V points. Gmin and source stepping failed with singular matrices at rhigh string nodes, and ngspice fell back to a transient operating point that was still running after 10 minutes, which in CI is a time-out.
      - high
-     - A failed operating point now stops the run at once (``optran 1 1 1 0 0 0`` in both configurations). The trim testbench reaches every supply and temperature end by a temperature sweep from 27 C and 1.2 V with the supply moving along it, so each point starts from the one before, and the drift testbench sweeps outwards from 27 C. The word search was one DC sweep through all 32 words. With the core extracted the first point of each sweep, a fresh operating point, still failed in 5 of 90 trim samples (3 at slow, 2 at fast) and 1 of 30 drift samples, because gmin stepping on this netlist meets neighbouring solutions and stalls. The trim testbench now measures in power-up transients and takes no DC operating point, and the drift testbench takes its operating point at 27 C from a power-up and sweeps outwards from it. Every sample of both runs.
-     - trim over 30 samples at every corner and drift over 30 samples at typical, in CI (own row iref_trimmed_mismatch, met). Every nominal run converges.
+     - A failed operating point now stops the run at once (``optran 1 1 1 0 0 0`` in both configurations). The trim testbench reaches every supply and temperature end by a temperature sweep from 27 C and 1.2 V with the supply moving along it, so each point starts from the one before, and the drift testbench sweeps outwards from 27 C. The word search was one DC sweep through all 32 words. With the core extracted the first point of each sweep, a fresh operating point, still failed in 5 of 90 trim samples (3 at slow, 2 at fast) and 1 of 30 drift samples. M6 removes those losses.
+     - trim over 30 samples at every corner and drift over 30 samples at typical, in CI (own row iref_trimmed_mismatch). Every nominal run converges.
+   * - M5
+     - VREF under mismatch, function testbench over 100 seeded samples at typical, 1.2 V, 27 C. VREF sigma 8.34 mV around 602.6 mV, so mean minus and plus 3 sigma span 577.6 to 627.6 mV against the own row's 582 to 618. The npn pair alone gives 8.7 mV, because the kit draws each instance's area with a 10% sigma whatever its Nx, and only the count of instances averages it.
+     - high
+     - Q1:Q2 as 16:128 npn13G2 instances in a 9 by 16 common-centroid array with Q1 spread symmetrically over its middle, the OTA pair at four times its area, R1, R2 = R3 and R4 retuned to 9, 79 and 46 units of a w=1u l=20u rhigh unit for zero slope at 599.4 mV, and 0.6 pF on VA against the power-up overshoot that the larger pair brought. The core is 23,543 um2. VREF sigma is 5.03 mV over 100 samples with the core extracted (584.8 to 614.9 mV), and the npn share fell to 4.0 mV.
+     - function over 30 samples at typical in CI (own row vref_mismatch), drift over 30 samples (stretch row vref_drift_mismatch), and the 100-sample run recorded in the mismatch table (``make mismatch-table``, outside CI).
+   * - M6
+     - Trim testbench over 30 samples at every corner with the core extracted. Slow samples 5, 11 and 26 and fast samples 19 and 30 lost the fresh operating point that starts the word sweep (slow sample 5: "singular matrix" at an internal node of an rhigh unit, then gmin and source stepping failed), so the row had missing samples and could not be met.
+     - high
+     - The plain Newton start fails on this netlist in every sample, and gmin stepping then loads each of about 1,800 nodes with a conductance that draws several times the core's current. The loaded circuit holds more than one solution, and the stepping stalls on a branch that ends, in a way that rounding decides (the failures chapter has the evidence). The trim testbench now measures in power-up transients and takes no DC operating point, each reading checked as settled. The drift testbench takes its 27 C operating point from a power-up, copies it into nodesets and sweeps from there with KLU. The testbenches that select the default solver skip the plain Newton start (noopiter).
+     - trim over 30 samples at every corner (own row iref_trimmed_mismatch), drift over 30 samples (vref_drift_mismatch) and function over 30 samples (vref_mismatch), every sample run, in CI.
+   * - S1
+     - Supply stepped from 1.14 to 1.32 V and back, each edge in 1 us through the 10 Ohm source, EN and TRIM4 following it, word 10000, IREF into the sink. IREF moved by +56% and -60% at typical, +43% and -46% at slow and +76% and -79% at fast, while VREF moved by 1.5%, because Cc and Rz tied the pass gate to X above the loop's bandwidth and the edge landed on the pass and copy PMOS' source-gate voltage.
+     - high
+     - Indirect compensation: Cc runs from X to the source of a cascode in the first stage's output branch, so the gate couples to VDD alone and the right-half-plane zero and Rz are gone. The pass and copy PMOS are 8 um long and cascoded at one drain voltage. The converter file budgets the gate's coupling to nodes other than VDD by hand (about 15 fF, 0.7% of 2.18 pF) and derives the second pole again. IREF now moves by at most 4.84% and settles within 1% in at most 5.8 us, and the converter keeps at least 54.5 degrees.
+     - supply_step at every corner at 0 and 70 C (own rows iref_supply_step_peak, at most 10%, and iref_supply_step_settling, at most 20 us), converter_loop at every corner and end, and trim_step.
+   * - L2
+     - Layout description and layout script claimed that LVS compares no resistor bodies. With the schematic's R1 units at l=20u, ``signoff run signoff/bandgap_core.toml --only lvs`` failed on "XR1_1 is rhigh W=1 L=160 in the schematic and W=1 L=190.16 in the layout", and one R1 unit at 21.4u instead of 23.77u failed on L 187.79 against 190.16, since LVS compares a series string as one device whose length is the sum of its units.
+     - medium
+     - Both texts now say that LVS compares resistor W and L, a string as one device. The script still reads every size from the schematic, so the sizes have one source.
+     - LVS in ``signoff run signoff/bandgap_core.toml`` and its planted fault (one rhigh unit dropped).
+   * - N1
+     - ``make sim`` on a fresh clone, as a new user would run it. Every row stopped with "layout of bandgap_core: there is no file build/gds/bandgap_core.gds", because the target did not build the GDS that the configuration reads.
+     - high
+     - The sim target depends on ``make gds``.
+     - the unit test that runs ``make sim`` in a copy of the tracked files with no build folder.

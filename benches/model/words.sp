@@ -35,6 +35,9 @@ Vcore VDD VDDC 0
 .nodeset v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
 
 .control
+* The default solver with noopiter: KLU's gmin stepping lost this operating point at
+* the slow corner, and the plain Newton start always fails on this netlist.
+option sparse noopiter
 set wr_singlescale
 set wr_vecnames
 dc vcode 0 31 1

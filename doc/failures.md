@@ -26,6 +26,12 @@ Each entry is a failure met while the design was brought up at typical, checked 
 
 **Testbench sink too low.** A sink with its gate on the pin sat at 0.2 V because long-L lv NMOS have a low VT. The bench sink is a low-voltage cascode mirror (input at 0.3 to 0.4 V) with its own cascode bias.
 
+**IREF moved by 52 to 79% on a supply edge.** With Cc and Rz from the pass gate to X, the gate followed X above the loop's bandwidth, so a 1.14 to 1.32 V supply step in 1 us landed on the source-gate voltage of the pass and copy PMOS. IREF moved by +56% and -60% at typical. A capacitor from the gate to VDD would have needed about 240 pF. Cc now runs from X to FOLD2, the source of a cascode (XK2) in the first stage, so its current reaches the gate with the Miller sign while the gate couples to VDD alone. The right-half-plane zero is gone with it, and so is Rz. The pass and copy PMOS are 8 um long (about 1.09 pF of gate each on VDD for the same 14 fF of overlap) and cascoded at one drain voltage, which keeps IREF's node off the gate. The gate's coupling to nodes other than VDD comes to about 15 fF, 0.7% of its capacitance, and the converter file carries the budget. IREF now moves by under 5% and settles in under 6 us.
+
+**First cascode bias too low.** With XKB at l=8u, XPB at l=8u and w=2u cascodes, the input pair kept only 66 mV of drain voltage and the pass device 0.09 to 0.12 V at typical and 1.14 V. XKB is now l=32u, the NMOS cascodes w=4u and XPB l=16u.
+
+**Converter loop below its sweep.** The cascoded first stage raised the loop gain to about 76 dB with its dominant pole near 10 Hz, at the converter loop testbench's lowest frequency, and the slow corner at 0 C read "loop phase -45.8 deg at the lowest frequency". The sweep now starts at 0.1 Hz.
+
 ## Simulation
 
 **Operating point at 0 or 70 C fell back to a transient solution.** From a cold start at 70 C, gmin and source stepping failed on the resistor strings and ngspice fell back to a transient operating point that took minutes. The DC and AC testbenches give PG, VREF, VA, VB and X a `.nodeset`, and the operating point then converges in under a second.
@@ -33,6 +39,8 @@ Each entry is a failure met while the design was brought up at typical, checked 
 **Trim search with alterparam and reset.** Re-parsing the netlist for each trim word led to singular matrices and the same slow fallback. The search alters the trim sources in place instead.
 
 **Power-up at slow stopped with 'timestep too small'.** At ss, 1.14 V, 0 C the Q2 devices stalled at 7.3 us into the ramp, while they were still nearly off. A maximum step of 1 us in the power-up transient avoids it.
+
+**The main command failed on a fresh clone.** `make sim` simulates the extracted core, but it did not build the GDS that the configuration reads, so on a clean tree every row stopped with "there is no file build/gds/bandgap_core.gds". The sim target now depends on `make gds`, and a unit test runs `make sim` in a copy of the tracked files with no build folder.
 
 ## Testbenches under mismatch
 
@@ -85,6 +93,18 @@ The contribution table by device group is kept in the mismatch table (generated 
 4. **PG too low at slow.** Mirror W/L of 0.2 left the OTA input device 0.11 V at ss, 1.14 V, 0 C, and PSRR at slow fell to 40.6 dB. Drift reached 102.9 ppm/C and VREF 574.9 to 615.9 mV. A wider OTA pair put its device in triode (26.4 dB at slow). The mirror is now W/L 1/3, which leaves 0.175 V.
 
 VREF under mismatch missed in attempts 2, 3 and 4 and in the final design (580.6 to 624.0 mV against 582 to 618 on the core's schematic, 579.0 to 624.7 mV with the core extracted in `signoff run signoff/tsubiasref.toml`). The npn pair alone gives 8.7 mV one sigma at 4:32 instances, because each instance's area is drawn on its own with a 10% sigma and the error enters VREF through the PTAT term, about 14 mV over the square root of the Q1 count. With the mean centred, the row needs sigma under 6 mV, so only more npn instances or a larger ratio than 1:8 would close it, and the row stays in the pending list.
+
+### The core at 16:128
+
+The npn pair's share falls only with its number of instances, so Q1:Q2 went from 4:32 to 16:128 instances, and the OTA pair to four times its area (w=24u l=24u). The final core has R1 of 9, R2 = R3 of 79 and R4 of 46 units of a w=1u l=20u rhigh unit, an OTA tail of about 0.12 uA, w=1.5u l=30u loads, a w=3u l=12u tail mirror and 0.6 pF of cap_cmim on VA. Failures on the way, at typical with the core's schematic unless noted:
+1. **Slope and level with the old counts.** At 16:128 with the counts of 4:32, VREF fell to 580.6 mV and the drift rose to 131 ppm/C, because each Q1 instance carries a sixteenth of the current and its VBE falls faster with temperature.
+2. **Counts too coarse at R1 of 7 or 8 units.** At R1 of 8 the zero slope fell between R2 = R3 of 70 and 71 units, and R4 of 41 gave 601.9 or 597.4 mV. At R1 of 7 one R4 unit stepped VREF from 590.5 to 607.2 mV. At R1 of 9 units the unit's length trims VREF by about 0.8 mV a micrometre, and 20 um centres it. A longer unit would bring the core current at slow (0.99 uA) too near the testbenches' 0.9 uA threshold.
+3. **Bandgap loop at 43 degrees.** The pair at four times its area with the old tail left 42.9 to 44.1 degrees at 0 C, and VREF overshot by 26% at power-up. Half the tail gave 61 to 72 degrees, but the OTA then supplied the mirror gates' leakage on PG (0.8 nA at typical, 2 to 3 nA at fast and 70 C) through a larger offset, and drift at fast reached 43 ppm/C. The tail is now about 0.12 uA, between the two. A narrower M4 (w=0.5u l=9u) or a tail halved through M6 lost operating points at the ends.
+4. **Overshoot of 12 to 16% at 0 C and 1.32 V.** With the larger pair, VB lagged VA at power-up while R1 charged the 128 Q2 instances, and the OTA pulled PG down too far. More tail made it worse, and w=2.1u l=42u loads left 7.9%. A 0.6 pF cap_cmim on VA balances the two nodes, and the peak is now at most 1.23% with the core extracted.
+5. **Larger mirror or pair.** A mirror at 1.5 times its area cut its share from 1.94 to 1.61 mV but tilted drift at fast to 41.3 ppm/C through the same PG leakage. A pair at 1.5 times the final area left 48.8 degrees. Both were dropped.
+6. **Tail mirror share.** At w=1u l=4u the OTA tail mirror alone gave 0.72 mV of VREF sigma, so it is now w=3u l=12u.
+7. **Power-up stalls.** With a 1 us maximum step, 9 of 30 extracted samples stopped with 'timestep too small' in an npn13G2 as the start-up kick released (1 of 30 at 0.5 us). The default solver and switching off self-heating failed the same way. The function testbench now holds its steps to 0.25 us, and every sample runs.
+8. **KLU lost the drift sweeps' first points.** With 144 npn in the extracted core, KLU at its default pivot threshold lost 8 of 9 drift operating points (singular matrix at a noise node of an OTA input device). Both configurations now pivot at 0.1 (`pivrel=0.1`), and the drift testbench starts from a power-up (see Testbenches under mismatch).
 
 ## Layout of the bandgap core
 
