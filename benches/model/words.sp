@@ -5,9 +5,10 @@
 .include $ROOT/benches/sink.spice
 
 * supply and pins
-* VCODE holds the trim word as a number (0 to 31), so one DC sweep steps the word.
+* VCODE holds the trim word as a number (0 to 31), so one source steps the word. The
+* supply rises over 10 us from 1 us, and the words follow each other after the power-up.
 Vcode CODE 0 0
-Vsup SUP 0 $VDD
+Vsup SUP 0 pwl(0 0 1u 0 11u $VDD)
 Rsup SUP VDD 10
 Ren SUP EN 2k
 Bt4 T4S 0 V = $VDD * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
@@ -29,18 +30,61 @@ Xsink SINKIN 0 sink
 Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
 Vcore VDD VDDC 0
 
-* The 100 TOhm shunt keeps gmin stepping clear of singular matrices at the resistor
-* strings' inner nodes, as in the trim testbench.
-.option rshunt=1e14
-.nodeset v(vref)=0.6 v(xdut.va)=0.6 v(xdut.vb)=0.6 v(x)=0.6
-
 .control
-* The default solver with noopiter: KLU's gmin stepping lost this operating point at
-* the slow corner, and the plain Newton start always fails on this netlist.
-option sparse noopiter
-set wr_singlescale
-set wr_vecnames
-dc vcode 0 31 1
-wrdata words.txt i(viref) i(vcore) v(vref)
+* All 32 words from one power-up transient, as in the trim testbench, because gmin
+* stepping on this netlist does not find every fresh operating point. A word is held
+* for 20 us, and its reading is compared with one 5 us earlier. The default solver
+* and 0.25 us steps, as in the trim testbench.
+option sparse
+let t_step = 0.2e-6
+let t_up = 150e-6
+let t_word = 20e-6
+let k_check = 25
+set steps = ( 0 0 )
+let word = 0
+while word < 31
+  let t_change = t_up + (word + 1) * t_word
+  let t_next = t_change + 0.1e-6
+  let next = word + 1
+  set steps = ( $steps "$&t_change" "$&word" "$&t_next" "$&next" )
+  let word = word + 1
+end
+alter @vcode[pwl] = [ $steps ]
+let t_end = t_up + 32 * t_word
+tran $&t_step $&t_end 0 0.25u uic
+linearize
+
+* IREF, core current and VREF at the end of each word
+set run = "$curplot"
+let iref_words = vector(32)
+let core_words = vector(32)
+let vref_words = vector(32)
+set unsettled = 0
+let word = 0
+while word < 32
+  let k = floor((t_up + (word + 1) * t_word - 0.5e-6) / t_step + 0.5)
+  if abs(i(viref)[k] - i(viref)[k - k_check]) > 1e-4 * abs(i(viref)[k])
+    set unsettled = 1
+  end
+  let iref_words[word] = i(viref)[k]
+  let core_words[word] = i(vcore)[k]
+  let vref_words[word] = v(vref)[k]
+  let word = word + 1
+end
+
+* An unsettled word leaves no table, so the model testbench fails.
+if $unsettled = 0
+  setplot new
+  let word = vector(32)
+  let iref = {$run}.iref_words
+  let core = {$run}.core_words
+  let vref = {$run}.vref_words
+  setscale word
+  set wr_singlescale
+  set wr_vecnames
+  wrdata words.txt iref core vref
+else
+  echo "a word had not settled, no table"
+end
 .endc
 .end
