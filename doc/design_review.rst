@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - M1
      - Bandgap under mismatch at typical, 30 seeded samples. VREF drift averaged 91 ppm/C with a sigma of 88 (355 mean plus 3 sigma against the stretch row's 100), and VREF spread by 27 mV one sigma with no trim for it. The core mirror (8 um2 a device) and the npn pair, whose instances the kit draws with a 10% area sigma each, set the drift spread, and the OTA offset, the mirror, the npn pair and the rhigh units the VREF spread.
      - high
-     - Resized from a contribution table by device group: Q1:Q2 as 4:32 npn13G2 instances, each mirror branch as two w=4u l=24u halves, OTA pair w=12u l=12u with w=2u l=30u loads, and a rhigh unit of w=1u l=23.77u at the same resistance. Drift is 33.8 mean and 98.6 mean plus 3 sigma on the schematic core, and 114.2 mean plus 3 sigma with the core extracted (stretch row, pending). VREF spreads by 7.2 mV, so the own row for VREF under mismatch (582 to 618 mV for mean minus and plus 3 sigma) is missed at 580.6 to 624.0 mV on the schematic core and 579.0 to 624.7 mV with the core extracted after four attempts and stands in the pending list. The npn pair alone gives 8.7 mV.
+     - Resized from a contribution table by device group: Q1:Q2 as 4:32 npn13G2 instances, each mirror branch as two w=4u l=24u halves, OTA pair w=12u l=12u with w=2u l=30u loads, and a rhigh unit of w=1u l=23.77u at the same resistance. Drift is 33.8 mean and 98.6 mean plus 3 sigma on the schematic core, and 114.2 mean plus 3 sigma with the core extracted (stretch row, pending until M5). VREF spreads by 7.2 mV, so the own row for VREF under mismatch (582 to 618 mV for mean minus and plus 3 sigma) is missed at 580.6 to 624.0 mV on the schematic core and 579.0 to 624.7 mV with the core extracted after four attempts and stood in the pending list until M5. The npn pair alone gives 8.7 mV.
      - drift (vref_drift_mismatch) and function (vref_mismatch) over 30 samples at typical, and the contribution table (``make mismatch-table``, outside CI).
    * - M2
      - Start-up after the 10 us supply ramp. The kick pulled PG down with 6 to 14 uA before the core had headroom, and VREF peaked at 875 mV at typical, 961 mV at slow (1.32 V, 70 C) and 746 to 755 mV at fast, so every bias on the die briefly ran 1.25 to 1.6 times its value.
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S1
      - Supply stepped from 1.14 to 1.32 V and back, each edge in 1 us through the 10 Ohm source, EN and TRIM4 following it, word 10000, IREF into the sink. IREF moved by +56% and -60% at typical, +43% and -46% at slow and +76% and -79% at fast, while VREF moved by 1.5%, because Cc and Rz tied the pass gate to X above the loop's bandwidth and the edge landed on the pass and copy PMOS' source-gate voltage.
      - high
-     - Indirect compensation: Cc runs from X to the source of a cascode in the first stage's output branch, so the gate couples to VDD alone and the right-half-plane zero and Rz are gone. The pass and copy PMOS are 8 um long and cascoded at one drain voltage. The converter file budgets the gate's coupling to nodes other than VDD by hand (about 15 fF, 0.7% of 2.18 pF) and derives the second pole again. IREF now moves by at most 4.84% and settles within 1% in at most 5.8 us, and the converter keeps at least 54.5 degrees.
+     - Indirect compensation: Cc runs from X to the source of a cascode in the first stage's output branch, so the gate couples to VDD alone and the right-half-plane zero and Rz are gone. The pass and copy PMOS are 8 um long and cascoded at one drain voltage. The converter file budgets the gate's coupling to nodes other than VDD by hand (about 15 fF, 0.7% of 2.18 pF) and derives the second pole again. In one ``signoff run signoff/tsubiasref.toml`` IREF moved by at most 4.40% (fast, 70 C) and settled within 1% in at most 6.59 us (slow, 0 C), and the converter kept at least 55.2 degrees (fast, 1.32 V, 70 C, word 00000).
      - supply_step at every corner at 0 and 70 C (own rows iref_supply_step_peak, at most 10%, and iref_supply_step_settling, at most 20 us), converter_loop at every corner and end, and trim_step.
    * - L2
      - Layout description and layout script claimed that LVS compares no resistor bodies. With the schematic's R1 units at l=20u, ``signoff run signoff/bandgap_core.toml --only lvs`` failed on "XR1_1 is rhigh W=1 L=160 in the schematic and W=1 L=190.16 in the layout", and one R1 unit at 21.4u instead of 23.77u failed on L 187.79 against 190.16, since LVS compares a series string as one device whose length is the sum of its units.

@@ -187,8 +187,8 @@ def draw_enable(runs, corners):
 
 def draw_supply_step(runs, corners):
     figure, (iref_axes, vref_axes) = new_figure(
-        f"IREF and VREF through the supply step, 1.14 to 1.32 V at 20 us and back at 120 us, 1 us edges, "
-        f"word 10000\n{', '.join(CORNERS)} corners at their own temperature, {BLOCKS}", rows=2, sharex=True)
+        f"IREF and VREF, supply 1.14 to 1.32 V at 20 us and back at 120 us, 1 us edges, word 10000\n"
+        f"{', '.join(CORNERS)} corners at their own temperature, {BLOCKS}", rows=2, sharex=True)
     for run in runs:
         label = f"{run.corner}, {corners[run.corner]['temp']} C"
         iref = measure.read_table(run.file("supply_step_iref.txt"), 2)

@@ -35,9 +35,13 @@ Cw_x XR 0 3f
 Cw_en EN 0 3f
 Cw_iref IREF 0 3f
 
-.nodeset v(pg)={$VDD-0.48} v(vref)=0.6 v(va)=0.6 v(vb)=0.6 v(xr)=0.6
-
 .control
+* The default solver, and the operating point from a 200 us power-up from zero (a
+* transient operating point with no Newton, gmin or source stepping), as in the
+* loop testbenches. Gmin stepping from nodesets lost this point at fast with a
+* wrong trim segment.
+option sparse
+optran 0 0 0 0.2u 200u 0
 op
 let core_ua = i(vcore) * 1e6
 let copy_ratio = i(viref) / i(vpass)

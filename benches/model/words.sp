@@ -33,12 +33,14 @@ Vcore VDD VDDC 0
 .control
 * All 32 words from one power-up transient, as in the trim testbench, because gmin
 * stepping on this netlist does not find every fresh operating point. A word is held
-* for 20 us, and its reading is compared with one 5 us earlier. The default solver
+* for 30 us, and its reading is compared with one 5 us earlier. The loop's last pole
+* settles with about 2.2 us at slow, so a step of 10% or more (a wrong segment) needs
+* more than the trim testbench's 20 us to pass the 1e-4 check. The default solver
 * and 0.25 us steps, as in the trim testbench.
 option sparse
 let t_step = 0.2e-6
 let t_up = 150e-6
-let t_word = 20e-6
+let t_word = 30e-6
 let k_check = 25
 set steps = ( 0 0 )
 let word = 0

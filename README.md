@@ -32,37 +32,38 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 
 ## Results
 
-The figures come from one `signoff run` of each configuration. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (218 devices and 6 ports), the extraction gives 1189 fF of wiring, and its planted fault is caught. signoff/tsubiasref.toml ends in SIGNOFF OPEN, open only for the rows in signoff/pending, and both of its planted faults are caught (fault_converter_compensation fails converter_phase_margin, fault_trim_segment_weight fails model_agreement by about 14.6% at every corner). Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+The figures come from one `signoff run` of each configuration. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. In signoff/tsubiasref.toml all 18 rows are met with every mismatch sample run. Its planted faults were run again with `signoff run signoff/tsubiasref.toml --only faults` after the model testbench's converter simulation moved to a power-up operating point, and both are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (3.8 to 14.6 degrees) and fault_trim_segment_weight fails model_agreement at every corner (14.6%). The configuration then ends in SIGNOFF OPEN, open only for the second phase's items in signoff/pending. Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| VREF at typical, 1.2 V, 27 C | 588 to 612 mV | 602.2 mV | function, typ |
-| IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 251.7 nA | function, typ |
-| Supply current with IREF, typical | at most 5 uA | 2.60 uA | function, typ |
-| VREF at every corner and end | 582 to 618 mV | 604.2 mV | function, slow at 1.32 V and 70 C |
-| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 59.8 us | function, slow at 1.14 V and 0 C |
-| VREF drift, box method, untrimmed | at most 60 ppm/C | 21.4 ppm/C | drift, fast at 1.14 V |
-| VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 21.4 ppm/C | drift, fast at 1.14 V |
-| IREF error after trim, both loads | at most 5% | 1.95% | trim, slow |
-| Trim span each way from 10000 | at least 20% | 24.1% | trim, fast (word 11111) |
-| Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 94.6 deg | converter_loop, fast at 1.14 V and 70 C |
-| Bandgap phase margin | at least 45 deg | 55.8 deg | bandgap_loop, slow at 1.32 V and 0 C |
-| Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.28 us | trim_step, slow at 1.32 V and 70 C |
-| Trim step peak deviation | under 5% | 2.10% | trim_step, fast at 1.32 V and 70 C |
-| Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.064% | model, fast |
-| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 63.6 dB | psrr, typ |
-| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 114.2 ppm/C, unmet | drift, typ, 30 seeded samples |
+| VREF at typical, 1.2 V, 27 C | 588 to 612 mV | 599.3 mV | function, typ |
+| IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 249.4 nA | function, typ |
+| Supply current with IREF, typical | at most 5 uA | 2.50 uA | function, typ |
+| VREF at every corner and end | 582 to 618 mV | 597.6 mV | function, fast at 1.14 V and 70 C |
+| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 68.2 us | function, slow at 1.14 V and 0 C |
+| VREF drift, box method, untrimmed | at most 60 ppm/C | 33.5 ppm/C | drift, fast at 1.14 V |
+| VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 33.5 ppm/C | drift, fast at 1.14 V |
+| IREF error after trim, both loads | at most 5% | 1.52% | trim, fast |
+| Trim span each way from 10000 | at least 20% | 24.1% | trim, fast |
+| Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 55.2 deg | converter_loop, fast at 1.32 V and 70 C, word 00000 |
+| Bandgap phase margin | at least 45 deg | 60.6 deg | bandgap_loop, typ at 1.14 V and 0 C |
+| Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.43 us | trim_step, slow at 1.32 V and 70 C |
+| Trim step peak deviation | under 5% | 1.99% | trim_step, fast at 1.32 V and 70 C |
+| Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.065% | model, fast |
+| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 57.9 dB | psrr, typ |
+| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 86.3 ppm/C | drift, typ, 30 seeded samples |
 
-The project adds three rows of its own to the same configuration:
+The project adds five rows of its own to the same configuration:
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 6.75% | function, typ at 1.32 V and 0 C |
-| VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 579.0 to 624.7 mV, unmet | function, typ, 30 seeded samples |
-| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 2.78% | trim, every corner, 30 seeded samples |
+| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 1.17% | function, typ at 1.32 V and 0 C |
+| VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 585.4 to 617.8 mV | function, typ, 30 seeded samples |
+| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.79% | trim, every corner, 30 seeded samples each, fast sample 10 |
+| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 4.40% | supply_step, fast at 70 C |
+| IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 6.59 us | supply_step, slow at 0 C |
 
-Two rows stay in signoff/pending with their reasons. VREF spreads by about 7.2 mV one sigma under mismatch, and most of it comes from the npn pair, whose instances the kit draws with a 10% area sigma each (doc/mismatch.md has the share of each device group). The same pair sets the drift spread, which meets the stretch row on the core's schematic (98.6 ppm/C in the mismatch table's run) but not with the core extracted (114.2 ppm/C). doc/failures.md records the attempts on each.
-
+VREF under mismatch leaves the least margin: 0.17 mV at the upper limit over the row's 30 samples. A 100-sample run of the same testbench gives 584.8 to 614.9 mV (doc/mismatch.md, which also has the share of each device group). signoff/pending holds only the second phase's items, each with its reason: the converter and the trim resistor drawn, and the power-down mode. doc/failures.md records the attempts that led here.
 
 ## Blocks
 
@@ -83,19 +84,19 @@ Resistor strings are instanced unit by unit. Each string is written as one `* un
 
 ## Testbenches
 
-Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. Under mismatch ngspice's gmin stepping does not find every fresh operating point of this netlist, so the trim testbench measures in power-up transients and the drift testbench takes its operating point from one. The testbenches that select the default solver skip its plain Newton start (noopiter), which always fails here.
+Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench and the model testbench's word sweep measure in power-up transients, the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a 200 us power-up from zero (ngspice's transient operating point with every kind of stepping switched off).
 
 | Testbench | Analysis | Figures |
 |---|---|---|
 | function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct |
 | drift | power-up transient for the operating point at 27 C, then DC temperature sweeps from there to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
 | trim | power-up transients on one die: at 27 C and 1.2 V through all 32 words, then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
-| converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111 | pm_deg, with gm2, C1, gmc and the unity-gain frequency |
+| converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111, from 0.1 Hz | pm_deg, with gm2, C1, gmc and the unity-gain frequency |
 | bandgap_loop | loop gain by double injection at PG | pm_deg |
 | trim_step | transient, 10000 to 01111 with 1 ns edges | settle_us peak_pct, with the signed peak |
 | supply_step | transient from an operating point at 1.14 V, supply up to 1.32 V and back with 1 us edges 100 us apart, word 10000 | settle_us peak_pct for IREF after each edge, vref_settle_us vref_peak_pct for VREF |
-| psrr | AC from VDD to VREF at 100 Hz | psrr_db |
-| model | a command (benches/model.py): block simulations for the model's parameters, the whole circuit at all 32 words at 27 C and 1.2 V, then the model at the same words in Icarus Verilog and Verilator | iref_error_pct, with the parameters it measured |
+| psrr | AC from VDD at 100 Hz, and from 10 Hz to 10 MHz for the datasheet's curves (psrr_sweep.txt: VREF rejection in dB, IREF change in % per volt) | psrr_db |
+| model | a command (benches/model.py): block simulations for the model's parameters, the whole circuit at all 32 words at 27 C and 1.2 V in one power-up transient (each word held 30 us and checked as settled), then the model at the same words in Icarus Verilog and Verilator | iref_error_pct, with the parameters it measured |
 | enable | EN rising at 20 us and falling at 420 us, word 10000 | wake_us stop_us off_current_na on_current_ua |
 | noise | .noise of VREF and of IREF (through a 1 V/A sense), word 10000 | densities at 100 Hz and 10 kHz, VREF noise from 0.1 to 10 Hz |
 

@@ -1,6 +1,6 @@
 # tsubiasref datasheet
 
-tsubiasref is a 600 mV bandgap voltage reference with a trimmed 250 nA current reference, on IHP SG13G2 at 1.2 V. It biases the amplifiers of a wearable biopotential chip and draws 2.6 uA at typical with IREF included. A current-mode (Banba) bandgap makes VREF, and a converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim. A PMOS copy of the resistor current leaves the IP on IREF. The converter's amplifier is a two-stage OTA whose second stage is the pass PMOS, so its phase margin holds at every trim word. Its compensation capacitor works into a cascode of the first stage instead of the pass gate, so IREF holds through supply edges.
+tsubiasref is a 600 mV bandgap voltage reference with a trimmed 250 nA current reference, on IHP SG13G2 at 1.2 V. It biases the amplifiers of a wearable biopotential chip and draws 2.5 uA at typical with IREF included. A current-mode (Banba) bandgap makes VREF, and a converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim. A PMOS copy of the resistor current leaves the IP on IREF. The converter's amplifier is a two-stage OTA whose second stage is the pass PMOS, so its phase margin holds at every trim word. Its compensation capacitor works into a cascode of the first stage instead of the pass gate, so IREF holds through supply edges.
 
 ## Block diagram
 
@@ -10,7 +10,7 @@ tsubiasref is a 600 mV bandgap voltage reference with a trimmed 250 nA current r
              │              │                              │
         ┌────▼────┐   PG ┌──▼───────────────┐  VREF  ┌─────▼─────────────────────┐
         │ startup ├─────►│ bandgap_core     ├───────►│ converter                 ├──► IREF
-        └────▲────┘      │ Q1:Q2 = 4:32     │        │ first stage, pass PMOS,   │
+        └────▲────┘      │ Q1:Q2 = 16:128   │        │ first stage, pass PMOS,   │
              │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, cascodes, Cc   │
              │           └──┬──────────▲────┘        └─────┬───────▲──────▲──────┘
              │            VA│VB        │PG               X │    XS │      │PG (bias)
@@ -53,41 +53,47 @@ Every figure below comes from ngspice with the bandgap core extracted from its l
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| VREF | untrimmed, ends | 601.5 | 602.2 | 604.2 | mV | signoff run, function |
-| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 1.9 | 2.1 | 21.4 | ppm/C | signoff run, drift |
-| VREF under mismatch | typical, mean minus and plus 3 sigma, 30 samples | 579.0 | | 624.7 | mV | signoff run, function |
-| VREF drift under mismatch | typical, mean plus 3 sigma, 30 samples | | | 114.2 | ppm/C | signoff run, drift |
-| VREF PSRR at 100 Hz | each corner | 63.6 | 63.6 | 82.7 | dB | signoff run, psrr |
-| VREF noise density at 100 Hz | each corner | 2.62 | 2.90 | 3.21 | uV/sqrt(Hz) | sim, noise |
-| VREF noise density at 10 kHz | each corner | 1.05 | 1.21 | 1.37 | uV/sqrt(Hz) | sim, noise |
-| VREF noise, 0.1 to 10 Hz | each corner | 51.8 | 57.0 | 62.6 | uV rms | sim, noise |
-| Bandgap loop phase margin | ends | 55.8 | | 63.9 | deg | signoff run, bandgap_loop |
-
-Two rows under mismatch miss the specification's limits (582 to 618 mV, and 100 ppm/C as a stretch goal). Most of the spread comes from the npn pair, whose instances the kit draws with a 10% area sigma each. In one .noise run at typical with the contribution of each device printed (outside the committed testbenches), about two thirds of the VREF noise power at 100 Hz was flicker noise of the core's mirror PMOS, and most of the rest came from the bandgap amplifier.
+| VREF | untrimmed, ends | 597.6 | 599.3 | 602.0 | mV | signoff run, function |
+| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 1.6 | 4.5 | 33.5 | ppm/C | signoff run, drift |
+| VREF under mismatch | typical, mean minus and plus 3 sigma, 30 samples | 585.4 | | 617.8 | mV | signoff run, function |
+| VREF drift under mismatch | typical, mean plus 3 sigma, 30 samples | | | 86.3 | ppm/C | signoff run, drift |
+| VREF PSRR at 100 Hz | each corner | 57.9 | 57.9 | 66.5 | dB | signoff run, psrr |
+| VREF PSRR, least from 10 Hz to 10 MHz | each corner, near 100 kHz | 24.3 | 25.5 | 27.0 | dB | sim, psrr |
+| VREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, each corner at its own temperature | 1.39 | 1.53 | 1.61 | % | sim, supply_step |
+| VREF settling to 1% after a supply edge | same | 2.31 | 3.05 | 3.63 | us | sim, supply_step |
+| VREF noise density at 100 Hz | each corner | 2.76 | 3.11 | 3.43 | uV/sqrt(Hz) | sim, noise |
+| VREF noise density at 10 kHz | each corner | 1.24 | 1.45 | 1.61 | uV/sqrt(Hz) | sim, noise |
+| VREF noise, 0.1 to 10 Hz | each corner | 53.2 | 59.5 | 65.3 | uV rms | sim, noise |
+| Bandgap loop phase margin | ends | 60.6 | | 68.6 | deg | signoff run, bandgap_loop |
 
 ### Current reference
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| IREF at word 10000, untrimmed | ends | 227.6 | 251.7 | 281.2 | nA | signoff run, function |
-| IREF error from 250 nA after trim | one word a corner chosen at 27 C and 1.2 V, ends, into the mirror and at VDD - 0.3 V | | | 1.95 | % | signoff run, trim |
-| IREF error after trim under mismatch | 90 samples over the corners | | | 2.78 | % | sim, trim |
+| IREF at word 10000, untrimmed | ends | 225.9 | 249.4 | 278.1 | nA | signoff run, function |
+| IREF error from 250 nA after trim | one word a corner chosen at 27 C and 1.2 V, ends, into the mirror and at VDD - 0.3 V | | | 1.52 | % | signoff run, trim |
+| IREF error after trim under mismatch | 30 samples at each corner, same conditions | | | 1.79 | % | signoff run, trim |
 | Trim range each way from word 10000 | each corner | 24.1 | | 25.8 | % | signoff run, trim |
-| Trim step 10000 to 01111, settling to 1% | 1 ns edges, ends | 0.86 | | 1.28 | us | signoff run, trim_step |
-| Trim step peak deviation | 1 ns edges, ends | 1.69 | | 2.10 | % | signoff run, trim_step |
-| Converter loop phase margin | words 00000, 10000, 11111, ends | 94.6 | | 120.9 | deg | signoff run, converter_loop |
-| IREF noise density at 100 Hz | each corner | 2.45 | 2.46 | 2.46 | pA/sqrt(Hz) | sim, noise |
-| IREF noise density at 10 kHz | each corner | 0.83 | 0.86 | 0.90 | pA/sqrt(Hz) | sim, noise |
+| Trim step 10000 to 01111, settling to 1% | 1 ns edges, ends | 0.98 | | 1.43 | us | signoff run, trim_step |
+| Trim step peak deviation | 1 ns edges, ends | 1.69 | | 1.99 | % | signoff run, trim_step |
+| Converter loop phase margin | words 00000, 10000, 11111, ends | 55.2 | | 78.7 | deg | signoff run, converter_loop |
+| Converter loop unity-gain frequency | words 00000, 10000, 11111, ends | 73 | | 190 | kHz | signoff run, converter_loop |
+| IREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, word 10000, each corner at 0 and 70 C | 1.27 | | 4.40 | % | signoff run, supply_step |
+| IREF settling to 1% after a supply edge | same | 1.58 | | 6.59 | us | signoff run, supply_step |
+| IREF noise density at 100 Hz | each corner | 1.92 | 1.94 | 1.94 | pA/sqrt(Hz) | sim, noise |
+| IREF noise density at 10 kHz | each corner | 0.81 | 0.82 | 0.82 | pA/sqrt(Hz) | sim, noise |
+| IREF change per volt on VDD at 100 Hz | each corner | 0.062 | 0.27 | 0.27 | %/V | sim, psrr |
+| IREF change per volt on VDD at 100 kHz | each corner | 5.2 | 10.5 | 15.0 | %/V | sim, psrr |
 
 ### Supply and timing
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Supply current, EN high, IREF included | ends | 2.02 | 2.60 | 3.72 | uA | signoff run, function |
-| Supply current, EN low | each corner at its own supply and temperature | 0.28 | 2.25 | 39.0 | nA | sim, enable |
-| Start-up, VREF within 1% after a 10 us supply ramp | ends | 25.9 | | 59.8 | us | signoff run, function |
-| VREF overshoot after the supply ramp | ends | 0.82 | | 6.75 | % | signoff run, function |
-| Wake time, EN rising to VREF within 1% | each corner at its own supply and temperature | 22.1 | 30.5 | 53.4 | us | sim, enable |
+| Supply current, EN high, IREF included | ends | 1.94 | 2.50 | 3.56 | uA | signoff run, function |
+| Supply current, EN low | each corner at its own supply and temperature | 0.59 | 2.84 | 40.3 | nA | sim, enable |
+| Start-up, VREF within 1% after a 10 us supply ramp | ends | 25.0 | | 68.2 | us | signoff run, function |
+| VREF overshoot after the supply ramp | ends | 0.26 | | 1.17 | % | signoff run, function |
+| Wake time, EN rising to VREF within 1% | each corner at its own supply and temperature | 27.1 | 35.0 | 64.7 | us | sim, enable |
 | Stop time, EN falling to VREF and IREF under 1% | each corner at its own supply and temperature | 5.2 | 7.3 | 9.5 | us | sim, enable |
 
 The supply current with EN high includes what the EN driver delivers. With EN low it is the current into VDD and EN together, and it is lowest at the slow corner (0 C) and highest at the fast corner (70 C).
@@ -96,7 +102,7 @@ The supply current with EN high includes what the EN driver delivers. With EN lo
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Model IREF against the transistors | all 32 words, 27 C, 1.2 V, Icarus Verilog and Verilator | 0.052 | 0.053 | 0.064 | % | signoff run, model |
+| Model IREF against the transistors | all 32 words, 27 C, 1.2 V, Icarus Verilog and Verilator | 0.024 | 0.038 | 0.065 | % | signoff run, model |
 
 ## Trimming
 
@@ -112,7 +118,7 @@ Trim once, at 27 C and 1.2 V, with IREF sunk into its real load:
 2. Compute w = 78 - 62 * IREF(16) / 250 nA, and try the two whole words around it.
 3. Keep the word whose IREF lies nearer 250 nA.
 
-For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench measures all 32 words on one die and keeps the one nearest 250 nA, and the error then stays under 1.95% at every corner and end.
+For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench measures all 32 words on one die and keeps the one nearest 250 nA, and the error then stays under 1.52% at every corner and end.
 
 ## Using the model
 
@@ -144,7 +150,7 @@ The parameters come from a file given by the plusarg `+tsubiasref_params=PATH`. 
 
 The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench (benches/enable.sp) at the same corner's models, 27 C and 1.2 V. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors.
 
-Note that the model holds no noise, supply rejection, loop dynamics, trim-step glitch or mismatch. It is compared with the transistors at 27 C and 1.2 V only, and away from there it follows the block simulations' temperature and supply terms. IREF does not depend on its terminal voltage in the model. On transistors the trim testbench holds IREF both into the mirror and at VDD - 0.3 V, and the trimmed error stays under 1.95% in both cases.
+Note that the model holds no noise, supply rejection, loop dynamics, trim-step glitch or mismatch. It is compared with the transistors at 27 C and 1.2 V only, and away from there it follows the block simulations' temperature and supply terms. IREF does not depend on its terminal voltage in the model. On transistors the trim testbench holds IREF both into the mirror and at VDD - 0.3 V, and the trimmed error stays under 1.52% in both cases.
 
 ## Curves
 
@@ -165,6 +171,14 @@ Trim step from 10000 to 01111, typical, 1.2 V, 27 C (trim_step testbench):
 Converter loop gain at words 00000 and 11111, typical, 1.2 V, 27 C (converter_loop testbench):
 
 ![Converter loop gain](converter_loop_gain.png)
+
+IREF and VREF through the supply step, 1.14 to 1.32 V and back with 1 us edges through the 10 Ohm source, each corner at its own temperature (supply_step testbench):
+
+![Supply step](supply_step.png)
+
+VREF supply rejection and IREF's change per volt on VDD from 10 Hz to 10 MHz, each corner at its own supply and temperature (psrr testbench, AC):
+
+![Supply rejection](supply_rejection.png)
 
 Start-up after the 10 us supply ramp, typical, 1.2 V, 27 C (function testbench):
 

@@ -64,6 +64,8 @@ The testbench kept the sweeps of attempt 2 without a nodeset on PG, which follow
 
 The trim testbench now takes no DC operating point at all. Three transients power the die up as in use: at 27 C and 1.2 V it steps through the 32 words, and at 0 C and at 70 C it holds the chosen word while the supply moves to each end and the load switches between the sink and VDD - 0.3 V. Each reading waits until IREF has settled (checked against a reading 5 us earlier) and matches the DC sweeps' figures within 0.0002 percentage points. With KLU one power-up (fast sample 26) stopped with 'timestep too small' in an npn13G2 25 us into the ramp, so the testbench runs the default solver, and all 90 samples run in about 18 s each. The drift testbench needs its DC temperature sweeps, so a power-up transient gives the operating point at 27 C, its values become nodesets on 41 nodes, and the reset circuit sweeps with KLU. All 30 samples ran at typical, and no run needed gmin stepping.
 
+**Gmin stepping lost the loop testbenches with the cascoded converter and the 16:128 core.** On the whole circuit with both changes, the default solver's gmin stepping (with noopiter) failed or took 10 to 20 minutes for most operating points of the converter loop (8 of 12 runs lost at least one), lost one bandgap loop run, two PSRR runs, the EN testbench's operating point with EN low at fast and the model testbench's word sweep at slow and at typical. The power-up transients of the trim and drift testbenches, at 1 us steps, stalled in an npn13G2 in 33 of 90 and 6 of 30 samples, as the function testbench had at that step. Every testbench that needs an operating point before an AC, noise or transient analysis now takes it from a 200 us power-up from zero at 0.2 us steps, ngspice's transient operating point with its Newton, gmin and source stepping switched off (`optran 0 0 0 0.2u 200u 0` in the deck). At slow, 70 C, 1.14 V the converter loop's phase margins came out within 0.003 degrees of those from gmin stepping, and each run takes about 70 s instead of up to 20 minutes. A transient operating point does not start a DC sweep (a drift run that tried it stalled for 13 minutes), so the drift testbench keeps its power-up and nodesets, the model testbench's word sweep became a power-up transient like the trim testbench's, and both hold their power-up steps to 0.25 us.
+
 **Testbenches took minutes on the extracted core.** The extracted core brings about 2,000 wiring capacitors and a floating net for each resistor body. With the default solver a nine-point DC sweep took 16 s instead of 1 s, and the trim testbench 191 s instead of 12.5 s with KLU, with the same figures. The configurations select KLU, which the drift testbench's DC sweeps and the function and enable transients use. KLU lost operating points that the default solver found in 3 of 24 loop runs (singular matrices at the MOS models' noise nodes), and skipping direct Newton iteration or adding a node shunt moved those failures to other points without removing them, so the loop, PSRR and trim-step testbenches select the default solver themselves. The converter loop now takes 20 frequency points a decade instead of 40. Most of what was left was the plain Newton start of each operating point, which fails on this netlist and takes the default solver about 10 s to give up. With noopiter a converter loop run at typical takes 28 s instead of 124 s, with the same figures, so every testbench that selects the default solver also selects noopiter.
 
 **Core current read at the last point only.** The DC sweeps read the Q1 collector current as a device parameter, which ngspice keeps for the last point unless it is saved, so a zero-state point inside a sweep went unseen. Every testbench now reads the core's supply current, a source current that each sweep keeps at every point.
@@ -73,6 +75,10 @@ The trim testbench now takes no DC operating point at all. Three transients powe
 **Core current lost with the split Q1.** Once Q1 became four devices, the probe of the Q1 collector current named a device that no longer existed, and sign-off gives a device in the extracted core its schematic name only when it is alone on its nets. The testbenches now read the core's supply current through a zero-volt source on the core's VDD pin (VDDC of the probed top level), about 1.35 uA, and take the core as running above 0.9 uA. The false low-current states hold VREF under 0.25 V, which is under 0.6 uA.
 
 **Phase margin above 180 degrees passed.** With the compensation capacitor tied to the wrong node, the loop's phase rose past +180 degrees before unity gain, and the measurement printed 376 to 392 degrees, which met the row. A margin outside -180 to 180 degrees is now an error, so the row goes unmeasured and fails.
+
+**Planted compensation fault not caught.** With indirect compensation the planted fault tied Cc to FOLD1, the diode side of the first stage, where its current reaches the pass gate with the opposite sign. The loop then has a positive inner loop around the pass stage, its phase rose to about +183 degrees at unity gain, and converter_phase_margin went unmeasured at every run. An unmeasured row is an error, not a row that went from pass to fail, so sign-off did not count the fault as caught. The planted fault is now a slipped decimal point in one side of Cc (w=5.16u), which leaves a stable open loop: the margin falls to 9 to 11 degrees at typical, a figure that fails the row.
+
+**Model word sweep unsettled under the trim fault.** The model testbench holds each word for a time and voids its table when a reading moved by more than 1e-4 in the last 5 us. With the planted trim fault the steps from word 7 to 8 and from 15 to 16 are about 7% and 8% at slow, and after 20 us IREF still moved by 1.5e-4 and 2.2e-4 in 5 us (the loop's last pole settles with about 2.2 us there), so the testbench gave no table and model_agreement went unmeasured instead of failing. Each word is now held for 30 us, and the fault gives 14.6% at slow. At fast the same fault then lost the operating point of the model testbench's converter simulation, which came from gmin stepping from nodesets (every node NaN), so that simulation also takes its operating point from a 200 us power-up now, as the loop testbenches do. Nominal figures did not move (fast 0.0650% either way), and the fault gives 14.6% at fast.
 
 ## Start-up overshoot
 
