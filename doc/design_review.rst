@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - M5
      - VREF under mismatch, function testbench over 100 seeded samples at typical, 1.2 V, 27 C. VREF sigma 8.34 mV around 602.6 mV, so mean minus and plus 3 sigma span 577.6 to 627.6 mV against the own row's 582 to 618. The npn pair alone gives 8.7 mV, because the kit draws each instance's area with a 10% sigma whatever its Nx, and only the count of instances averages it.
      - high
-     - Q1:Q2 as 16:128 npn13G2 instances in a 9 by 16 common-centroid array with Q1 spread symmetrically over its middle, the OTA pair at four times its area, R1, R2 = R3 and R4 retuned to 9, 79 and 46 units of a w=1u l=20u rhigh unit for zero slope at 599.4 mV, and 0.6 pF on VA against the power-up overshoot that the larger pair brought. The core is 23,543 um2. VREF sigma is 5.03 mV over 100 samples with the core extracted (584.8 to 614.9 mV), and the npn share fell to 4.0 mV.
+     - Q1:Q2 as 16:128 npn13G2 instances in a 9 by 16 common-centroid array with Q1 spread symmetrically over its middle, the OTA pair at four times its area, R1, R2 = R3 and R4 retuned to 9, 79 and 46 units of a w=1u l=20u rhigh unit for zero slope at 599.4 mV, and 0.6 pF on VA against the power-up overshoot that the larger pair brought. The core is 23,543 um2. VREF sigma is 5.03 mV over 100 samples with the core extracted (584.7 to 614.9 mV), and the npn share fell to 4.0 mV.
      - function over 30 samples at typical in CI (own row vref_mismatch), drift over 30 samples (stretch row vref_drift_mismatch), and the 100-sample run recorded in the mismatch table (``make mismatch-table``, outside CI).
    * - M6
      - Trim testbench over 30 samples at every corner with the core extracted. Slow samples 5, 11 and 26 and fast samples 19 and 30 lost the fresh operating point that starts the word sweep (slow sample 5: "singular matrix" at an internal node of an rhigh unit, then gmin and source stepping failed), so the row had missing samples and could not be met.

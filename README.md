@@ -63,7 +63,7 @@ The project adds five rows of its own to the same configuration:
 | IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 4.40% | supply_step, fast at 70 C |
 | IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 6.59 us | supply_step, slow at 0 C |
 
-VREF under mismatch leaves the least margin: 0.17 mV at the upper limit over the row's 30 samples. A 100-sample run of the same testbench gives 584.8 to 614.9 mV (doc/mismatch.md, which also has the share of each device group). signoff/pending holds only the second phase's items, each with its reason: the converter and the trim resistor drawn, and the power-down mode. doc/failures.md records the attempts that led here.
+VREF under mismatch leaves the least margin: 0.17 mV at the upper limit over the row's 30 samples. A 100-sample run of the same testbench gives 584.7 to 614.9 mV (doc/mismatch.md, which also has the share of each device group). signoff/pending holds only the second phase's items, each with its reason: the converter and the trim resistor drawn, and the power-down mode. doc/failures.md records the attempts that led here.
 
 ## Blocks
 

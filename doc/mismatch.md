@@ -23,25 +23,25 @@ Core as measured: 6 mirror PMOS instances of w=4u l=24u, Q1:Q2 as 16:128 npn13G2
 
 | Case | Samples run | VREF mean (mV) | VREF sigma (mV) | drift mean (ppm/C) | drift sigma (ppm/C) | drift mean + 3 sigma (ppm/C) |
 |---|---|---|---|---|---|---|
-| all vary | 30 | 599.7 | 4.47 | 18.4 | 13.4 | 58.8 |
-| only bandgap OTA | 30 | 599.3 | 1.88 | 5.6 | 2.8 | 14.1 |
-| only core mirror | 30 | 599.1 | 1.97 | 7.9 | 5.1 | 23.1 |
-| only npn pair | 30 | 599.2 | 3.99 | 19.3 | 13.5 | 59.8 |
-| only rhigh units | 29 | 598.7 | 1.77 | 9.6 | 4.4 | 22.7 |
-| only rest | 29 | 599.2 | 0.00 | 5.0 | 0.0 | 5.1 |
-| all except bandgap OTA | 30 | 599.9 | 3.96 | 17.6 | 13.0 | 56.6 |
-| all except core mirror | 30 | 599.5 | 4.49 | 19.7 | 14.6 | 63.5 |
-| all except npn pair | 30 | 599.4 | 2.96 | 10.6 | 7.1 | 31.9 |
-| all except rhigh units | 30 | 598.8 | 4.27 | 18.3 | 13.3 | 58.1 |
-| all except rest | 30 | 599.7 | 4.47 | 18.4 | 13.4 | 58.8 |
-| none vary | 30 | 599.2 | 0.00 | 5.0 | 0.0 | 5.0 |
+| all vary | 30 | 599.7 | 4.47 | 18.5 | 13.5 | 58.9 |
+| only bandgap OTA | 30 | 599.2 | 1.88 | 5.8 | 2.9 | 14.6 |
+| only core mirror | 30 | 599.1 | 1.97 | 8.0 | 5.2 | 23.5 |
+| only npn pair | 30 | 599.2 | 3.99 | 19.3 | 13.6 | 60.2 |
+| only rhigh units | 30 | 598.7 | 1.80 | 9.6 | 4.6 | 23.2 |
+| only rest | 30 | 599.2 | 0.00 | 5.3 | 0.0 | 5.4 |
+| all except bandgap OTA | 30 | 599.8 | 3.96 | 17.6 | 13.1 | 56.9 |
+| all except core mirror | 30 | 599.4 | 4.49 | 19.8 | 14.7 | 63.8 |
+| all except npn pair | 30 | 599.3 | 2.96 | 10.8 | 7.1 | 32.1 |
+| all except rhigh units | 30 | 598.8 | 4.27 | 18.3 | 13.3 | 58.3 |
+| all except rest | 30 | 599.7 | 4.47 | 18.5 | 13.5 | 58.9 |
+| none vary | 30 | 599.2 | 0.00 | 5.3 | 0.0 | 5.3 |
 
 ## Whole circuit with the core extracted
 
 The function bench runs the whole circuit with the core extracted from its layout, as the
 own row on VREF under mismatch reads it (582 to 618 mV for the mean minus and plus 3 sigma),
-over more samples than that row's 30. It was run as `signoff sim signoff/tsubiasref.toml function --corner typ --at vdd=1.2 --at temp=27 --samples 100 --out build/core-mc100 -j 2`.
+over more samples than that row's 30. It was run as `signoff sim signoff/tsubiasref.toml function --corner typ --at vdd=1.2 --at temp=27 --samples 100 --out build/core-mc100 -j 3`.
 
 | Samples run | VREF mean (mV) | VREF sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
 |---|---|---|---|---|
-| 100 | 599.8 | 5.03 | 584.8 | 614.9 |
+| 100 | 599.8 | 5.03 | 584.7 | 614.9 |
