@@ -32,7 +32,7 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 
 ## Results
 
-The figures come from one `signoff run` of each configuration. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. In signoff/tsubiasref.toml all 18 rows are met with every mismatch sample run. Its planted faults were run again with `signoff run signoff/tsubiasref.toml --only faults` after the model testbench's converter simulation moved to a power-up operating point, and both are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (3.8 to 14.6 degrees) and fault_trim_segment_weight fails model_agreement at every corner (14.6%). The configuration then ends in SIGNOFF OPEN, open only for the second phase's items in signoff/pending. Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+The figures come from one `signoff run` of each configuration, and the run of .ci/run on a clean clone gave the same. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. In signoff/tsubiasref.toml all 18 rows are met with every mismatch sample run. In a run of .ci/run on a clean clone, the configuration ended in SIGNOFF PASS with both planted faults caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (3.8 to 14.6 degrees) and fault_trim_segment_weight fails model_agreement at every corner (14.6%). The verdict covers the rows that are built. The second phase's items (the converter and the trim resistor drawn, and the power-down mode) are not built yet and stay listed in signoff/pending. Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
