@@ -191,9 +191,9 @@ class Bench:
         deck = self.directory / f"{name}.sp"
         deck.write_text(TOKEN.sub(lambda match: values[match.group(1)], template))
         text = self.run(["ngspice", "-b", deck.name], name)
-        for line in text.splitlines():
-            if re.search(r"\berror\b|too small|aborted", line, re.IGNORECASE):
-                raise MeasureError(f"{name}: {line.strip()}")
+        failure = ngspice_failure(text)
+        if failure:
+            raise MeasureError(f"{name}: {failure}")
         return text
 
     def table(self, name, columns):
@@ -253,7 +253,11 @@ class Bench:
     # the whole circuit and the model
 
     def transistor_words(self):
-        self.spice("words")
+        """IREF at the 32 words from the trim testbench's word sweep at 27 C and 1.2 V."""
+        if not (math.isclose(self.temp, 27.0) and math.isclose(self.vdd, 1.2)):
+            raise MeasureError(f"the trim testbench sweeps the words at 27 C and 1.2 V, not at"
+                               f" {self.temp:g} C and {self.vdd:g} V")
+        self.spice("trim", plain=True)
         rows = self.table("words.txt", 4)
         if [round(row[0]) for row in rows] != list(range(WORDS)):
             raise MeasureError("the word sweep did not reach every word")
@@ -282,6 +286,20 @@ def simulator_commands(simulator, top, root, folder):
         return (["verilator", "--binary", "--timing", "-j", "1", "-Wall", "--top-module", top,
                  "--Mdir", str(folder), "-o", top, *sources], [str(Path(folder) / top)])
     raise MeasureError(f"no simulator {simulator}")
+
+
+# ngspice's own failure lines: "Error: ...", "Error on line ...", "...: error: ...",
+# "Timestep too small", "simulation(s) aborted". A deck's title and its echoed
+# figures may say "error" (the trim testbench's "IREF error"), so a bare word is not one.
+NGSPICE_FAILURE = re.compile(r"^\s*error\b|\berror:|too small|aborted", re.IGNORECASE)
+
+
+def ngspice_failure(text):
+    """The first line of an ngspice log that reports a failure, or None."""
+    for line in text.splitlines():
+        if NGSPICE_FAILURE.search(line):
+            return line.strip()
+    return None
 
 
 def plain_to_template(text):

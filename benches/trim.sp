@@ -52,7 +52,7 @@ Vcore VDD VDDC 0
 set target = 250e-9
 set core_off = 0
 set unsettled = 0
-save i(viref) i(vcore) v(x) v(sup)
+save i(viref) i(vcore) v(x) v(sup) v(vref)
 
 * The default solver, because with KLU one power-up in 90 samples stopped with
 * 'timestep too small' in an npn13G2, which the default solver runs through. Steps
@@ -62,13 +62,15 @@ option sparse
 
 * timing
 * The core starts within 60 us at the slow end, so 150 us after the supply starts
-* every run is settled. A word step settles to 1% in under 2 us, so a word is held
-* for 20 us. A load or supply change gets 60 us, of which the change itself takes
-* the first 20 us. Each reading is compared with one 5 us earlier, and a difference
-* above 1e-4 of the target voids the figures.
+* every run is settled. A word step settles to 1% in under 2 us, but the loop's last
+* pole settles with about 2.2 us at slow, and a step of 10% or more (a wrong segment
+* weight, which the model testbench must see as a figure) takes over 20 us to pass
+* the check below, so a word is held for 30 us. A load or supply change gets 60 us,
+* of which the change itself takes the first 20 us. Each reading is compared with
+* one 5 us earlier, and a difference above 1e-4 of the target voids the figures.
 let t_step = 0.2e-6
 let t_up = 150e-6
-let t_word = 20e-6
+let t_word = 30e-6
 let t_case = 60e-6
 let t_check = 5e-6
 let k_up = floor(t_up / t_step + 0.5)
@@ -76,6 +78,7 @@ let k_check = floor(t_check / t_step + 0.5)
 
 * word search at 27 C and 1.2 V into the sink
 * One run steps VCODE through all 32 words and reads IREF at the end of each word.
+* The model testbench compares its model with the same readings (words.txt).
 let t_end = t_up + 32 * t_word
 set steps = ( 0 0 )
 let word = 0
@@ -98,6 +101,10 @@ end
 if length(time) < k_end + 1
   set core_off = 1
 end
+set run = "$curplot"
+let iref_words = vector(32)
+let core_words = vector(32)
+let vref_words = vector(32)
 let best = 0
 let best_error = 1
 let word = 0
@@ -105,6 +112,9 @@ while word < 32
   let k = floor((t_up + (word + 1) * t_word - 0.5e-6) / t_step + 0.5)
   let k_early = k - k_check
   let iref_word = i(viref)[k]
+  let iref_words[word] = iref_word
+  let core_words[word] = i(vcore)[k]
+  let vref_words[word] = v(vref)[k]
   if abs(iref_word - i(viref)[k_early]) > 1e-4 * $target
     set unsettled = 1
     echo "word $&word has not settled"
@@ -128,6 +138,20 @@ while word < 32
   let word = word + 1
 end
 set code = "$&best"
+
+* the 32 words as a table for the model testbench, only when every word has settled
+if $unsettled = 0
+  setplot new
+  let word = vector(32)
+  let iref = {$run}.iref_words
+  let core = {$run}.core_words
+  let vref = {$run}.vref_words
+  setscale word
+  set wr_singlescale
+  set wr_vecnames
+  wrdata words.txt iref core vref
+  setplot $run
+end
 let best_pct = best_error * 100
 echo "chosen word $code: error $&best_pct %, core min $&core_min A"
 let span_up = (rx_low / rx_mid - 1) * 100

@@ -34,8 +34,9 @@ Vcore VDD VDDC 0
 .control
 * The default solver, and an operating point from a 200 us power-up from zero
 * (a transient operating point with no Newton, gmin or source stepping). Gmin
-* stepping on this netlist stalls on branches that end, or takes minutes, and the
-* power-up reaches the same point within 0.003 deg of loop phase.
+* stepping on this netlist stalls on branches that end, or takes minutes. In the
+* converter loop testbench the power-up gave the same point within 0.003 deg of loop
+* phase.
 option sparse
 optran 0 0 0 0.2u 200u 0
 set wr_singlescale

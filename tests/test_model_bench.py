@@ -15,6 +15,27 @@ def sweep_text(currents, vref=0.6):
                      for word, current in enumerate(currents)) + "\n"
 
 
+# ngspice failures in a log
+
+@pytest.mark.parametrize("line", [
+    "Error on line 1938 or its substitute:",
+    "Error: incomplete or empty netlist",
+    "tran: error: no such vector",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.5e-05, timestep = 1.25e-19: trouble with node",
+    "run simulation(s) aborted",
+])
+def test_ngspice_failure_found(line):
+    assert model.ngspice_failure(f"Circuit: * a deck\n{line}\nmore\n") == line
+
+
+def test_deck_text_with_error_is_no_failure():
+    text = ("Circuit: * tsubiasref trim: word chosen at 27 c and 1.2 v, then iref error at the ends\n"
+            "chosen word 16: error 0.18 %, core min 1.3e-06 A\n"
+            "load 0 at 1.14 V and 0 C: error 0.2 %, core min 1.2e-06 A\n"
+            "iref_error_pct = 0.2\n")
+    assert model.ngspice_failure(text) is None
+
+
 # printed figures
 
 def test_figures_known_answer():

@@ -84,19 +84,19 @@ Resistor strings are instanced unit by unit. Each string is written as one `* un
 
 ## Testbenches
 
-Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench and the model testbench's word sweep measure in power-up transients, the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a 200 us power-up from zero (ngspice's transient operating point with every kind of stepping switched off).
+Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench measures in power-up transients (its word sweep also gives the model testbench the 32 words on transistors), the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a 200 us power-up from zero (ngspice's transient operating point with every kind of stepping switched off).
 
 | Testbench | Analysis | Figures |
 |---|---|---|
 | function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct |
 | drift | power-up transient for the operating point at 27 C, then DC temperature sweeps from there to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
-| trim | power-up transients on one die: at 27 C and 1.2 V through all 32 words, then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
+| trim | power-up transients on one die: at 27 C and 1.2 V through all 32 words (each held 30 us and checked as settled, and written to words.txt), then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
 | converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111, from 0.1 Hz | pm_deg, with gm2, C1, gmc and the unity-gain frequency |
 | bandgap_loop | loop gain by double injection at PG | pm_deg |
 | trim_step | transient, 10000 to 01111 with 1 ns edges | settle_us peak_pct, with the signed peak |
 | supply_step | transient from an operating point at 1.14 V, supply up to 1.32 V and back with 1 us edges 100 us apart, word 10000 | settle_us peak_pct for IREF after each edge, vref_settle_us vref_peak_pct for VREF |
 | psrr | AC from VDD at 100 Hz, and from 10 Hz to 10 MHz for the datasheet's curves (psrr_sweep.txt: VREF rejection in dB, IREF change in % per volt) | psrr_db |
-| model | a command (benches/model.py): block simulations for the model's parameters, the whole circuit at all 32 words at 27 C and 1.2 V in one power-up transient (each word held 30 us and checked as settled), then the model at the same words in Icarus Verilog and Verilator | iref_error_pct, with the parameters it measured |
+| model | a command (benches/model.py): block simulations for the model's parameters, the whole circuit at all 32 words at 27 C and 1.2 V from the trim testbench's word sweep, then the model at the same words in Icarus Verilog and Verilator | iref_error_pct, with the parameters it measured |
 | enable | EN rising at 20 us and falling at 420 us, word 10000 | wake_us stop_us off_current_na on_current_ua |
 | noise | .noise of VREF and of IREF (through a 1 V/A sense), word 10000 | densities at 100 Hz and 10 kHz, VREF noise from 0.1 to 10 Hz |
 

@@ -148,7 +148,7 @@ tsubiasref_model bias_reference (
 
 The parameters come from a file given by the plusarg `+tsubiasref_params=PATH`. model/tsubiasref_typ.params, tsubiasref_slow.params and tsubiasref_fast.params hold one set for each corner's process models, and `make model-params` writes them again from the model testbench. A missing file, a missing or unknown name or a garbled line stops the run. The same sources compile in Icarus Verilog (`iverilog -g2012`) and Verilator (`verilator --binary --timing`).
 
-The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench (benches/enable.sp) at the same corner's models, 27 C and 1.2 V. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors.
+The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench (benches/enable.sp) at the same corner's models, 27 C and 1.2 V. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors, read from the trim testbench's word sweep (benches/trim.sp) at the same corner.
 
 Note that the model holds no noise, supply rejection, loop dynamics, trim-step glitch or mismatch. It is compared with the transistors at 27 C and 1.2 V only, and away from there it follows the block simulations' temperature and supply terms. IREF does not depend on its terminal voltage in the model. On transistors the trim testbench holds IREF both into the mirror and at VDD - 0.3 V, and the trimmed error stays under 1.52% in both cases.
 

@@ -78,7 +78,7 @@ The trim testbench now takes no DC operating point at all. Three transients powe
 
 **Planted compensation fault not caught.** With indirect compensation the planted fault tied Cc to FOLD1, the diode side of the first stage, where its current reaches the pass gate with the opposite sign. The loop then has a positive inner loop around the pass stage, its phase rose to about +183 degrees at unity gain, and converter_phase_margin went unmeasured at every run. An unmeasured row is an error, not a row that went from pass to fail, so sign-off did not count the fault as caught. The planted fault is now a slipped decimal point in one side of Cc (w=5.16u), which leaves a stable open loop: the margin falls to 9 to 11 degrees at typical, a figure that fails the row.
 
-**Model word sweep unsettled under the trim fault.** The model testbench holds each word for a time and voids its table when a reading moved by more than 1e-4 in the last 5 us. With the planted trim fault the steps from word 7 to 8 and from 15 to 16 are about 7% and 8% at slow, and after 20 us IREF still moved by 1.5e-4 and 2.2e-4 in 5 us (the loop's last pole settles with about 2.2 us there), so the testbench gave no table and model_agreement went unmeasured instead of failing. Each word is now held for 30 us, and the fault gives 14.6% at slow. At fast the same fault then lost the operating point of the model testbench's converter simulation, which came from gmin stepping from nodesets (every node NaN), so that simulation also takes its operating point from a 200 us power-up now, as the loop testbenches do. Nominal figures did not move (fast 0.0650% either way), and the fault gives 14.6% at fast.
+**Model word sweep unsettled under the trim fault.** The model testbench holds each word for a time and voids its table when a reading moved by more than 1e-4 in the last 5 us. With the planted trim fault the steps from word 7 to 8 and from 15 to 16 are about 7% and 8% at slow, and after 20 us IREF still moved by 1.5e-4 and 2.2e-4 in 5 us (the loop's last pole settles with about 2.2 us there), so the testbench gave no table and model_agreement went unmeasured instead of failing. Each word is now held for 30 us, and the fault gives 14.6% at slow. The model testbench had its own copy of the trim testbench's word sweep, which had drifted from it (another hold time and another settling check), so it now runs the trim testbench itself and reads the 32 words that the trim testbench writes, and the trim testbench holds each word for 30 us as well. Its check for ngspice failures, which took any log line with the word error, no longer takes the trim testbench's title and echoed errors for one. At fast the same fault then lost the operating point of the model testbench's converter simulation, which came from gmin stepping from nodesets (every node NaN), so that simulation also takes its operating point from a 200 us power-up now, as the loop testbenches do. Nominal figures did not move (fast 0.0650% with either operating point), and the fault gives 14.6% at fast.
 
 ## Start-up overshoot
 
