@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - M6
      - Trim testbench over 30 samples at every corner with the core extracted. Slow samples 5, 11 and 26 and fast samples 19 and 30 lost the fresh operating point that starts the word sweep (slow sample 5: "singular matrix" at an internal node of an rhigh unit, then gmin and source stepping failed), so the row had missing samples and could not be met.
      - high
-     - The plain Newton start fails on this netlist in every sample, and gmin stepping then loads each of about 1,800 nodes with a conductance that draws several times the core's current. The loaded circuit holds more than one solution, and the stepping stalls on a branch that ends, in a way that rounding decides (the failures chapter has the evidence). The trim testbench now measures in power-up transients and takes no DC operating point, each reading checked as settled. The drift testbench takes its 27 C operating point from a power-up, copies it into nodesets and sweeps from there with KLU. The testbenches that select the default solver skip the plain Newton start (noopiter).
+     - The plain Newton start fails on this netlist in every sample, and gmin stepping then loads each of about 1,800 nodes with a conductance that draws several times the core's current. The loaded circuit holds more than one solution, and the stepping stalls on a branch that ends, in a way that rounding decides (the failures chapter has the evidence). The trim testbench now measures in power-up transients and takes no DC operating point, each reading checked as settled. The drift testbench takes its 27 C operating point from a power-up, copies it into nodesets and sweeps from there with KLU. The AC, noise and transient testbenches take their operating point from a 200 us power-up from zero (``optran 0 0 0 0.2u 200u 0``, no Newton, gmin or source stepping), and the model testbench reads its 32 words from the trim testbench's word sweep.
      - trim over 30 samples at every corner (own row iref_trimmed_mismatch), drift over 30 samples (vref_drift_mismatch) and function over 30 samples (vref_mismatch), every sample run, in CI.
    * - S1
      - Supply stepped from 1.14 to 1.32 V and back, each edge in 1 us through the 10 Ohm source, EN and TRIM4 following it, word 10000, IREF into the sink. IREF moved by +56% and -60% at typical, +43% and -46% at slow and +76% and -79% at fast, while VREF moved by 1.5%, because Cc and Rz tied the pass gate to X above the loop's bandwidth and the edge landed on the pass and copy PMOS' source-gate voltage.
