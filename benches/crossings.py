@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 WORK = Path("build") / "crossings"
 TABLE = ROOT / "doc" / "crossings.md"
-BENCHES = ("function", "bandgap_loop", "converter_loop", "trim", "trim_step")
+BENCHES = ("function", "enable", "bandgap_loop", "converter_loop", "trim", "trim_step")
 VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)(?: on the [\w ]+?)?: (.*)$")
 
 

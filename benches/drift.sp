@@ -39,7 +39,7 @@ Vxs X XS 0
 * and is left out.
 .param g_vref=0 g_x=0 g_pg=0 g_va=0 g_vb=0 g_iref=0
 + g_sink_cas=0 g_sink_bmid=0 g_sink_mid=0 g_sink_omid=0
-+ g_detect=0 g_diode=0 g_kick=0 g_mirror=0
++ g_detect=0 g_diode=0 g_kick=0 g_mirror=0 g_enb=0 g_eni=0 g_env=0 g_rel=0
 + g_gate0=0 g_gate1=0 g_gate2=0 g_gate3=0 g_gate4=0
 + g_trim0_b=0 g_trim1_b=0 g_trim2_b=0 g_trim3_b=0 g_trim4_b=0
 + g_vdrv=0 g_t16=0 g_t8=0 g_t4=0 g_t2=0 g_t1=0
@@ -51,6 +51,8 @@ Vxs X XS 0
 + v(xsink.mid)={g_sink_mid} v(xsink.omid)={g_sink_omid}
 + v(xdut.xstart.detect)={g_detect} v(xdut.xstart.diode)={g_diode}
 + v(xdut.xstart.kick)={g_kick} v(xdut.xstart.mirror)={g_mirror}
++ v(xdut.xstart.enb)={g_enb} v(xdut.xstart.eni)={g_eni} v(xdut.xstart.env)={g_env}
++ v(xdut.rel)={g_rel}
 + v(xdut.xtrim.gate0)={g_gate0} v(xdut.xtrim.gate1)={g_gate1} v(xdut.xtrim.gate2)={g_gate2}
 + v(xdut.xtrim.gate3)={g_gate3} v(xdut.xtrim.gate4)={g_gate4}
 + v(xdut.xtrim.trim0_b)={g_trim0_b} v(xdut.xtrim.trim1_b)={g_trim1_b}
@@ -79,6 +81,7 @@ set guesses = ( vref g_vref x g_x pg g_pg xdut.va g_va xdut.vb g_vb iref g_iref
 + xsink.cas g_sink_cas xsink.bmid g_sink_bmid xsink.mid g_sink_mid xsink.omid g_sink_omid
 + xdut.xstart.detect g_detect xdut.xstart.diode g_diode
 + xdut.xstart.kick g_kick xdut.xstart.mirror g_mirror
++ xdut.xstart.enb g_enb xdut.xstart.eni g_eni xdut.xstart.env g_env xdut.rel g_rel
 + xdut.xtrim.gate0 g_gate0 xdut.xtrim.gate1 g_gate1 xdut.xtrim.gate2 g_gate2
 + xdut.xtrim.gate3 g_gate3 xdut.xtrim.gate4 g_gate4
 + xdut.xtrim.trim0_b g_trim0_b xdut.xtrim.trim1_b g_trim1_b xdut.xtrim.trim2_b g_trim2_b

@@ -1,4 +1,4 @@
-* tsubiasref EN rise and fall at word 10000: wake and stop times, current with EN low
+* tsubiasref EN low for 1 ms and for 2 us at word 10000: wake-up, stop, currents with EN low
 .include benches/probed.spice
 .include benches/sink.spice
 .include design/bandgap_core.spice
@@ -8,17 +8,20 @@
 .include design/trim_resistor.spice
 
 * supply and pins
-* EN rises at 20 us and falls at 420 us, with 1 ns edges. benches/measure.py holds
-* the same times.
+* EN falls at 10 us, rises at 1010 us, falls at 1210 us and rises at 1212 us, with 1 ns
+* edges. benches/measure.py holds the same times. While EN is low for 1 ms the word
+* goes to 01111 from 300 to 600 us, so the currents with EN low are read at both words.
 Vsup SUP 0 {vdd}
 Rsup SUP VDD 10
-Ven ENS 0 pwl(0 0 20u 0 20.001u {vdd} 420u {vdd} 420.001u 0)
+Ven ENS 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 1010u 0 1010.001u {vdd} 1210u {vdd} 1210.001u 0 1212u 0 1212.001u {vdd})
 Ren ENS EN 2k
-Rt4 SUP TRIM4 2k
-Rt3 0 TRIM3 2k
-Rt2 0 TRIM2 2k
-Rt1 0 TRIM1 2k
-Rt0 0 TRIM0 2k
+Vt4 T4S 0 pwl(0 {vdd} 300u {vdd} 300.001u 0 600u 0 600.001u {vdd})
+Rt4 T4S TRIM4 2k
+Vt3 T3S 0 pwl(0 0 300u 0 300.001u {vdd} 600u {vdd} 600.001u 0)
+Rt3 T3S TRIM3 2k
+Rt2 T3S TRIM2 2k
+Rt1 T3S TRIM1 2k
+Rt0 T3S TRIM0 2k
 
 * loads
 Cvref VREF 0 1p
@@ -28,19 +31,30 @@ Xsink SINKIN 0 sink
 Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasref_probed
 Vcore VDD VDDC 0
 
-
 .control
 * The default solver, and an operating point from a 200 us power-up from zero
-* (a transient operating point with no Newton, gmin or source stepping). Gmin
-* stepping on this netlist stalls on branches that end, or takes minutes. In the
-* converter loop testbench the power-up gave the same point within 0.003 deg of loop
-* phase.
+* (a transient operating point with no Newton, gmin or source stepping), with EN high.
 option sparse
 optran 0 0 0 0.2u 200u 0
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(viref) i(vsup) i(ven) i(vcore)
-tran 0.5u 520u 0 1u
-wrdata enable.txt v(vref) i(viref) i(vsup) i(ven) i(vcore)
+* Steps are held to 0.25 us: at 0.5 us an npn13G2 of the core stopped with 'timestep
+* too small' 25 us after the second rise, with the trim fault planted.
+tran 0.5u 1412u 0 0.25u
+
+* The core must run before each fall and at the end. A zero-state run writes no
+* table, so the post finds none and fails.
+let core = i(vcore)
+meas tran core_first min core from=2u to=10u
+meas tran core_second min core from=1190u to=1210u
+meas tran core_end min core from=1392u to=1412u
+let core_min_ua = min(core_first, min(core_second, core_end)) * 1e6
+echo "core_min_ua = $&core_min_ua"
+if core_min_ua > 0.9
+  wrdata enable.txt v(vref) i(viref) i(vsup) i(ven) i(vcore)
+else
+  echo "core is off, no table"
+end
 .endc
 .end

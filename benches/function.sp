@@ -8,7 +8,7 @@
 .include design/trim_resistor.spice
 
 * supply ramp over 10 us from 1 us, EN and the trim word follow it
-* The start-up's detector runs from EN, so EN's current counts as supply current.
+* EN's own current counts as supply current.
 Vsup SUP 0 pwl(0 0 1u 0 11u {vdd})
 Rsup SUP VDD 10
 Ven ENS 0 pwl(0 0 1u 0 11u {vdd})
@@ -41,11 +41,14 @@ let core = i(vcore)
 * reads as a short one, so the overshoot measures start from -1 and the run must reach 1 ms.
 let vref_avg = -1
 let vref_peak = -1
+let iref_avg = -1
+let iref_peak = -1
 let tran_end = time[length(time) - 1]
 meas tran core_avg avg core from=950u to=1m
 meas tran vref_avg avg v(vref) from=950u to=1m
 meas tran vref_peak max v(vref) from=1u to=1m
 meas tran iref_avg avg i(viref) from=950u to=1m
+meas tran iref_peak max i(viref) from=1u to=1m
 let supply_current = i(vsup) + i(ven)
 meas tran idd_avg avg supply_current from=950u to=1m
 let core_ua = core_avg * 1e6
@@ -67,6 +70,12 @@ if core_ua > 0.9
     echo "vref_peak_pct = $&vref_peak_pct"
   else
     echo "overshoot measures did not run, no vref_peak_pct"
+  end
+  if tran_end > 0.999m and iref_avg > 0 and iref_peak >= iref_avg
+    let iref_peak_pct = (iref_peak - iref_avg) / iref_avg * 100
+    echo "iref_peak_pct = $&iref_peak_pct"
+  else
+    echo "overshoot measures did not run, no iref_peak_pct"
   end
 else
   echo "core is off, no figures"

@@ -191,14 +191,17 @@ def event_records(rows, starts):
     return records
 
 
-# EN rise and fall
+# EN low and high
 
 # times of benches/enable.sp, in seconds
-EN_RISE = 20e-6
-EN_FALL = 420e-6
-EN_END = 520e-6
+EN_FALLS = (10e-6, 1210e-6)
+EN_RISES = (1010e-6, 1212e-6)
+EN_END = 1412e-6
 EN_FINAL_WINDOW = 20e-6
-EN_OFF_WINDOW = (5e-6, 20e-6)
+# EN low, with the word at 01111 in the first window and at 10000 in the second
+EN_OFF_WINDOWS = ((500e-6, 600e-6), (900e-6, 1000e-6))
+# EN low, from well after the fall until just before the rise, across both trim word changes
+EN_OFF_IREF = (110e-6, 1000e-6)
 CORE_RUNNING = 0.9e-6
 
 
@@ -230,33 +233,72 @@ def fall_time(times, values, start, level):
     return last_above - start
 
 
-def enable_figures(rows, band=0.01):
-    """Wake and stop times and supply currents from the EN transient's table.
+def wake(times, vref, iref, rise, end, band):
+    """Wake-up time and the peaks above the final values, after one EN rise.
 
-    The columns are time, VREF, IREF, the supply source's current, EN's source
-    current and the core current. The wake time runs from EN rising until VREF
-    stays within the band of its value before EN falls, and the stop time from
-    EN falling until VREF and IREF both stay under the band times that value.
+    The record runs from the rise to end, the next fall or the end of the run, and
+    the final values are the means over its last EN_FINAL_WINDOW. The wake-up time
+    lasts until VREF and IREF both stay within the band of their final values.
+    """
+    times_vref, times_iref = [], []
+    for t, v, i in zip(times, vref, iref):
+        if rise <= t <= end:
+            times_vref.append((t, v))
+            times_iref.append((t, i))
+    vref_time, _, vref_final = settling(times_vref, rise, band, EN_FINAL_WINDOW)
+    iref_time, _, iref_final = settling(times_iref, rise, band, EN_FINAL_WINDOW)
+    if vref_final <= 0 or iref_final <= 0:
+        raise MeasureError(f"final VREF {vref_final:g} V or IREF {iref_final:g} A is not positive")
+    vref_peak = max(v for _, v in times_vref)
+    iref_peak = max(i for _, i in times_iref)
+    return (max(vref_time, iref_time), 100 * (vref_peak - vref_final) / vref_final,
+            100 * (iref_peak - iref_final) / iref_final)
+
+
+def enable_figures(rows, band=0.01):
+    """Wake-up, stop and the currents with EN low and high, from the EN testbench's table.
+
+    The columns are time, VREF, IREF (into the sink), the supply source's current,
+    EN's source current and the core current. EN falls and rises twice: it stays low
+    for 1 ms, then for 2 us. Each wake-up is timed from EN rising, and the stop from
+    the first fall until VREF and IREF both stay under the band times their values
+    before it.
     """
     times = [row[0] for row in rows]
-    if times[-1] < EN_END * (1 - 1e-6):
-        raise MeasureError(f"the record stops at {times[-1]:g} s, before {EN_END:g} s")
+    if times[0] > 0 or times[-1] < EN_END * (1 - 1e-6):
+        raise MeasureError(f"the record runs from {times[0]:g} to {times[-1]:g} s, not 0 to {EN_END:g} s")
     vref = [row[1] for row in rows]
     iref = [row[2] for row in rows]
     supply = [-(row[3] + row[4]) for row in rows]
-    core = [row[5] for row in rows if EN_FALL - EN_FINAL_WINDOW <= row[0] <= EN_FALL]
-    if not core or min(core) < CORE_RUNNING:
-        raise MeasureError("core is not running before EN falls")
-    on_rows = [(t, v) for t, v in zip(times, vref) if t <= EN_FALL]
-    wake, _, vref_on = settling(on_rows, EN_RISE, band, EN_FINAL_WINDOW)
-    iref_on = window_mean(times, iref, EN_FALL - EN_FINAL_WINDOW, EN_FALL)
-    stop = max(fall_time(times, vref, EN_FALL, band * abs(vref_on)),
-               fall_time(times, iref, EN_FALL, band * abs(iref_on)))
+    enable = [row[4] for row in rows]
+    ends = (EN_FALLS[1], EN_END)
+    for end in (EN_FALLS[0],) + ends:
+        core = [row[5] for row in rows if end - EN_FINAL_WINDOW <= row[0] <= end]
+        if not core or min(core) < CORE_RUNNING:
+            raise MeasureError(f"core is not running before {end:g} s")
+
+    wakes = [wake(times, vref, iref, rise, end, band) for rise, end in zip(EN_RISES, ends)]
+    before = (EN_FALLS[0] - 8e-6, EN_FALLS[0])
+    vref_on = window_mean(times, vref, *before)
+    iref_on = window_mean(times, iref, *before)
+    # the stop is read up to the next rise, where the outputs must still be down
+    low = sum(1 for t in times if t <= EN_RISES[0])
+    stop = max(fall_time(times[:low], vref[:low], EN_FALLS[0], band * abs(vref_on)),
+               fall_time(times[:low], iref[:low], EN_FALLS[0], band * abs(iref_on)))
+    high = (EN_FALLS[1] - EN_FINAL_WINDOW - 1e-6, EN_FALLS[1] - 1e-6)
+    off_iref = [abs(i) for t, i in zip(times, iref) if EN_OFF_IREF[0] <= t <= EN_OFF_IREF[1]]
     return {
-        "wake_us": wake * 1e6,
+        "wake_us": max(w[0] for w in wakes) * 1e6,
+        "wake_long_us": wakes[0][0] * 1e6,
+        "wake_short_us": wakes[1][0] * 1e6,
+        "vref_peak_pct": max(w[1] for w in wakes),
+        "iref_peak_pct": max(w[2] for w in wakes),
         "stop_us": stop * 1e6,
-        "off_current_na": window_mean(times, supply, *EN_OFF_WINDOW) * 1e9,
-        "on_current_ua": window_mean(times, supply, EN_FALL - EN_FINAL_WINDOW, EN_FALL) * 1e6,
+        "off_current_na": max(window_mean(times, supply, *window) for window in EN_OFF_WINDOWS) * 1e9,
+        "off_iref_na": max(off_iref) * 1e9,
+        "en_current_na": max(abs(window_mean(times, enable, *window))
+                             for window in (high, EN_OFF_WINDOWS[1])) * 1e9,
+        "on_current_ua": window_mean(times, supply, *high) * 1e6,
     }
 
 
@@ -325,7 +367,7 @@ def main(argv=None):
     settle.add_argument("--peak-name")
     settle.set_defaults(run=run_settle)
 
-    enable = commands.add_parser("enable", help="wake and stop times and currents of the EN transient")
+    enable = commands.add_parser("enable", help="wake-up, stop and currents of the EN testbench")
     enable.add_argument("--file", required=True)
     enable.set_defaults(run=run_enable)
 

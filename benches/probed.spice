@@ -10,8 +10,8 @@
 .subckt tsubiasref_probed VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PGA PG PGS X XS VDDC
 Xcore VDDC VSS PG VA VB VREF bandgap_core
 Xamp VDD VSS VB VA PGA bandgap_amplifier
-Xstart VDD VSS EN VREF PGS startup
-Xconv VDD VSS EN VREF X XS PG IREF converter
+Xstart VDD VSS EN VREF PGS REL startup
+Xconv VDD VSS EN VREF X XS PG IREF REL converter
 Xtrim VDD VSS X TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_resistor
 
 * wire estimates between blocks

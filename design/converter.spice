@@ -1,6 +1,6 @@
 * VREF to IREF converter
 
-.subckt converter VDD VSS EN VREF X XS PG IREF
+.subckt converter VDD VSS EN VREF X XS PG IREF REL
 
 * tail bias from PG
 * four mirror units in series give a quarter of the core branch current
@@ -48,6 +48,14 @@ XC SC GATE VDD VDD sg13_lv_pmos w=32u l=8u ng=2 m=1
 XPK X CASP SP VDD sg13_lv_pmos w=8u l=1u ng=1 m=1
 XCK IREF CASP SC VDD sg13_lv_pmos w=8u l=1u ng=1 m=1
 
+* IREF release
+* While REL is low the copy's current goes to VSS, so the pin carries nothing while the
+* loop charges X and Cc. The pass current during that charge exceeds the final current
+* by Cc dX/dt. REL ramps slowly through CASP, so the current moves over to the pin in
+* a few microseconds with the loop already holding X.
+* a quarter of the W/L of XCK, and off once REL is at VDD above SC
+XCD VSS REL SC VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+
 * PMOS cascode bias
 * long and narrow, so its VSG exceeds the cascodes' by the pass VSD
 XPB CASP CASP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 m=1
@@ -55,8 +63,10 @@ XPB CASP CASP VDD VDD sg13_lv_pmos w=0.5u l=16u ng=1 m=1
 XNC CASP BIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1
 
 * enable pull-up
-* narrow for low leakage into the gate node
-XEN GATE EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+* Long, so the gate rises over about 1 us when EN falls. At l=0.5u the gate's fast rise
+* coupled through the copy's overlap into SC, and IREF spiked to 637 nA for about 10 ns
+* at typical before the dump took it.
+XEN GATE EN VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 m=1
 
 * indirect compensation
 * The current through Cc reaches the gate through XK2 with the sign of Miller
@@ -71,7 +81,7 @@ XCC X FOLD2 cap_cmim w=51.6u l=51.6u m=1
 *   XL2 and XEN drain junctions                     3 fF
 * To nodes that stay put when VDD moves:
 *   XK2 drain, cgdol to CASN and junction to VSS    3.6 fF
-*   XEN cgdol to EN                                 0.2 fF
+*   XEN cgdol to EN                                 0.1 fF
 *   wiring (CW_GATE)                                5 fF
 * Through the load mirror, MIRROR's share off VDD (XK1 drain 3.6 fF and wiring
 * 2 fF) reaches the gate as XL2 current, as if tied to it   5.6 fF
@@ -98,6 +108,7 @@ CW_X X VSS 5f
 CW_XS XS VSS 3f
 CW_PG PG VSS 3f
 CW_IREF IREF VSS 5f
+CW_REL REL VSS 2f
 CW_GATE GATE VSS 5f
 CW_MIRROR MIRROR VSS 2f
 CW_TAIL TAIL VSS 2f

@@ -1,19 +1,32 @@
-* bandgap start-up
-.subckt startup VDD VSS EN VREF PG
+* bandgap start-up, EN buffer and converter release
+.subckt startup VDD VSS EN VREF PG REL
+
+* EN buffer
+* EN drives this inverter alone. NMOS gates leak most: a 0.15u by 1u NMOS draws 1.09 nA
+* into its gate at ff, 1.32 V, 70 C, and the same device at l=0.13u draws 9 pA.
+XEI ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* long L keeps the off leakage low
+XEP ENB EN VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+* second stage for the PG hold pair, so EN sees none of its 4 um2 of gate
+XEI2 ENI ENB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XEP2 ENI ENB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+
+* detector and kick supply, open while EN is low
+* carries the detector and XM20, under 1 uA, for a few mV of drop
+XSW ENV ENB VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 
 * VREF detector
-* The detector is supplied from EN, so it draws nothing and DETECT stays low while EN is low.
 * weak pull-up, sets the static current
-XM11 DETECT VREF EN EN sg13_lv_pmos w=0.15u l=40u ng=1 m=1
+XM11 DETECT VREF ENV ENV sg13_lv_pmos w=0.15u l=40u ng=1 m=1
 * long L, trips near 0.38 V
 XM12 DETECT VREF VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 m=1
 
 * kick current
-* The kick is an eighth of the current in XM20, about 17 to 80 nA over the corners, well
-* under what the OTA can pull back once the core runs, so VREF does not overshoot after the
-* supply ramp. XM20 draws nothing from DETECT and leaves the trip point of the detector alone.
-* long L, sets the kick current
-XM20 EN DETECT MIRROR VSS sg13_lv_nmos w=0.15u l=40u ng=1 m=1
+* The kick is an eighth of the current in XM20. At l=40u the core woke in 95 us at ss,
+* 1.14 V, 0 C; at l=20u VREF overshot by 7.8% after the supply ramp at typical, 1.32 V,
+* 0 C. l=32u gives about 85 us and 2.3%. XM20 draws nothing from DETECT and leaves the
+* trip point of the detector alone.
+XM20 ENV DETECT MIRROR VSS sg13_lv_nmos w=0.15u l=32u ng=1 m=1
 * eight times the width of the kick pair, for a 1:8 copy
 XM18 MIRROR MIRROR DIODE VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
 * eight times the width of the kick pair, for a 1:8 copy
@@ -31,11 +44,26 @@ XM15 KICK DETECT VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
 
 * EN hold of PG
 * stacked long pair for low leakage
-XM16 HOLD EN VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+XM16 HOLD ENI VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=1
 * stacked long pair for low leakage
-XM17 PG EN HOLD VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+XM17 PG ENI HOLD VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+
+* converter release
+* REL is held at VSS while EN is low or VREF is under the detector's trip point. Then
+* a copy of the core current charges it, so it ramps only once the core runs. The
+* converter steers IREF from its dump to the pin as REL passes its cascode bias.
+* small gate, because its channel charge moves onto REL as REL nears VDD and lifts PG
+XR1 REL PG VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 m=1
+* resets, each empties the ramp capacitor within 0.1 us
+XR2 REL DETECT VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XR3 REL ENB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+* 0.7 pF, so REL crosses the cascode bias 9 to 29 us after the detector falls
+XCR REL VSS cap_cmim w=22u l=22u m=1
 
 * wire estimates
+Cw_ENB ENB VSS 2f
+Cw_ENI ENI VSS 2f
+Cw_ENV ENV VSS 2f
 Cw_DETECT DETECT VSS 3f
 Cw_MIRROR MIRROR VSS 2f
 Cw_DIODE DIODE VSS 2f
@@ -44,4 +72,5 @@ Cw_HOLD HOLD VSS 2f
 Cw_EN EN VSS 3f
 Cw_PG PG VSS 3f
 Cw_VREF VREF VSS 2f
+Cw_REL REL VSS 3f
 .ends startup

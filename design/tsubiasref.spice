@@ -2,8 +2,8 @@
 .subckt tsubiasref VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF
 Xcore VDD VSS PG VA VB VREF bandgap_core
 Xamp VDD VSS VB VA PG bandgap_amplifier
-Xstart VDD VSS EN VREF PG startup
-Xconv VDD VSS EN VREF X X PG IREF converter
+Xstart VDD VSS EN VREF PG REL startup
+Xconv VDD VSS EN VREF X X PG IREF REL converter
 Xtrim VDD VSS X TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_resistor
 
 * wire estimates between blocks

@@ -339,29 +339,63 @@ def test_fall_time_fails_when_the_wave_stays_up():
         measure.fall_time(times, [1.0] * 10, 2e-6, 0.01)
 
 
-def enable_rows(wake_tau=10e-6, stop_tau=2e-6, off_current=3e-9, on_current=2.6e-6):
-    """EN transient table: VREF and IREF rise and fall exponentially after the EN edges."""
+def enable_rows(wake_tau=10e-6, stop_tau=2e-6, off_current=3e-9, on_current=2.6e-6,
+                en_high=-0.2e-9, en_low=0.05e-9, bump=0.0):
+    """EN testbench table: VREF and IREF fall and rise exponentially after the EN edges.
+
+    The reference starts on, and bump adds a 1 us step of that share of IREF 60 us
+    after each rise.
+    """
+    edges = sorted([(t, 0) for t in measure.EN_FALLS] + [(t, 1) for t in measure.EN_RISES])
     rows = []
-    for step in range(5201):
+    for step in range(14121):
         t = step * 1e-7
-        if t < measure.EN_RISE:
-            level = 0.0
-        elif t < measure.EN_FALL:
-            level = 1 - math.exp(-(t - measure.EN_RISE) / wake_tau)
-        else:
-            level = (1 - math.exp(-(measure.EN_FALL - measure.EN_RISE) / wake_tau)) \
-                * math.exp(-(t - measure.EN_FALL) / stop_tau)
-        supply = off_current if level == 0.0 else on_current
-        rows.append([t, 0.6 * level, 250e-9 * level, -supply, 0.0, 1.35e-6 if level > 0.5 else 0.0])
+        level, high, since = 1.0, True, None
+        for edge, rising in edges:
+            if t < edge:
+                break
+            start = level if since is None else since[2](edge)
+            tau = wake_tau if rising else stop_tau
+            target = 1.0 if rising else 0.0
+            since = (edge, rising, lambda at, e=edge, s=start, g=target, k=tau: g + (s - g) * math.exp(-(at - e) / k))
+            high = bool(rising)
+        if since is not None:
+            level = since[2](t)
+        extra = bump if since is not None and since[1] and 60e-6 <= t - since[0] < 61e-6 else 0.0
+        supply = off_current + (on_current - off_current) * level
+        enable = en_high if high else en_low
+        rows.append([t, 0.6 * level, 250e-9 * (level + extra), -supply - enable, enable,
+                     1.35e-6 if level > 0.5 else 0.0])
     return rows
 
 
 def test_enable_known_answer():
     figures = measure.enable_figures(enable_rows())
-    assert figures["wake_us"] == pytest.approx(10 * math.log(100), rel=2e-3)
+    assert figures["wake_long_us"] == pytest.approx(10 * math.log(100), rel=2e-3)
+    # after 2 us low at a 2 us stop constant, the outputs start from 1/e of their values
+    assert figures["wake_short_us"] == pytest.approx(10 * math.log(100 * (1 - math.exp(-1))), rel=2e-3)
+    assert figures["wake_us"] == pytest.approx(figures["wake_long_us"])
     assert figures["stop_us"] == pytest.approx(2 * math.log(100), rel=2e-3)
     assert figures["off_current_na"] == pytest.approx(3.0, rel=1e-6)
     assert figures["on_current_ua"] == pytest.approx(2.6, rel=1e-6)
+    assert figures["en_current_na"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["off_iref_na"] < 1e-6
+    assert 0 <= figures["iref_peak_pct"] < 1e-3
+    assert 0 <= figures["vref_peak_pct"] < 1e-3
+
+
+def test_enable_peak_and_late_settling():
+    figures = measure.enable_figures(enable_rows(bump=0.2))
+    # the short wake peaks higher, at the bump's last row 60.9 us after its rise
+    assert figures["iref_peak_pct"] == pytest.approx(100 * (0.2 - (1 - math.exp(-1)) * math.exp(-6.09)), rel=1e-4)
+    assert figures["vref_peak_pct"] < 1e-3
+    # IREF leaves the band until the bump ends, 61 us after each rise
+    assert figures["wake_us"] == pytest.approx(61, abs=0.2)
+
+
+def test_enable_current_into_en_with_en_low_counts():
+    figures = measure.enable_figures(enable_rows(en_high=0.0, en_low=-1.5e-9))
+    assert figures["en_current_na"] == pytest.approx(1.5, rel=1e-6)
 
 
 def test_enable_core_off_fails():
@@ -372,9 +406,18 @@ def test_enable_core_off_fails():
         measure.enable_figures(rows)
 
 
+def test_enable_iref_never_released_fails():
+    rows = enable_rows()
+    for row in rows:
+        if row[0] > measure.EN_RISES[0]:
+            row[2] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(rows)
+
+
 def test_enable_short_record_fails():
     with pytest.raises(measure.MeasureError):
-        measure.enable_figures(enable_rows()[:4300])
+        measure.enable_figures(enable_rows()[:13000])
 
 
 def test_enable_command_missing_or_garbled_file_fails(tmp_path):

@@ -22,6 +22,7 @@ BENCHES = {
     "bandgap_loop": ("bandgap_phase_margin", ["--at", "vdd=1.2", "--at", "temp=27"]),
     "psrr": ("vref_psrr", []),
     "supply_step": ("iref_supply_step_peak", ["--at", "temp=27"]),
+    "enable": ("wake_time", ["--at", "vdd=1.2", "--at", "temp=27"]),
 }
 
 

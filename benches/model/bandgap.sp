@@ -11,7 +11,7 @@ Ren SUP EN 2k
 Xcore VDDC 0 PG VA VB VREF bandgap_core
 Vcore VDD VDDC 0
 Xamp VDD 0 VB VA PG bandgap_amplifier
-Xstart VDD 0 EN VREF PG startup
+Xstart VDD 0 EN VREF PG REL startup
 
 * the converter's input and the wires of the top level
 Cvref VREF 0 1p
@@ -20,7 +20,10 @@ Cw_va VA 0 2f
 Cw_vb VB 0 2f
 Cw_en EN 0 3f
 
+* The start-up's EN buffer and release ramp sit at the rails in operation. Without
+* their guesses the operating point at the slow corner failed.
 .nodeset v(pg)={$VDD-0.48} v(vref)=0.6 v(va)=0.6 v(vb)=0.6
++ v(xstart.detect)=0 v(xstart.enb)=0 v(xstart.eni)={$VDD} v(xstart.env)={$VDD} v(rel)={$VDD}
 
 .control
 set wr_singlescale

@@ -18,8 +18,8 @@ Rt0 0 TRIM0 2k
 Xcore VDDC 0 PG VA VB VREF bandgap_core
 Vcore VDD VDDC 0
 Xamp VDD 0 VB VA PG bandgap_amplifier
-Xstart VDD 0 EN VREF PG startup
-Xconv VDD 0 EN VREF XP XR PG IREF converter
+Xstart VDD 0 EN VREF PG REL startup
+Xconv VDD 0 EN VREF XP XR PG IREF REL converter
 Vpass XP XR 0
 Xtrim VDD 0 XR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_resistor
 
