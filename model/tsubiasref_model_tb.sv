@@ -30,6 +30,8 @@ module tsubiasref_model_tb;
   real stop_ns;
   bit hold_off;
   bit hold_valid;
+  bit watch_wake;
+  real wake_peak;
   int words_by_units [$];
   real iref_by_word [32];
 
@@ -70,7 +72,8 @@ module tsubiasref_model_tb;
   // watch between samples
   initial begin
     forever begin
-      @(vref, iref, hold_off, hold_valid);
+      @(vref, iref, hold_off, hold_valid, watch_wake);
+      if (watch_wake && iref > wake_peak) wake_peak = iref;
       if (hold_off && (vref != 0.0 || iref != 0.0))
         $fatal(1, "model check failed at %.3f ns: outputs not zero with the reference off, VREF %g V, IREF %g A",
                $realtime, vref, iref);
@@ -86,6 +89,8 @@ module tsubiasref_model_tb;
     en = 1'b0;
     hold_off = 1'b1;
     hold_valid = 1'b0;
+    watch_wake = 1'b0;
+    wake_peak = 0.0;
     checks = 0;
 
     wait (dut.loaded);
@@ -104,8 +109,9 @@ module tsubiasref_model_tb;
     #1;
     expect_off("with EN low at power-up");
 
-    // start-up
+    // start-up, with IREF watched for a peak above its final value
     en = 1'b1;
+    watch_wake = 1'b1;
     wait_ns(start_ns / 2.0);
     expect_off("halfway through start_us");
     wait_ns(start_ns / 2.0 - 1.0);
@@ -114,6 +120,9 @@ module tsubiasref_model_tb;
     #2;
     expect_on("1 ns after start_us has elapsed");
     hold_valid = 1'b1;
+    wait_ns(start_ns);
+    watch_wake = 1'b0;
+    check(wake_peak <= iref, $sformatf("IREF peak %g A on wake-up within its final value %g A", wake_peak, iref));
 
     // VREF window
     foreach (window_temps[t]) begin
