@@ -76,7 +76,8 @@ def version(path):
 
 def main():
     specs, benches, corners = load(CONFIG)
-    decks = {bench["name"]: bench["deck"] for bench in benches}
+    # command benches (the model) have no deck and no crossing run
+    decks = {bench["name"]: bench["deck"] for bench in benches if "deck" in bench}
     jobs = [(bench, corner) for bench in BENCHES for corner in corners]
     with ThreadPoolExecutor(max_workers=3) as pool:
         outcomes = pool.map(lambda job: run(job[0], decks[job[0]], job[1]), jobs)

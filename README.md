@@ -2,22 +2,25 @@
 
 tsubiasref is a 600 mV bandgap voltage reference and a trimmed 250 nA current reference on IHP SG13G2, for the bias network of a wearable biopotential chip. It runs from a 1.14 to 1.32 V rail over 0 to 70 C and draws under 5 uA with IREF included. A current-mode (Banba) bandgap with a 1:8 npn13G2 pair and rhigh resistors makes VREF. A converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim and copies the resulting current out through a PMOS. Its amplifier is a two-stage OTA whose second stage is the pass PMOS, so the unity-gain frequency does not follow the trim resistance. The compensation capacitor runs from X to the source of a cascode in the first stage (indirect compensation), so it leaves the pass gate free to follow VDD on a supply edge and puts no right-half-plane zero in the loop. The pass device and the IREF copy are cascoded at the same drain voltage.
 
+EN low powers the reference down. PG and the pass gate are held at VDD, VREF and IREF are zero, and only leakage flows. On wake-up the start-up kicks the core while the converter's loop charges X and its compensation capacitor with the copy's current sent to VSS, because that charge would otherwise reach IREF. Once VREF has passed the start-up's detector and the core current flows, a slow ramp (REL) moves the copy's current over to the IREF pin, so IREF rises to its final value without overshoot.
+
 Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_cmim. The IP holds no logic. Trim and enable are pins that drive transistor inverters and switches, so there is no synthesis and no OpenROAD flow. A real-number SystemVerilog model of VREF and IREF (model/) serves the chip's top-level runs, and doc/datasheet.md describes the IP for the designer who integrates it.
 
 ```
               VDD
-   EN ───────┬──────────────┬──────────────────────────────┐
-             │              │                              │
-        ┌────▼────┐   PG ┌──▼───────────────┐  VREF  ┌─────▼─────────────────────┐
+   EN ───────┬─────────────────────────────────────────────┐
+             │                                             │
+        ┌────▼────┐   PG ┌──────────────────┐  VREF  ┌─────▼─────────────────────┐
         │ startup ├─────►│ bandgap_core     ├───────►│ converter                 ├──► IREF
-        └────▲────┘      │ Q1:Q2 = 16:128   │        │ first stage, pass PMOS,   │
-             │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, cascodes, Cc   │
-             │           └──┬──────────▲────┘        └─────┬───────▲──────▲──────┘
-             │            VA│VB        │PG               X │    XS │      │PG (bias)
-             │           ┌──▼──────────┴────┐        ┌─────▼───────┴──────┴──────┐
-             └───────────┤ bandgap_amplifier│        │ trim_resistor             │◄── TRIM[4:0]
-                         └──────────────────┘        │ 47 fixed + 16..1 rppd     │
-                                                     └───────────────────────────┘
+        │         ├──┐   │ Q1:Q2 = 16:128   │        │ first stage, pass PMOS,   │
+        └────▲────┘  │   │ R1 R2 R3 R4 rhigh│        │ IREF copy and dump, Cc    │
+             │ VREF  │   └──┬──────────▲────┘        └──▲──┬───────▲──────▲──────┘
+             │       │    VA│VB        │PG          REL │  │ X  XS │      │PG (bias)
+             │       │   ┌──▼──────────┴────┐           │ ┌▼───────┴──────┴──────┐
+             └───────┼───┤ bandgap_amplifier│           │ │ trim_resistor        │◄── TRIM[4:0]
+                     │   └──────────────────┘           │ │ 47 fixed + 16..1 rppd│
+                     │ REL                              │ └──────────────────────┘
+                     └──────────────────────────────────┘
 ```
 
 ## Pins
@@ -25,14 +28,14 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V, 0 to 70 C |
-| EN | input | high runs the reference, low powers it down (PG held at VDD, VREF and IREF go to 0); the start-up's VREF detector and kick are supplied from EN, which draws up to 0.57 uA while the kick is on and up to about 50 nA in operation |
+| EN | input | high runs the reference, low powers it down (PG and the pass gate held at VDD, VREF and IREF at zero); a CMOS input whose only loads are two small gates |
 | TRIM4 to TRIM0 | input | trim word, binary weighted, nominal 10000; a 1 shorts its segment of the trim resistor |
 | VREF | output | 600 mV, about 1.3 MOhm source resistance, for gate loads only |
 | IREF | output | 250 nA sourced into the user's NMOS mirror, with its terminal from about 0.3 V up to VDD - 0.3 V |
 
 ## Results
 
-The figures come from one `signoff run` of each configuration, and the run of .ci/run on a clean clone gave the same. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. In signoff/tsubiasref.toml all 18 rows are met with every mismatch sample run. In a run of .ci/run on a clean clone, the configuration ended in SIGNOFF PASS with both planted faults caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (3.8 to 14.6 degrees) and fault_trim_segment_weight fails model_agreement at every corner (14.6%). The verdict covers the rows that are built. The second phase's items (the converter and the trim resistor drawn, and the power-down mode) are not built yet and stay listed in signoff/pending. Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+The figures come from one `signoff run` of each configuration. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. signoff/tsubiasref.toml ends in SIGNOFF PASS: its 26 gating rows are met with every mismatch sample run, and so are its two stretch rows. Its three planted faults are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (3.8 to 14.6 degrees), fault_trim_segment_weight fails model_agreement at every corner (14.6%), and fault_converter_release fails wake_iref_peak in 9 of its 12 runs (up to 175% at slow, 1.32 V, 0 C). The verdict covers the rows that are built. The blocks that are not drawn yet stay listed in signoff/pending. Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
@@ -40,30 +43,38 @@ The figures come from one `signoff run` of each configuration, and the run of .c
 | IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 249.4 nA | function, typ |
 | Supply current with IREF, typical | at most 5 uA | 2.50 uA | function, typ |
 | VREF at every corner and end | 582 to 618 mV | 597.6 mV | function, fast at 1.14 V and 70 C |
-| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 68.2 us | function, slow at 1.14 V and 0 C |
-| VREF drift, box method, untrimmed | at most 60 ppm/C | 33.5 ppm/C | drift, fast at 1.14 V |
-| VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 33.5 ppm/C | drift, fast at 1.14 V |
+| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 60.4 us | function, slow at 1.14 V and 0 C |
+| VREF drift, box method, untrimmed | at most 60 ppm/C | 33.6 ppm/C | drift, fast at 1.14 V |
+| VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 33.6 ppm/C | drift, fast at 1.14 V |
 | IREF error after trim, both loads | at most 5% | 1.52% | trim, fast |
 | Trim span each way from 10000 | at least 20% | 24.1% | trim, fast |
 | Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 55.2 deg | converter_loop, fast at 1.32 V and 70 C, word 00000 |
-| Bandgap phase margin | at least 45 deg | 60.6 deg | bandgap_loop, typ at 1.14 V and 0 C |
+| Bandgap phase margin | at least 45 deg | 60.6 deg | bandgap_loop, fast at 1.14 V and 0 C |
 | Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.43 us | trim_step, slow at 1.32 V and 70 C |
 | Trim step peak deviation | under 5% | 1.99% | trim_step, fast at 1.32 V and 70 C |
 | Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.065% | model, fast |
-| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 57.9 dB | psrr, typ |
-| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 86.3 ppm/C | drift, typ, 30 seeded samples |
+| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 53.7 dB | psrr, fast |
+| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 86.2 ppm/C | drift, typ, 30 seeded samples |
 
-The project adds five rows of its own to the same configuration:
+The project adds thirteen rows of its own to the same configuration:
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 1.17% | function, typ at 1.32 V and 0 C |
+| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 2.33% | function, typ at 1.32 V and 0 C |
 | VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 585.4 to 617.8 mV | function, typ, 30 seeded samples |
-| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.79% | trim, every corner, 30 seeded samples each, fast sample 10 |
-| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 4.40% | supply_step, fast at 70 C |
-| IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 6.59 us | supply_step, slow at 0 C |
+| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.70% | trim, every corner, 30 seeded samples each, fast sample 11 |
+| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 4.31% | supply_step, fast at 70 C |
+| IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 7.08 us | supply_step, slow at 0 C |
+| IREF peak above its final value after the supply ramp (powerup_iref_peak) | at most 10% | 0.11% | function, fast at 1.32 V and 0 C |
+| Wake-up, EN rising until IREF and VREF stay within 1%, after EN low for 1 ms and for 2 us (wake_time) | at most 100 us | 85.0 us | enable, slow at 1.14 V and 0 C, 2 us low |
+| IREF peak above its final value on wake-up (wake_iref_peak) | at most 10% | 0.63% | enable, fast at 1.14 V and 0 C |
+| VREF peak above its final value on wake-up (wake_vref_peak) | at most 10% | 2.00% | enable, typ at 1.32 V and 0 C |
+| Supply current with EN low, words 10000 and 01111 (off_supply_current) | at most 100 nA | 44.7 nA | enable, fast at 1.32 V and 70 C |
+| The same at typical, 1.2 V, 27 C (off_supply_current_typical) | at most 10 nA | 2.90 nA | enable, typ |
+| Static current into EN, high and low (en_current) | at most 1 nA | 0.20 nA | enable, fast at 1.32 V and 70 C |
+| IREF with EN low, while the word changes (off_iref) | at most 1 nA | 0.059 nA | enable, fast at 1.32 V and 70 C |
 
-VREF under mismatch leaves the least margin: 0.17 mV at the upper limit over the row's 30 samples. A 100-sample run of the same testbench gives 584.7 to 614.9 mV (doc/mismatch.md, which also has the share of each device group). signoff/pending holds only the second phase's items, each with its reason: the converter and the trim resistor drawn, and the power-down mode. doc/failures.md records the attempts that led here.
+VREF under mismatch leaves the least margin: 0.17 mV at the upper limit over the row's 30 samples. A 100-sample run of the same testbench gives 584.7 to 614.9 mV (doc/mismatch.md, which also has the share of each device group). signoff/pending holds only the blocks not drawn yet, each with its reason: the converter and the trim resistor (second phase), the bandgap OTA and the start-up, and the whole IP as one macro (third phase). doc/failures.md records the attempts that led here.
 
 ## Blocks
 
@@ -71,8 +82,8 @@ VREF under mismatch leaves the least margin: 0.17 mV at the upper limit over the
 |---|---|---|
 | bandgap_core | design/bandgap_core.spice | VDD VSS PG VA VB VREF |
 | bandgap_amplifier | design/bandgap_amplifier.spice | VDD VSS VB VA PG |
-| startup | design/startup.spice | VDD VSS EN VREF PG |
-| converter | design/converter.spice | VDD VSS EN VREF X XS PG IREF |
+| startup | design/startup.spice | VDD VSS EN VREF PG REL |
+| converter | design/converter.spice | VDD VSS EN VREF X XS PG IREF REL |
 | trim_resistor | design/trim_resistor.spice | VDD VSS X TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 |
 | tsubiasref | design/tsubiasref.spice | VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF |
 
@@ -84,11 +95,11 @@ Resistor strings are instanced unit by unit. Each string is written as one `* un
 
 ## Testbenches
 
-Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from the power-up transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench measures in power-up transients (its word sweep also gives the model testbench the 32 words on transistors), the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a 200 us power-up from zero (ngspice's transient operating point with every kind of stepping switched off).
+Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from a transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench measures in power-up transients (its word sweep also gives the model testbench the 32 words on transistors), the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a 200 us power-up from zero (ngspice's transient operating point with every kind of stepping switched off).
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct |
+| function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct iref_peak_pct |
 | drift | power-up transient for the operating point at 27 C, then DC temperature sweeps from there to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
 | trim | power-up transients on one die: at 27 C and 1.2 V through all 32 words (each held 30 us and checked as settled, and written to words.txt), then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
 | converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111, from 0.1 Hz | pm_deg, with gm2, C1, gmc and the unity-gain frequency |
@@ -97,10 +108,10 @@ Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM t
 | supply_step | transient from an operating point at 1.14 V, supply up to 1.32 V and back with 1 us edges 100 us apart, word 10000 | settle_us peak_pct for IREF after each edge, vref_settle_us vref_peak_pct for VREF |
 | psrr | AC from VDD at 100 Hz, and from 10 Hz to 10 MHz for the datasheet's curves (psrr_sweep.txt: VREF rejection in dB, IREF change in % per volt) | psrr_db |
 | model | a command (benches/model.py): block simulations for the model's parameters, the whole circuit at all 32 words at 27 C and 1.2 V from the trim testbench's word sweep, then the model at the same words in Icarus Verilog and Verilator | iref_error_pct, with the parameters it measured |
-| enable | EN rising at 20 us and falling at 420 us, word 10000 | wake_us stop_us off_current_na on_current_ua |
+| enable | from the running reference, EN low for 1 ms and then for 2 us, word 10000 (01111 for part of the 1 ms) | wake_us (both outputs within 1%) iref_peak_pct vref_peak_pct stop_us off_current_na off_iref_na en_current_na on_current_ua |
 | noise | .noise of VREF and of IREF (through a 1 V/A sense), word 10000 | densities at 100 Hz and 10 kHz, VREF noise from 0.1 to 10 Hz |
 
-The enable and noise testbenches carry no row, so `signoff run` leaves them out. Their figures in the datasheet come from `signoff sim` at each corner, which `make plots` runs.
+The noise testbench carries no row, so `signoff run` leaves it out. Its figures in the datasheet come from `signoff sim` at each corner, which `make plots` runs.
 
 benches/measure.py turns the loop and transient tables that ngspice writes into phase margin, settling and EN timing figures. It has its own tests in tests/test_measure.py, and the model testbench's own measurement code has its tests in tests/test_model_bench.py.
 
@@ -132,7 +143,7 @@ These design runs stay outside CI, and each writes files that say they are gener
 
 ## Model
 
-model/tsubiasref_model.sv gives VREF and IREF as real numbers against temperature, supply, EN and the trim word, with its parameters read from a file at time zero (`+tsubiasref_params=PATH`). The model testbench makes those parameters from block simulations at the same corner and holds the model to the transistors at all 32 words. model/tsubiasref_model_tb.sv checks the model itself (no NaN after EN rises, zero with EN low, IREF falling as the trim resistance rises, VREF within 582 to 618 mV over the ranges) and runs in both simulators among the unit tests. Verilator has two-state logic, so its run leaves out the checks of an unknown EN or trim bit, and says so. The datasheet gives the equations and shows how to instantiate the model.
+model/tsubiasref_model.sv gives VREF and IREF as real numbers against temperature, supply, EN and the trim word, with its parameters read from a file at time zero (`+tsubiasref_params=PATH`). The model testbench makes those parameters from block simulations at the same corner and holds the model to the transistors at all 32 words. model/tsubiasref_model_tb.sv checks the model itself (no NaN after EN rises, zero with EN low, no IREF above its final value on wake-up, IREF falling as the trim resistance rises, VREF within 582 to 618 mV over the ranges) and runs in both simulators among the unit tests. Verilator has two-state logic, so its run leaves out the checks of an unknown EN or trim bit, and says so. The datasheet gives the equations and shows how to instantiate the model.
 
 ## Documents
 

@@ -27,15 +27,22 @@ crossing reach it.
 
 | Row | ss_hot_high | ff_cold_low | ff_hot_low | tt_wcs | tt_bcs |
 |---|---|---|---|---|---|
-| vref_every_corner (function) | 604.242 mV | 602.443 mV | 601.539 mV | 603.567 mV | 602.712 mV |
-| startup (function) | 43.0575 us | 28.0436 us | 31.465 us | 35.2588 us | 37.1361 us |
-| startup_peak (function) | 2.04029 % | 3.1108 % | 1.21038 % | 3.58151 % | 1.61804 % |
-| bandgap_phase_margin (bandgap_loop) | 62.5331 deg | 57.1485 deg | 63.9412 deg | 57.781 deg | 60.9399 deg |
-| converter_phase_margin (converter_loop) | 96.0359 deg | 104.347 deg | 94.5872 deg | 100.685 deg | 100.047 deg |
-| iref_trimmed (trim) | 1.94652 % | 1.3069 % | 1.3069 % | 1.97087 % | 1.1335 % |
-| trim_span (trim) | 24.0871 % | 24.0801 % | 24.0801 % | 24.0991 % | 24.071 % |
-| trim_step_settling (trim_step) | 1.28391 us | 0.862497 us | 0.924911 us | 1.20981 us | 0.876046 us |
-| trim_step_peak (trim_step) | 1.81247 % | 1.81232 % | 1.85126 % | 1.76889 % | 1.80873 % |
+| vref_every_corner (function) | 602.001 mV | 598.974 mV | 597.565 mV | 600.712 mV | 599.893 mV |
+| startup (function) | 41.4823 us | 28.9868 us | 32.28 us | 35.586 us | 37.1727 us |
+| startup_peak (function) | 0.625232 % | 0.909171 % | 0.674688 % | 0.325297 % | 0.796792 % |
+| powerup_iref_peak (function) | 0.00495381 % | 0.00773276 % | 0.0113473 % | 0.00919173 % | 0.038982 % |
+| wake_time (enable) | 70.619 us | 28.4476 us | 32.904 us | 53.4805 us | 41.2891 us |
+| wake_iref_peak (enable) | 0.00477895 % | 0.626179 % | 0.00797495 % | 0.0102047 % | 0.0399244 % |
+| wake_vref_peak (enable) | 0.622093 % | 0.926399 % | 0.672803 % | 0.285481 % | 0.804116 % |
+| off_supply_current (enable) | 2.76848 nA | 6.11487 nA | 35.9029 nA | 2.89881 nA | 2.90212 nA |
+| en_current (enable) | 0.0319813 nA | 0.0697746 nA | 0.106848 nA | 0.0494012 nA | 0.0494012 nA |
+| off_iref (enable) | 0.0255734 nA | 0.0271649 nA | 0.0455746 nA | 0.0187167 nA | 0.0300033 nA |
+| bandgap_phase_margin (bandgap_loop) | 66.9488 deg | 60.5946 deg | 66.8676 deg | 66.1727 deg | 65.6439 deg |
+| converter_phase_margin (converter_loop) | 72.0461 deg | 59.2856 deg | 55.653 deg | 73.0783 deg | 59.5681 deg |
+| iref_trimmed (trim) | 1.16766 % | 1.51871 % | 1.51871 % | 1.08465 % | 1.17348 % |
+| trim_span (trim) | 24.0877 % | 24.0698 % | 24.0698 % | 24.0927 % | 24.0668 % |
+| trim_step_settling (trim_step) | 1.43436 us | 0.98166 us | 1.07324 us | 1.34524 us | 1.00572 us |
+| trim_step_peak (trim_step) | 1.7706 % | 1.7693 % | 1.79993 % | 1.73538 % | 1.76641 % |
 
 ## Misses and failed runs
 
@@ -47,17 +54,18 @@ The runs used these files (git blob, first ten digits).
 
 | File | Blob | State |
 |---|---|---|
-| design/bandgap_amplifier.spice | 8492506d2e | as committed |
-| design/bandgap_core.spice | 90a4b1ad2f | as committed |
-| design/converter.spice | c22750e1b5 | as committed |
-| design/startup.spice | 0a45f9140c | as committed |
+| design/bandgap_amplifier.spice | 81af31d802 | as committed |
+| design/bandgap_core.spice | 5d881c0552 | as committed |
+| design/converter.spice | e6ca62d42a | as committed |
+| design/startup.spice | b1e708cb8a | as committed |
 | design/trim_resistor.spice | 6e1462eb21 | as committed |
-| design/tsubiasref.spice | 972255cd4d | as committed |
-| benches/function.sp | 60aab4a5df | as committed |
-| benches/bandgap_loop.sp | cd827590bc | as committed |
-| benches/converter_loop.sp | 2d99a085dd | as committed |
-| benches/trim.sp | 79f1aefeb8 | as committed |
-| benches/trim_step.sp | d909c7314b | as committed |
-| benches/measure.py | b888280d96 | as committed |
+| design/tsubiasref.spice | 9040dabde0 | as committed |
+| benches/function.sp | 94af30297c | as committed |
+| benches/enable.sp | 6e1f34ed6f | as committed |
+| benches/bandgap_loop.sp | 246c87f771 | as committed |
+| benches/converter_loop.sp | f1a21655e1 | as committed |
+| benches/trim.sp | 74abc24b26 | as committed |
+| benches/trim_step.sp | d995280996 | as committed |
+| benches/measure.py | bdc75fc0d9 | as committed |
 | benches/crossings.toml | 68c49fcc4b | as committed |
-| signoff/tsubiasref.toml | a85490cba7 | as committed |
+| signoff/tsubiasref.toml | fe50e22377 | as committed |

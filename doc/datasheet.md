@@ -6,18 +6,19 @@ tsubiasref is a 600 mV bandgap voltage reference with a trimmed 250 nA current r
 
 ```
               VDD
-   EN ───────┬──────────────┬──────────────────────────────┐
-             │              │                              │
-        ┌────▼────┐   PG ┌──▼───────────────┐  VREF  ┌─────▼─────────────────────┐
+   EN ───────┬─────────────────────────────────────────────┐
+             │                                             │
+        ┌────▼────┐   PG ┌──────────────────┐  VREF  ┌─────▼─────────────────────┐
         │ startup ├─────►│ bandgap_core     ├───────►│ converter                 ├──► IREF
-        └────▲────┘      │ Q1:Q2 = 16:128   │        │ first stage, pass PMOS,   │
-             │ VREF      │ R1 R2 R3 R4 rhigh│        │ IREF copy, cascodes, Cc   │
-             │           └──┬──────────▲────┘        └─────┬───────▲──────▲──────┘
-             │            VA│VB        │PG               X │    XS │      │PG (bias)
-             │           ┌──▼──────────┴────┐        ┌─────▼───────┴──────┴──────┐
-             └───────────┤ bandgap_amplifier│        │ trim_resistor             │◄── TRIM[4:0]
-                         └──────────────────┘        │ 47 fixed + 16..1 rppd     │
-                                                     └───────────────────────────┘
+        │         ├──┐   │ Q1:Q2 = 16:128   │        │ first stage, pass PMOS,   │
+        └────▲────┘  │   │ R1 R2 R3 R4 rhigh│        │ IREF copy and dump, Cc    │
+             │ VREF  │   └──┬──────────▲────┘        └──▲──┬───────▲──────▲──────┘
+             │       │    VA│VB        │PG          REL │  │ X  XS │      │PG (bias)
+             │       │   ┌──▼──────────┴────┐           │ ┌▼───────┴──────┴──────┐
+             └───────┼───┤ bandgap_amplifier│           │ │ trim_resistor        │◄── TRIM[4:0]
+                     │   └──────────────────┘           │ │ 47 fixed + 16..1 rppd│
+                     │ REL                              │ └──────────────────────┘
+                     └──────────────────────────────────┘
 ```
 
 The IP holds no logic. EN and TRIM4 to TRIM0 drive transistor inverters and switches directly, so there is nothing to synthesise.
@@ -33,7 +34,7 @@ The IP holds no logic. EN and TRIM4 to TRIM0 drive transistor inverters and swit
 | VREF | output | 600 mV, about 1.3 MOhm source resistance, for gate loads only |
 | IREF | output | 250 nA sourced into an NMOS mirror |
 
-A 1 on a trim pin shorts its segment of the trim resistor, so a higher word gives more current. The start-up's VREF detector is supplied from EN, so the EN driver delivers up to 0.57 uA while the start-up kick is on and up to about 50 nA in operation.
+A 1 on a trim pin shorts its segment of the trim resistor, so a higher word gives more current. EN and the trim pins drive gates only.
 
 ## Operating conditions
 
@@ -54,17 +55,17 @@ Every figure below comes from ngspice with the bandgap core extracted from its l
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | VREF | untrimmed, ends | 597.6 | 599.3 | 602.0 | mV | signoff run, function |
-| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 1.6 | 4.5 | 33.5 | ppm/C | signoff run, drift |
+| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 1.7 | 4.6 | 33.6 | ppm/C | signoff run, drift |
 | VREF under mismatch | typical, mean minus and plus 3 sigma, 30 samples | 585.4 | | 617.8 | mV | signoff run, function |
-| VREF drift under mismatch | typical, mean plus 3 sigma, 30 samples | | | 86.3 | ppm/C | signoff run, drift |
-| VREF PSRR at 100 Hz | each corner | 57.9 | 57.9 | 66.5 | dB | signoff run, psrr |
-| VREF PSRR, least from 10 Hz to 10 MHz | each corner, near 100 kHz | 24.3 | 25.5 | 27.0 | dB | sim, psrr |
-| VREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, each corner at its own temperature | 1.39 | 1.53 | 1.61 | % | sim, supply_step |
-| VREF settling to 1% after a supply edge | same | 2.31 | 3.05 | 3.63 | us | sim, supply_step |
-| VREF noise density at 100 Hz | each corner | 2.76 | 3.11 | 3.43 | uV/sqrt(Hz) | sim, noise |
-| VREF noise density at 10 kHz | each corner | 1.24 | 1.45 | 1.61 | uV/sqrt(Hz) | sim, noise |
-| VREF noise, 0.1 to 10 Hz | each corner | 53.2 | 59.5 | 65.3 | uV rms | sim, noise |
-| Bandgap loop phase margin | ends | 60.6 | | 68.6 | deg | signoff run, bandgap_loop |
+| VREF drift under mismatch | typical, mean plus 3 sigma, 30 samples | | | 86.2 | ppm/C | signoff run, drift |
+| VREF PSRR at 100 Hz | each corner | 53.7 | 57.3 | 65.6 | dB | signoff run, psrr |
+| VREF PSRR, least from 10 Hz to 10 MHz | each corner, near 100 kHz | 21.0 | 21.6 | 23.1 | dB | sim, psrr |
+| VREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, each corner at its own temperature | 1.43 | 1.58 | 1.68 | % | sim, supply_step |
+| VREF settling to 1% after a supply edge | same | 2.48 | 3.14 | 3.72 | us | sim, supply_step |
+| VREF noise density at 100 Hz | each corner | 2.79 | 3.05 | 3.42 | uV/sqrt(Hz) | sim, noise |
+| VREF noise density at 10 kHz | each corner | 1.26 | 1.40 | 1.60 | uV/sqrt(Hz) | sim, noise |
+| VREF noise, 0.1 to 10 Hz | each corner | 53.7 | 58.5 | 65.2 | uV rms | sim, noise |
+| Bandgap loop phase margin | ends | 60.6 | | 69.7 | deg | signoff run, bandgap_loop |
 
 ### Current reference
 
@@ -72,37 +73,49 @@ Every figure below comes from ngspice with the bandgap core extracted from its l
 |---|---|---|---|---|---|---|
 | IREF at word 10000, untrimmed | ends | 225.9 | 249.4 | 278.1 | nA | signoff run, function |
 | IREF error from 250 nA after trim | one word a corner chosen at 27 C and 1.2 V, ends, into the mirror and at VDD - 0.3 V | | | 1.52 | % | signoff run, trim |
-| IREF error after trim under mismatch | 30 samples at each corner, same conditions | | | 1.79 | % | signoff run, trim |
+| IREF error after trim under mismatch | 30 samples at each corner, same conditions | | | 1.70 | % | signoff run, trim |
 | Trim range each way from word 10000 | each corner | 24.1 | | 25.8 | % | signoff run, trim |
 | Trim step 10000 to 01111, settling to 1% | 1 ns edges, ends | 0.98 | | 1.43 | us | signoff run, trim_step |
 | Trim step peak deviation | 1 ns edges, ends | 1.69 | | 1.99 | % | signoff run, trim_step |
 | Converter loop phase margin | words 00000, 10000, 11111, ends | 55.2 | | 78.7 | deg | signoff run, converter_loop |
 | Converter loop unity-gain frequency | words 00000, 10000, 11111, ends | 73 | | 190 | kHz | signoff run, converter_loop |
-| IREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, word 10000, each corner at 0 and 70 C | 1.27 | | 4.40 | % | signoff run, supply_step |
-| IREF settling to 1% after a supply edge | same | 1.58 | | 6.59 | us | signoff run, supply_step |
-| IREF noise density at 100 Hz | each corner | 1.92 | 1.94 | 1.94 | pA/sqrt(Hz) | sim, noise |
-| IREF noise density at 10 kHz | each corner | 0.81 | 0.82 | 0.82 | pA/sqrt(Hz) | sim, noise |
-| IREF change per volt on VDD at 100 Hz | each corner | 0.062 | 0.27 | 0.27 | %/V | sim, psrr |
-| IREF change per volt on VDD at 100 kHz | each corner | 5.2 | 10.5 | 15.0 | %/V | sim, psrr |
+| IREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, word 10000, each corner at 0 and 70 C | 1.22 | | 4.31 | % | signoff run, supply_step |
+| IREF settling to 1% after a supply edge | same | 1.55 | | 7.08 | us | signoff run, supply_step |
+| IREF noise density at 100 Hz | each corner | 1.92 | 1.92 | 1.94 | pA/sqrt(Hz) | sim, noise |
+| IREF noise density at 10 kHz | each corner | 0.81 | 0.81 | 0.82 | pA/sqrt(Hz) | sim, noise |
+| IREF change per volt on VDD at 100 Hz | each corner | 0.18 | 0.29 | 0.31 | %/V | sim, psrr |
+| IREF change per volt on VDD at 100 kHz | each corner | 4.4 | 4.4 | 8.8 | %/V | sim, psrr |
 
 ### Supply and timing
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Supply current, EN high, IREF included | ends | 1.94 | 2.50 | 3.56 | uA | signoff run, function |
-| Supply current, EN low | each corner at its own supply and temperature | 0.59 | 2.84 | 40.3 | nA | sim, enable |
-| Start-up, VREF within 1% after a 10 us supply ramp | ends | 25.0 | | 68.2 | us | signoff run, function |
-| VREF overshoot after the supply ramp | ends | 0.26 | | 1.17 | % | signoff run, function |
-| Wake time, EN rising to VREF within 1% | each corner at its own supply and temperature | 27.1 | 35.0 | 64.7 | us | sim, enable |
-| Stop time, EN falling to VREF and IREF under 1% | each corner at its own supply and temperature | 5.2 | 7.3 | 9.5 | us | sim, enable |
+| Supply current, EN high, IREF included | ends | 1.94 | 2.50 | 3.58 | uA | signoff run, function |
+| Supply current, EN low | words 10000 and 01111, ends | 0.41 | 2.90 | 44.7 | nA | signoff run, enable |
+| Current into EN | EN high and EN low, ends | | 0.049 | 0.20 | nA | signoff run, enable |
+| IREF with EN low | while the word changes, ends | | 0.024 | 0.059 | nA | signoff run, enable |
+| Start-up, VREF within 1% after a 10 us supply ramp | EN tied high, ends | 25.4 | 36.3 | 60.4 | us | signoff run, function |
+| VREF overshoot after the supply ramp | ends | 0.23 | 0.55 | 2.33 | % | signoff run, function |
+| IREF overshoot after the supply ramp | ends | 0.005 | 0.010 | 0.11 | % | signoff run, function |
+| Wake-up, EN rising until VREF and IREF stay within 1% | after EN low for 1 ms, ends | 25.2 | 45.0 | 82.3 | us | signoff run, enable |
+| Wake-up, the same | after EN low for 2 us, ends | 26.2 | 46.5 | 85.0 | us | signoff run, enable |
+| VREF peak above its final value on wake-up | both wake-ups, ends | 0.24 | 0.54 | 2.00 | % | signoff run, enable |
+| IREF peak above its final value on wake-up | both wake-ups, ends | 0.004 | 0.012 | 0.63 | % | signoff run, enable |
+| Stop time, EN falling until VREF and IREF stay under 1% | ends | 5.0 | 7.2 | 9.5 | us | signoff run, enable |
 
-The supply current with EN high includes what the EN driver delivers. With EN low it is the current into VDD and EN together, and it is lowest at the slow corner (0 C) and highest at the fast corner (70 C).
+The supply current with EN high includes what the EN driver delivers, and with EN low it is the current into VDD and EN together. With EN low it is lowest at the slow corner, 1.14 V and 0 C, and highest at the fast corner, 1.32 V and 70 C, where gate and junction leakage grow. The wake-up is longest at the slow corner, 1.14 V and 0 C, and about as long after 2 us low as after 1 ms, since PG is back at VDD within the 2 us and the core starts again from the start-up's kick.
 
 ### Model
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Model IREF against the transistors | all 32 words, 27 C, 1.2 V, Icarus Verilog and Verilator | 0.024 | 0.038 | 0.065 | % | signoff run, model |
+
+## Power-down and wake-up
+
+With EN low, PG and the converter's pass gate are held at VDD. The core, the OTA, the converter and the start-up then carry no current, VREF and IREF fall to zero within the stop time, and the supply current is leakage. The trim pins may change while EN is low and the outputs stay at zero.
+
+When EN rises, the start-up pulls PG down until VREF passes its detector, near 0.38 V. The converter's loop runs as soon as the core current flows, but the copy's current goes to VSS while the loop charges X and its 4 pF compensation capacitor, because that charge is several times IREF for the first microseconds. Once the detector has fallen, a copy of the core current charges a 0.7 pF ramp (REL), and as REL passes the copy cascode's bias, 9 to 29 us later, the current moves over to the IREF pin. IREF therefore rises to its final value without overshoot, and the wake-up time counts until both outputs stay within 1% of their final values. The same order holds when EN is tied to VDD and the supply ramps up. When EN falls, the copy's current goes to the dump again within nanoseconds and the pass gate rises over about 1 us, so IREF falls with at most a 12% bump of about 10 ns (slow corner, 7% at typical). The wake-up is slowest at the slow corner, 1.14 V and 0 C, where the core alone takes about half of it.
 
 ## Trimming
 
@@ -148,7 +161,7 @@ tsubiasref_model bias_reference (
 
 The parameters come from a file given by the plusarg `+tsubiasref_params=PATH`. model/tsubiasref_typ.params, tsubiasref_slow.params and tsubiasref_fast.params hold one set for each corner's process models, and `make model-params` writes them again from the model testbench. A missing file, a missing or unknown name or a garbled line stops the run. The same sources compile in Icarus Verilog (`iverilog -g2012`) and Verilator (`verilator --binary --timing`).
 
-The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench (benches/enable.sp) at the same corner's models, 27 C and 1.2 V. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors, read from the trim testbench's word sweep (benches/trim.sp) at the same corner.
+The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench (benches/enable.sp) at the same corner's models, 27 C and 1.2 V: start_us is the longer of its two wake-up times, until VREF and IREF both stay within 1%. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors, read from the trim testbench's word sweep (benches/trim.sp) at the same corner.
 
 Note that the model holds no noise, supply rejection, loop dynamics, trim-step glitch or mismatch. It is compared with the transistors at 27 C and 1.2 V only, and away from there it follows the block simulations' temperature and supply terms. IREF does not depend on its terminal voltage in the model. On transistors the trim testbench holds IREF both into the mirror and at VDD - 0.3 V, and the trimmed error stays under 1.52% in both cases.
 
@@ -184,9 +197,9 @@ Start-up after the 10 us supply ramp, typical, 1.2 V, 27 C (function testbench):
 
 ![Start-up](startup_vref.png)
 
-VREF after EN rises and after it falls, each corner at its own supply and temperature (enable testbench):
+VREF and IREF after EN rises from 1 ms low and after it falls, each corner at its own supply and temperature (enable testbench):
 
-![EN rise and fall](enable_vref.png)
+![EN rise and fall](enable_wake.png)
 
 VREF and IREF noise density at each corner (noise testbench). The kit's rppd and rhigh resistors make both thermal and flicker noise in .noise, as one run of a single resistor of each kind at typical showed:
 

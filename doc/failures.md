@@ -32,6 +32,22 @@ Each entry is a failure met while the design was brought up at typical, checked 
 
 **Converter loop below its sweep.** The cascoded first stage raised the loop gain to about 76 dB with its dominant pole near 10 Hz, at the converter loop testbench's lowest frequency, and the slow corner at 0 C read "loop phase -45.8 deg at the lowest frequency". The sweep now starts at 0.1 Hz.
 
+## Power-down and wake-up
+
+**IREF overshoot of 51 to 101% on wake-up.** With EN low for 100 us and then high, IREF peaked 68% above its final value at typical, 51% at slow and 101% at fast. The converter ran as soon as PG fell, and while its loop slewed X up, the pass current carried the charge of Cc and X, which IREF copies. A release of the pass gate alone cannot help, because charging 4.4 pF by 0.6 V with at most 25 nA above the final current takes 106 us. The copy's current now goes to VSS through a dump PMOS on the copy cascode's source until REL, a slow ramp that starts once the detector has fallen and the core current flows, passes the cascode bias. With the dump's gate on EN instead of REL (the planted fault), IREF still peaks by up to 120%.
+
+**PG lifted as the release ramp ended.** The first ramp source was a w=0.5u l=48u PMOS on PG. As REL neared VDD it entered triode, its channel charge moved onto REL and PG rose by about 1 mV, so the core current dipped by 1% and VREF by 0.6% 10 us after IREF had settled. A w=0.15u l=8u device with 0.7 pF instead of 0.4 pF gives the same ramp with a twentieth of the gate.
+
+**Wake-up of 95 us at ss, 1.14 V, 0 C.** With the kick of the power-up design (XM20 at l=40u) the core took 30 us after EN rose only to pull PG into conduction, and IREF settled 95 us after EN rose, against 100 us. At l=20u the wake-up took 69 us, but VREF overshot by 7.8% after the supply ramp at typical, 1.32 V, 0 C. XM20 at l=32u gives 85 us and 2.3%.
+
+**Current into EN of 1.7 nA at fast, 1.32 V, 70 C.** Once the detector and kick moved to VDD, EN still drove the gates of the PG hold pair and of the converter's gate pull-up, and the thin-oxide gates leak. An NMOS gate leaks most: a w=0.15u l=1u NMOS draws 1.09 nA at ff, 1.32 V, 70 C, the same device at l=0.13u 9 pA and a w=0.15u l=1u PMOS 38 pA. EN now drives one inverter with a 0.13 um NMOS and the small pull-up, and a second inverter drives the hold pair.
+
+**IREF spike when EN fell.** With the converter's gate pull-up at w=0.15u l=0.5u, the pass gate rose by 0.33 V within tens of nanoseconds when EN fell, and its edge coupled through the copy's gate-drain overlap (about 14 fF) into SC, which discharged through the cascode into the pin. IREF rose to 637 nA for about 10 ns at typical before the dump took the copy's current. The pull-up is now 4 um long, so the gate rises over about 1 us, and IREF peaks at 267 nA as it falls. The stop time is set by VREF's decay and did not change.
+
+**Operating points lost once the start-up had its EN buffer.** The drift testbench at slow, 1.2 V and the model testbench's bandgap sweep at slow lost the fresh operating point that starts their DC sweeps (gmin and source stepping failed), since the new nodes ENB, ENI, ENV and REL had no guess. Both testbenches now set those nodes with the others, from the power-up in the drift testbench and at the rails in the bandgap sweep.
+
+**EN testbench stopped with the trim fault planted.** At 0.5 us steps an npn13G2 of the core stopped with 'timestep too small' 25 us after the second EN rise, in the model testbench's run at typical with the trim segment fault. The nominal runs had all passed. The EN testbench now holds its steps to 0.25 us, as the function testbench does.
+
 ## Simulation
 
 **Operating point at 0 or 70 C fell back to a transient solution.** From a cold start at 70 C, gmin and source stepping failed on the resistor strings and ngspice fell back to a transient operating point that took minutes. The DC and AC testbenches give PG, VREF, VA, VB and X a `.nodeset`, and the operating point then converges in under a second.
@@ -88,7 +104,7 @@ The trim testbench now takes no DC operating point at all. Three transients powe
 3. The diode fed from DETECT through a PMOS lowered the trip point further (0.13 to 0.21 V) in a DC sweep, so it was not run in transient.
 4. XM20 into a 1:1 stack met the peak (1.29%) but kicked with 0.15 to 0.45 uA, more than the OTA can take back.
 
-While the kick is on, EN draws 0.22 to 0.57 uA. In operation it still draws 3.7 to 46 nA.
+While the kick was on, EN drew 0.22 to 0.57 uA, and in operation 3.7 to 46 nA. The detector and kick now draw from VDD through a switch that EN opens, and XM20 is l=32u instead of 40u for the wake-up time (see the wake-up entries).
 
 ## Bandgap under mismatch
 
