@@ -38,9 +38,16 @@ model-params: gds
 	  cp build/model-params/$$corner/spec/model/*/model_params.txt model/tsubiasref_$$corner.params || exit 1; \
 	done
 
-# every configuration, whole; only SIGNOFF PASS is signed off, OPEN lists what is pending
+# every configuration, whole and side by side, each printed when it ends; only SIGNOFF PASS
+# is signed off, OPEN lists what is pending
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: check-generated gds
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
 test: unit-test signoff
 
@@ -57,20 +64,22 @@ mismatch-table: gds
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# the drawn bandgap core, read by both configurations; always redrawn, it takes a second
+# every drawn block, one script a block beside the shared kit module; always redrawn, it takes seconds
+DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/plot_layout.py,$(wildcard layout/*.py))))
+LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(PYTHON))
+
 gds:
-	$(or $(PYTHON_EXE),$(PYTHON)) layout/bandgap_core.py --out build/gds/bandgap_core.gds
+	@for block in $(DRAWN); do echo "$(LAYOUT_PYTHON) layout/$$block.py --out build/gds/$$block.gds"; \
+	  $(LAYOUT_PYTHON) layout/$$block.py --out build/gds/$$block.gds || exit 1; done
 
 # design run outside CI: testbench curves drawn into doc/, PLOT_FLAGS=--no-model leaves out the model
 plots: gds
 	$(PYTHON) -c "import matplotlib" >/dev/null 2>&1 || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plot_curves.py $(PLOT_FLAGS)
 
-# picture of the drawn core in doc/
-png: doc/bandgap_core_layout.png
-
-doc/bandgap_core_layout.png: gds layout/plot_layout.py
-	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot_layout.py build/gds/bandgap_core.gds $@
+# pictures of the drawn blocks in doc/
+png: gds
+	@for block in $(DRAWN); do $(LAYOUT_PYTHON) layout/plot_layout.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 clean:
 	rm -rf build

@@ -51,6 +51,11 @@ set wr_vecnames
 set core_off = 0
 set supply = "$&supply"
 
+* An extracted converter numbers its devices afresh and splits the matched ones into
+* fingers, so the devices whose operating points are read below are found by their nets.
+shell python3 $ROOT/benches/device_names.py cells.spice converter probes.sp pass=GATE:SP:VDD copy=GATE:SC:VDD load=MIRROR:GATE:VDD cascode=CASN:GATE:FOLD2 pullup=EN:GATE:VDD
+source probes.sp
+
 foreach word 00000 10000 11111
   if $word = 0
     alter vt4 dc = 0
@@ -77,13 +82,26 @@ foreach word 00000 10000 11111
   if core < 0.9e-6
     set core_off = 1
   end
-  let gm2_us = @n.xdut.xconv.xp.nsg13_lv_pmos[gm] * 1e6
-  let c1 = @n.xdut.xconv.xp.nsg13_lv_pmos[cgg] + @n.xdut.xconv.xc.nsg13_lv_pmos[cgg]
-  let c1 = c1 + @n.xdut.xconv.xp.nsg13_lv_pmos[cgsol] + @n.xdut.xconv.xp.nsg13_lv_pmos[cgdol]
-  let c1 = c1 + @n.xdut.xconv.xc.nsg13_lv_pmos[cgsol] + @n.xdut.xconv.xc.nsg13_lv_pmos[cgdol]
-  let c1 = c1 + @n.xdut.xconv.xl2.nsg13_lv_pmos[cdd] + @n.xdut.xconv.xk2.nsg13_lv_nmos[cdd]
-  let c1_pf = (c1 + @n.xdut.xconv.xen.nsg13_lv_pmos[cdd]) * 1e12
-  let gmc_us = (@n.xdut.xconv.xk2.nsg13_lv_nmos[gm] + @n.xdut.xconv.xk2.nsg13_lv_nmos[gmb]) * 1e6
+  let gm2 = 0
+  let c1 = 0
+  let gmc = 0
+  foreach dev $pass
+    let gm2 = gm2 + @n.xdut.xconv.{$dev}.nsg13_lv_pmos[gm]
+  end
+  foreach dev $pass $copy
+    let c1 = c1 + @n.xdut.xconv.{$dev}.nsg13_lv_pmos[cgg]
+    let c1 = c1 + @n.xdut.xconv.{$dev}.nsg13_lv_pmos[cgsol] + @n.xdut.xconv.{$dev}.nsg13_lv_pmos[cgdol]
+  end
+  foreach dev $load $pullup
+    let c1 = c1 + @n.xdut.xconv.{$dev}.nsg13_lv_pmos[cdd]
+  end
+  foreach dev $cascode
+    let c1 = c1 + @n.xdut.xconv.{$dev}.nsg13_lv_nmos[cdd]
+    let gmc = gmc + @n.xdut.xconv.{$dev}.nsg13_lv_nmos[gm] + @n.xdut.xconv.{$dev}.nsg13_lv_nmos[gmb]
+  end
+  let gm2_us = gm2 * 1e6
+  let c1_pf = c1 * 1e12
+  let gmc_us = gmc * 1e6
   let core_ua = core * 1e6
   echo "gm2_us_$word = $&gm2_us"
   echo "c1_pf_$word = $&c1_pf"

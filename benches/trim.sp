@@ -18,6 +18,9 @@ Vlevel LEVEL 0 1.2
 Bsup SUP 0 V = v(ramp) * v(level)
 Rsup SUP VDD 10
 Ben ENS 0 V = v(sup)
+* step pacing through each power-up, set in the control section
+Vpace PACE 0 0
+Rpace PACE 0 1meg
 Vcode CODE 0 0
 Bt4 T4S 0 V = v(sup) * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
 Bt3 T3S 0 V = v(sup) * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
@@ -55,10 +58,22 @@ set unsettled = 0
 save i(viref) i(vcore) v(x) v(sup) v(vref)
 
 * The default solver, because with KLU one power-up in 90 samples stopped with
-* 'timestep too small' in an npn13G2, which the default solver runs through. Steps
-* are held to 0.25 us, because longer ones stall an npn13G2 of the 16:128 core as the
-* start-up kick releases, as in the function testbench.
+* 'timestep too small' in an npn13G2, which the default solver runs through.
 option sparse
+
+* Steps longer than 0.25 us stall an npn13G2 of the 16:128 core as the start-up kick
+* releases (4 of 30 slow samples stopped at 43 to 48 us with 1 us steps). VPACE puts a
+* breakpoint every 0.5 us through the first 150 us of each power-up, which holds the
+* steps there to 0.2 us, and the rest of each run takes steps of up to 1 us.
+* That saves a third of the time points, and on slow sample 8 every figure moved by
+* less than 1e-4 of a percent point.
+let pace_time = 0
+set pace = ( 0 0 )
+while pace_time < 150e-6
+  let pace_time = pace_time + 0.5e-6
+  set pace = ( $pace "$&pace_time" 0 )
+end
+alter @vpace[pwl] = [ $pace ]
 
 * timing
 * The core starts within 60 us at the slow end, so 150 us after the supply starts
@@ -91,7 +106,7 @@ while word < 31
 end
 alter @vcode[pwl] = [ $steps ]
 option temp = 27
-tran $&t_step $&t_end 0 0.25u uic
+tran $&t_step $&t_end 0 1u uic
 linearize
 let k_end = floor(t_end / t_step + 0.5)
 let core_min = vecmin(i(vcore)[k_up, k_end])
@@ -204,7 +219,7 @@ foreach celsius 0 70
   alter @vlevel[pwl] = [ $levels ]
   alter @vheld[pwl] = [ $holds ]
   option temp = $celsius
-  tran $&t_step $&t_end 0 0.25u uic
+  tran $&t_step $&t_end 0 1u uic
   linearize
   let k_end = floor(t_end / t_step + 0.5)
   let core_min = vecmin(i(vcore)[k_up, k_end])

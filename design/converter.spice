@@ -82,7 +82,7 @@ XCC X FOLD2 cap_cmim w=51.6u l=51.6u m=1
 * To nodes that stay put when VDD moves:
 *   XK2 drain, cgdol to CASN and junction to VSS    3.6 fF
 *   XEN cgdol to EN                                 0.1 fF
-*   wiring (CW_GATE)                                5 fF
+*   wiring, estimated (the extraction now adds it)  5 fF
 * Through the load mirror, MIRROR's share off VDD (XK1 drain 3.6 fF and wiring
 * 2 fF) reaches the gate as XL2 current, as if tied to it   5.6 fF
 * XP and XC overlaps go to SP and SC (2 x 14.4 fF), which follow CASP. CASP has
@@ -99,31 +99,5 @@ XCC X FOLD2 cap_cmim w=51.6u l=51.6u m=1
 * (gm + gmb, 2.1 to 3.6 uS) adds a left-half-plane zero at gmc/Cc, 85 to 140 kHz.
 * The mirror pole is near 1.4 MHz and the cascode poles at FOLD1, SP and SC are
 * above 10 MHz.
-
-* wire estimates
-CW_VDD VDD VSS 5f
-CW_EN EN VSS 3f
-CW_VREF VREF VSS 3f
-CW_X X VSS 5f
-CW_XS XS VSS 3f
-CW_PG PG VSS 3f
-CW_IREF IREF VSS 5f
-CW_REL REL VSS 2f
-CW_GATE GATE VSS 5f
-CW_MIRROR MIRROR VSS 2f
-CW_TAIL TAIL VSS 2f
-CW_BIAS BIAS VSS 2f
-CW_STACK1 STACK1 VSS 1f
-CW_STACK2 STACK2 VSS 1f
-CW_STACK3 STACK3 VSS 1f
-CW_FOLD1 FOLD1 VSS 1f
-CW_FOLD2 FOLD2 VSS 2f
-CW_CASN CASN VSS 2f
-CW_CSTACK1 CSTACK1 VSS 1f
-CW_CSTACK2 CSTACK2 VSS 1f
-CW_CSTACK3 CSTACK3 VSS 1f
-CW_CASP CASP VSS 2f
-CW_SP SP VSS 1f
-CW_SC SC VSS 1f
 
 .ends converter

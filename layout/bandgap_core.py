@@ -8,6 +8,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "design"))
 import units  # noqa: E402  the parser of the schematic's '* units' lines
+from kit import Canvas, LAYERS, RING_WIDTH, db  # noqa: E402
 
 
 def schematic_sizes(path):
@@ -71,108 +72,15 @@ TRACK_PITCH = 0.65      # string tracks above and below each resistor row
 COLUMN_PITCH = 0.8      # vertical wires beside the resistor rows
 LINE_WIDTH = 0.8        # nets running between the blocks
 LINE_PITCH = 1.6
-RING_WIDTH = 1.0
 RING_CLEARANCE = 1.5
 MOS_GAP = 0.8           # between mirror fingers
 
-KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 NPN_LIBRARY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
-sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"), os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
-os.environ.setdefault("KLAYOUT_PATH", KLAYOUT_TECH)
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = ["Via1", "Via2", "Via3"]
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("bandgap_core")
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def wire(metal, x1, y1, x2, y2, width):
-    """A straight wire along x or y, carried 0.1 um past both ends to enclose the vias there."""
-    half = width / 2
-    if y1 == y2:
-        box(metal, min(x1, x2) - 0.1, y1 - half, max(x1, x2) + 0.1, y1 + half)
-    else:
-        box(metal, x1 - half, min(y1, y2) - 0.1, x1 + half, max(y1, y2) + 0.1)
-
-
-def via(x, y, low, high):
-    """Vias from Metal<low> up to Metal<high>, with a pad on every metal large enough for Mn.d."""
-    for level in range(low, high + 1):
-        box(METALS[level - 1], x - 0.19, y - 0.2, x + 0.19, y + 0.2)
-        if level < high:
-            box(VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def riser(x, y_from, low_from, y_to, low_to):
-    via(x, y_from, low_from, 4)
-    via(x, y_to, low_to, 4)
-    wire("Metal4", x, y_from, x, y_to, 0.4)
-
-
-def ring(x1, y1, x2, y2, well=False):
-    """A tie ring of RING_WIDTH around the box, P+ in the substrate or N+ in an NWell. Returns its centre lines."""
-    w = RING_WIDTH
-    outer = db.DBox(x1 - w, y1 - w, x2 + w, y2 + w)
-    inner = db.DBox(x1, y1, x2, y2)
-
-    def annulus(layer, grow):
-        shape = db.Region(outer.enlarged(grow, grow).to_itype(layout.dbu)) - db.Region(inner.enlarged(-grow, -grow).to_itype(layout.dbu))
-        top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
-
-    annulus("Activ", 0)
-    annulus("Metal1", -0.05)
-    if well:
-        box("NWell", outer.left - 0.5, outer.bottom - 0.5, outer.right + 0.5, outer.top + 0.5)
-    else:
-        annulus("pSD", 0.1)
-
-    ring_contacts(x1, y1, x2, y2, w)
-    return {"bottom": y1 - w / 2, "top": y2 + w / 2, "left": x1 - w / 2, "right": x2 + w / 2,
-            "outline": (outer.left, outer.bottom, outer.right, outer.top)}
-
-
-def ring_contacts(x1, y1, x2, y2, w):
-    """One row of contacts along the middle of a ring of width w around the box."""
-    for sx1, sy1, sx2, sy2 in [(x1 - w, y1 - w, x2 + w, y1), (x1 - w, y2, x2 + w, y2 + w), (x1 - w, y1, x1, y2), (x2, y1, x2 + w, y2)]:
-        along_x = sx2 - sx1 > sy2 - sy1
-        length = sx2 - sx1 if along_x else sy2 - sy1
-        count = int((length - 0.4) / 0.5) + 1
-        start = (length - (count - 1) * 0.5) / 2
-        for i in range(count):
-            cx = sx1 + start + i * 0.5 if along_x else (sx1 + sx2) / 2
-            cy = (sy1 + sy2) / 2 if along_x else sy1 + start + i * 0.5
-            box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def shapes_of(cell, layer):
-    """Bounding boxes of a cell's merged shapes on one layer, from the left and then from the bottom."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: (b.left, b.bottom))
-
-
-def label(metal, name, x, y):
-    number = LAYERS[metal][0]
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(name, x, y))
+canvas = Canvas("bandgap_core")
+layout, top = canvas.layout, canvas.top
+box, wire, via, riser, ring, ring_contacts = canvas.box, canvas.wire, canvas.via, canvas.riser, canvas.ring, canvas.ring_contacts
+place, shapes_of, label = canvas.place, canvas.shapes_of, canvas.label
 
 
 def interleave():
@@ -451,9 +359,7 @@ def main():
     for net, (x, y) in npn.items():
         riser(x, y, 1 if net == "VSS" else 2, line_ys[net], 3)
 
-    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    layout.write(args.out)
-    print(f"{args.out}: {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")
+    canvas.write(args.out)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Generates doc/bandgap_core_layout.png, a picture of the drawn bandgap core, from its GDS."""
+"""Generates a picture of one drawn block from its GDS, such as doc/bandgap_core_layout.png; `make png` runs it for every block."""
 import argparse
 import os
 
@@ -10,8 +10,8 @@ HIDDEN = {(63, 0), (51, 0), (52, 0)}
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", nargs="?", default="build/gds/bandgap_core.gds")
-    parser.add_argument("png", nargs="?", default="doc/bandgap_core_layout.png")
+    parser.add_argument("gds")
+    parser.add_argument("png")
     parser.add_argument("--height", type=int, default=900, help="pixels")
     args = parser.parse_args()
 

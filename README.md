@@ -89,7 +89,7 @@ VREF under mismatch leaves the least margin: 0.17 mV at the upper limit over the
 
 The converter senses X on its own port XS, which the top level joins to X. Every testbench instantiates benches/probed.spice, which is the top level with PG, XS and the core's supply pin (VDDC) brought out. The loop testbenches open the converter loop between X and XS and the bandgap loop at PG, and the others join the pairs directly. A unit test checks that the two netlists agree once the breaks are joined.
 
-Only the bandgap core is drawn (layout/README.md describes the layout). Its schematic carries no estimated wire loads, and every testbench simulates its extracted netlist, with the other four blocks as schematics with estimated wire loads.
+The bandgap core, the converter and the trim resistor are drawn (layout/README.md describes their layouts). Their schematics carry no estimated wire loads, and every testbench of signoff/tsubiasref.toml simulates their extracted netlists, with the bandgap OTA and the start-up as schematics with estimated wire loads. Each drawn block also has a configuration of its own (signoff/bandgap_core.toml, signoff/converter.toml and signoff/trim_resistor.toml) with its DRC, LVS, extraction, one row on that block extracted and a planted layout fault.
 
 Resistor strings are instanced unit by unit. Each string is written as one `* units` line in the block file, and design/units.py types out the units below it between two marker lines that say the block is generated (`make generated`, checked by `make check-generated`).
 
@@ -124,11 +124,11 @@ On a fresh machine these commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | the whole reference at typical, 1.2 V and 27 C, printing VREF (vref_mv), IREF (iref_na) and supply current (idd_ua) |
-| `make gds` | draws the bandgap core into build/gds/bandgap_core.gds, which both configurations read |
-| `make test` | the GDS, the unit tests (the model's self-checking testbench in Icarus Verilog and Verilator among them), then `signoff run` whole on each configuration in signoff/ |
+| `make gds` | draws the bandgap core, the converter and the trim resistor into build/gds/, which every configuration reads |
+| `make test` | the GDS, the unit tests (the model's self-checking testbench in Icarus Verilog and Verilator among them), then `signoff run` whole on each configuration in signoff/, side by side, each printed as it ends |
 | `make model-test` | the model's tests alone (tests/test_model.py), its testbenches in both simulators |
 
-signoff/tsubiasref.toml holds every row of the specification for the whole circuit, and signoff/bandgap_core.toml the drawn core's DRC, LVS, extraction and its drift row.
+signoff/tsubiasref.toml holds every row of the specification for the whole circuit. signoff/bandgap_core.toml holds the drawn core's DRC, LVS, extraction and its drift row, signoff/converter.toml the converter's with its loop phase margin, and signoff/trim_resistor.toml the trim resistor's with the trimmed IREF.
 
 These design runs stay outside CI, and each writes files that say they are generated:
 
@@ -137,7 +137,7 @@ These design runs stay outside CI, and each writes files that say they are gener
 | `make unit-steps` | doc/unit_steps.md, R3 (with R2) and R4 of the core stepped by whole units |
 | `make mismatch-table` | doc/mismatch.md, VREF spread and drift under mismatch by device group |
 | `make crossings` | doc/crossings.md, the shortest testbench of each block at the crossings of the ranges (benches/crossings.toml) |
-| `make png` | doc/bandgap_core_layout.png, a picture of the drawn core |
+| `make png` | doc/bandgap_core_layout.png, doc/converter_layout.png and doc/trim_resistor_layout.png, pictures of the drawn blocks |
 | `make plots` | the datasheet's curves in doc/ (doc/plot_curves.py, through `signoff sim`) |
 | `make model-params` | model/tsubiasref_typ.params, _slow and _fast, the model's parameters at each corner from the model testbench |
 

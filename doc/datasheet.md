@@ -115,7 +115,7 @@ The supply current with EN high includes what the EN driver delivers, and with E
 
 With EN low, PG and the converter's pass gate are held at VDD. The core, the OTA, the converter and the start-up then carry no current, VREF and IREF fall to zero within the stop time, and the supply current is leakage. The trim pins may change while EN is low and the outputs stay at zero.
 
-When EN rises, the start-up pulls PG down until VREF passes its detector, near 0.38 V. The converter's loop runs as soon as the core current flows, but the copy's current goes to VSS while the loop charges X and its 4 pF compensation capacitor, because that charge is several times IREF for the first microseconds. Once the detector has fallen, a copy of the core current charges a 0.7 pF ramp (REL), and as REL passes the copy cascode's bias, 9 to 29 us later, the current moves over to the IREF pin. IREF therefore rises to its final value without overshoot, and the wake-up time counts until both outputs stay within 1% of their final values. The same order holds when EN is tied to VDD and the supply ramps up. When EN falls, the copy's current goes to the dump again within nanoseconds and the pass gate rises over about 1 us, so IREF falls with at most a 12% bump of about 10 ns (slow corner, 7% at typical). The wake-up is slowest at the slow corner, 1.14 V and 0 C, where the core alone takes about half of it.
+When EN rises, the start-up pulls PG down until VREF passes its detector, near 0.38 V. The converter's loop runs as soon as the core current flows, but the copy's current goes to VSS while the loop charges X and its 4 pF compensation capacitor, because that charge is several times IREF for the first microseconds. Once the detector has fallen, a copy of the core current charges a 0.7 pF ramp (REL), and as REL passes the copy cascode's bias the current moves over to the IREF pin, which reaches half its final value 13 to 38 us after the detector falls. IREF therefore rises to its final value without overshoot, and the wake-up time counts until both outputs stay within 1% of their final values. The same order holds when EN is tied to VDD and the supply ramps up. When EN falls, the copy's current goes to the dump again within nanoseconds and the pass gate rises over about 1 us, so IREF falls with at most a 12% bump of about 10 ns (slow corner, 7% at typical). The wake-up is slowest at the slow corner, 1.14 V and 0 C, where the core alone takes about half of it.
 
 ## Trimming
 
@@ -205,6 +205,20 @@ VREF and IREF noise density at each corner (noise testbench). The kit's rppd and
 
 ![Noise density](noise_density.png)
 
-The drawn bandgap core (layout/bandgap_core.py, `make png`):
+## Layout
+
+The bandgap core, the converter and the trim resistor are drawn, each by its own klayout.db script (`make gds`), and the pictures below come from those scripts' GDS (`make png`). The bandgap OTA and the start-up are still schematics. Each drawn block has zero DRC errors in the kit's deck, matches its schematic in LVS, and has a configuration of its own in which its row is met with the block extracted. The areas are as signoff measures them.
+
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| bandgap core | 170.2 by 138.4 um | 23,543 um2 | Q1 spread over the middle of a 9 by 16 npn array, the mirror in one row with dummies, R1 to R4 interleaved in one rhigh array |
+| converter | 129.9 by 55.1 um | 7,161 um2 | pass and copy PMOS, the first-stage pair and the load mirror each ABBA in two fingers with dummies |
+| trim resistor | 71.1 by 110.0 um | 7,818 um2 | the fixed string and the five segments interleaved in one rppd row with dummies, both capacitors over the row |
+
+The converter and the trim resistor take 14,979 um2 together.
 
 ![Bandgap core layout](bandgap_core_layout.png)
+
+![Converter layout](converter_layout.png)
+
+![Trim resistor layout](trim_resistor_layout.png)

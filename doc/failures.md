@@ -38,6 +38,8 @@ Each entry is a failure met while the design was brought up at typical, checked 
 
 **PG lifted as the release ramp ended.** The first ramp source was a w=0.5u l=48u PMOS on PG. As REL neared VDD it entered triode, its channel charge moved onto REL and PG rose by about 1 mV, so the core current dipped by 1% and VREF by 0.6% 10 us after IREF had settled. A w=0.15u l=8u device with 0.7 pF instead of 0.4 pF gives the same ramp with a twentieth of the gate.
 
+**IREF peak of 26% on wake-up with the converter extracted.** With the drawn converter, EN rising after 1 ms low at fast, 1.14 V, 0 C gave an IREF peak of 25.9% (5.1% at typical, 1.14 V, 0 C), where the schematic had given 0.63%. The ramp had released IREF only 1.9 us after VREF settled. As XCD lets go, SC rises by about 0.6 V with REL, and through the copy's gate-source capacitance it lifted the pass gate by tens of mV, so X dipped by 77 mV and the loop's recovery drove the pass gate 8 mV below its final value. The w=0.15u l=8u ramp source had its narrow channel's threshold spread the ramp from 7.6 us after the detector at fast to 25 to 34 us at slow. A larger ramp capacitor fixed the peak only by lengthening the slow wake-up to 98.6 us (1.0 pF) or left 6.7% at fast (0.86 pF). XR1 is now w=0.5u l=32u, which moves the release at fast to 13.5 us after the detector and keeps slow at 29 to 37 us. In the EN testbench at every corner and end the peak is then at most 0.24% and the wake-up at most 88.1 us. The larger gate lifts PG a little as REL reaches VDD (about two thirds of the dip that the first w=0.5u l=48u source gave, below), and REL now follows a supply edge more slowly, which lengthened the IREF settling after a supply step at slow, 0 C from 7.1 to 9.4 us.
+
 **Wake-up of 95 us at ss, 1.14 V, 0 C.** With the kick of the power-up design (XM20 at l=40u) the core took 30 us after EN rose only to pull PG into conduction, and IREF settled 95 us after EN rose, against 100 us. At l=20u the wake-up took 69 us, but VREF overshot by 7.8% after the supply ramp at typical, 1.32 V, 0 C. XM20 at l=32u gives 85 us and 2.3%.
 
 **Current into EN of 1.7 nA at fast, 1.32 V, 70 C.** Once the detector and kick moved to VDD, EN still drove the gates of the PG hold pair and of the converter's gate pull-up, and the thin-oxide gates leak. An NMOS gate leaks most: a w=0.15u l=1u NMOS draws 1.09 nA at ff, 1.32 V, 70 C, the same device at l=0.13u 9 pA and a w=0.15u l=1u PMOS 38 pA. EN now drives one inverter with a 0.13 um NMOS and the small pull-up, and a second inverter drives the hold pair.
@@ -55,6 +57,8 @@ Each entry is a failure met while the design was brought up at typical, checked 
 **Trim search with alterparam and reset.** Re-parsing the netlist for each trim word led to singular matrices and the same slow fallback. The search alters the trim sources in place instead.
 
 **Power-up at slow stopped with 'timestep too small'.** At ss, 1.14 V, 0 C the Q2 devices stalled at 7.3 us into the ramp, while they were still nearly off. A maximum step of 1 us in the power-up transient avoids it.
+
+**Trim testbench with 1 us steps.** The trim testbench's runs are about 40% of CI's CPU time, and its word sweep is held to 0.25 us steps only because the power-up before it stalls with longer ones. With a 1 us maximum step for the whole sweep, 4 of 30 slow samples stopped with 'timestep too small' in an npn13G2 at 43 to 48 us, as the start-up kick released. The runs now keep steps of at most 0.2 us through the first 150 us with a breakpoint every 0.5 us (VPACE) and allow 1 us after that. On slow samples 8 and 11 the sweep then runs, with about a third fewer time points, and on sample 8 every figure moved by less than 1e-4 of a percent point.
 
 **The main command failed on a fresh clone.** `make sim` simulates the extracted core, but it did not build the GDS that the configuration reads, so on a clean tree every row stopped with "there is no file build/gds/bandgap_core.gds". The sim target now depends on `make gds`, and a unit test runs `make sim` in a copy of the tracked files with no build folder.
 
@@ -141,3 +145,25 @@ The npn pair's share falls only with its number of instances, so Q1:Q2 went from
 **VB shorted to VC.** With an even number of resistor rows, R1's last unit ended in the column where R1 starts, and LVS found VB and VC joined. String ends now get columns of their own.
 
 **Overlapping VSS risers and a short mesh.** Two VSS risers overlapped on the VSS line (V3.a), and the npn Metal1 mesh stopped 0.05 um short of the guard ring (M1.b). The resistor ring's riser moved to its right end and the mesh now overlaps the ring.
+
+## Layout of the trim resistor
+
+**pSD between the two PMOS of a driver slice.** The kit's PMOS cell draws pSD 0.18 um beyond its active area, so a 0.6 um gap left 0.30 um against the 0.31 um of pSD.b. The gap is 0.8 um now.
+
+**Ring contacts off the 5 nm grid.** The tie ring spaces its contacts from the middle of each side, so a side that is not a whole number of hundredths of a micrometre put 1,264 contacts off grid (cont_drw_Offgrid). The script grows each ring's box to whole hundredths.
+
+**Capacitor bridge lost on a longer row.** The Metal5 bridge between the two bottom plates assumed that the plates overlap sideways, and a longer row made the script stop. The bridge now spans whatever gap lies between them.
+
+**Slices shorted by larger switches.** A fixed 7 um slice pitch let a wider switch's drain drop touch the next slice's source wire, which LVS found. The pitch now follows the device sizes, and the script stops if a drop would reach its own driver's source.
+
+**VDD beside X.** Full-width X and VDD lines above the row coupled 5.9 fF between them. Each now runs only from its riser to the nearer edge, and the extraction shows no coupling between them.
+
+## Layout of the converter
+
+**Via ends.** The shared wire steps carry a wire 0.1 um past its end point, which is 0.005 um short of enclosing a 0.19 um via at its end (M2.c1 to M4.c1, V2.c1 to V4.c1). The converter's script draws its own short wires, carried 0.15 um past each end.
+
+**Short Metal1 strips.** The unwired middle strips of the XBN stack (0.16 by 0.26 um) broke M1.d. Each is grown to about 0.26 by 0.5 um.
+
+**Loop testbench without its devices.** The extraction numbers the converter's MOS afresh and the matched devices come out as fingers, so `@n.xdut.xconv.xp` had no device behind it. benches/device_names.py finds the devices by their nets in the netlist that the run simulates, and the testbench sums gm, capacitance and conductance over the fingers. On the schematic it finds the old names, and at typical, 1.2 V, 27 C gm2 is 5.248 uS either way.
+
+**IREF peak after a supply edge at 6.9%.** With the tracks in plain order CASP had about 37 fF to VSS, CASN and BIAS, and with the converter extracted iref_supply_step_peak at fast, 70 C rose from 4.3% on the schematic to 6.9%. XNC feeds CASP with only about 35 nA, so every fF off VDD makes the cascode bias lag a VDD edge. Removing the extracted capacitors net by net pointed at CASP. GATE, MIRROR and CASP now take the tracks next to their rows with a free track beside them, CASP has about 8 fF to those nets, and the peak is 4.5%.

@@ -1,12 +1,24 @@
 # Layout
 
-Only the bandgap core is drawn. layout/bandgap_core.py places the cells of design/bandgap_core.spice with klayout.db and writes build/gds/bandgap_core.gds, which `make gds` builds and which is never committed. At the sizes below the core is 170.2 by 138.4 um (23,543 um2 as signoff measures it).
+Three blocks are drawn: the bandgap core, the converter and the trim resistor. Each has its own short klayout.db script that reads its sizes from the block's schematic, and layout/kit.py holds the few steps that the scripts share (the kit's PCell library, the layer numbers, vias and tie rings). `make gds` runs every script into build/gds/, which is never committed. The bandgap OTA and the start-up are still schematics.
+
+| Block | Script | Size | Area (signoff) |
+|---|---|---|---|
+| bandgap core | layout/bandgap_core.py | 170.2 by 138.4 um | 23,543 um2 |
+| converter | layout/converter.py | 129.9 by 55.1 um | 7,161 um2 |
+| trim resistor | layout/trim_resistor.py | 71.1 by 110.0 um | 7,818 um2 |
+
+The converter and the trim resistor take 14,979 um2 together, within the 20,000 um2 that the plan gives them.
+
+## Bandgap core
+
+layout/bandgap_core.py places the cells of design/bandgap_core.spice and writes build/gds/bandgap_core.gds.
 
 ![bandgap core](../doc/bandgap_core_layout.png)
 
 The resistor array fills the bottom in two long rows. Above it runs a bundle of Metal3 lines (VSS, VC, VA, VB, VREF and VDD) that joins the blocks, and above the lines the mirror and the npn array stand side by side. Every block has its own guard ring, and the lines are reached from below and above on Metal4 risers. The npn array is wider than it is tall and the resistor rows are long, so that both match the width of the mirror and the array together. A square 12 by 12 array would stand taller than the mirror by about 44 um and make the core about 26,000 um2, more than the 25,000 um2 it may take.
 
-## Matching
+### Matching
 
 The mirror is one row of eight upright PMOS fingers (sg13_lv_pmos from the kit's PCell), in the order dummy, M1, M2, M3, M3, M2, M1, dummy, so that all three devices share a centroid. The fingers stand with their long gates vertical, which keeps the row short. Gates are contacted along the right edge of each finger and joined on Metal2 as PG. The dummies have gate, source and drain on VDD, so LVS drops them. The row sits in an NWell with an N+ tie ring on VDD, inside a P+ ring on VSS.
 
@@ -14,7 +26,7 @@ The npn pair is a 9 by 16 array of the kit's npn13G2 cell from sg13g2_pr.gds (6.
 
 The 213 rhigh units of R1 to R4 (b=0) share one array of two rows with two dummies or more at each end of every row. The units are not grouped by string. They follow one sequence in which each string is spread evenly over the whole length (B C D B C B C D B C D A B C ..., where A, B, C and D are units of R1 to R4), folded into the rows back and forth. Each string's centroid then lies within one unit pitch of the array's centre (R1, with nine units, is the farthest at 0.9 pitch), so a linear gradient moves R1 to R4 nearly alike and their ratios hold. Neighbouring units overlap in their implant and salicide-block layers at a pitch of RES_W plus 0.3 um, since a small gap between those layers would break pSD.b, EXTB.b and Sal.b. Units are joined in series on Metal2 tracks, one per string above and below each row, and a string turns to the next row on Metal3 at the row's end. The dummies have both ends on the guard ring, so LVS drops them.
 
-## Ports
+### Ports
 
 The ports are labelled in the top cell, on their metal.
 
@@ -27,7 +39,7 @@ The ports are labelled in the top cell, on their metal.
 
 VC, the node between R1 and Q2, is internal and runs on its own line without a label.
 
-## Ties, latch-up and wide lines
+### Ties, latch-up and wide lines
 
 Every block is framed by a 1 um tie ring with one row of contacts: P+ on VSS around the resistors, the npn array and the mirror, and N+ on VDD inside the mirror's NWell. Latch-up and the wide-line spacing are checked by the kit's KLayout DRC deck that signoff runs, so the project has no rule script of its own. The rules sit in these files under libs.tech/klayout/tech/drc/rule_decks, with their values from sg13g2_tech_default.json:
 
@@ -40,7 +52,7 @@ Every block is framed by a 1 um tie ring with one row of contacts: P+ on VSS aro
 
 Note that the deck's LU.b flags an N+ area only when no part of it comes within 20 um of P+ Activ in the substrate, and it counts P+ without contacts as a tie. Our ties are contacted rings, and every N+ area of the core lies wholly within 2.5 um of one. The core uses no TopMetal2.
 
-## Sizes
+### Sizes
 
 The script reads the sizes and counts of the devices from design/bandgap_core.spice (the mirror PMOS lines, the npn lines and the `* units` lines, through design/units.py's parser), so the schematic is the one place for them and a change of its sizes needs no change here. LVS compares the MOS sizes, every device count and the resistors' W and L. It reduces a string of units in series to one device whose L is the sum of the units' lengths, so a unit drawn at another length fails it (one of eight R1 units drawn 10% short failed as L 187.79 against 190.16). The layout's own choices are constants at the top of the script:
 
@@ -53,7 +65,7 @@ The script reads the sizes and counts of the devices from design/bandgap_core.sp
 
 Read from the schematic now: mirror fingers of 4 by 24 um, two of each of M1, M2 and M3; Q1 16 units and Q2 128; the rhigh unit 1 by 20 um; R1 9, R2 79, R3 79 and R4 46 units. The script stops with a message when the mirror branches differ in fingers, when the units or fingers differ in size, when the npn array does not match the schematic's count, or when the Q1 cells do not match the Q1 count or the array's centre.
 
-## Build and check
+### Build and check
 
 | Command | What it does |
 |---|---|
@@ -66,3 +78,149 @@ Read from the schematic now: mirror fingers of 4 by 24 um, two of each of M1, M2
 The 16 Q1 units share all their nets, so the extracted netlist cannot give them the schematic's names. A testbench that probes @q.xdut.xcore.xq1... finds nothing on the extracted core, and has to read the core current some other way.
 
 The planted fault tests/faults/fault_core_rhigh_unit.patch stops the script's interleaving loop one unit early, which leaves one string a unit short. LVS must fail on the GDS it makes.
+
+## Trim resistor
+
+layout/trim_resistor.py places the cells of design/trim_resistor.spice with klayout.db and writes build/gds/trim_resistor.gds, which `make gds` builds beside the core's. At the sizes below the block is 71.1 by 110.0 um (7,818 um2 as signoff measures it).
+
+![trim resistor](../doc/trim_resistor_layout.png)
+
+The 79 rppd units stand in one row of 83 slots, which fills most of the block. The two capacitors lie over the row, between Metal5 and TopMetal1: the 45 by 45 um reservoir XCT at its lower left and the 26 by 26 um filter XCD at its upper right. Under the row runs a bundle of seven Metal3 lines (T16, T8, T4, T2, T1, VDRV and VSS, from the row down), and under the lines a strip holds the five switches and their drivers. X and VDD come out on short Metal3 lines above the row, X over its left end and VDD over its right end, so that no supply line runs beside X. The units reach the lines on Metal4 risers, the strip reaches them on Metal2, and each top plate comes down on a TopMetal1 strap to a Metal5 pad over its own line.
+
+### Matching
+
+The row holds the 47 units of the fixed string RF and the 31 of the segments in one sequence, with the driver supply's unit RD at its right end and two dummies at each end:
+
+```
+- - F A F F B F A F F C F A F F B F A F F D F A F F B F A F F C F A F F B F A F F E
+    F A F B F F A F C F F A F B F F A F D F F A F B F F A F C F F A F B F F A F R - -
+```
+
+Here F is a unit of RF, A to E are units of RS16, RS8, RS4, RS2 and RS1, R is RD and a dash is a dummy. The sequence is built as in the core, with each string spread evenly over the whole length. The centroids of RS16 to RS2 then lie 0.01 unit pitch (9 nm) from that of RF, and RS1, a single unit, lies 0.51 pitch (0.41 um) from it. A linear gradient along the row moves every segment by the same fraction as the fixed string, so the trim steps keep their weight against RF. RD feeds the drivers and is not matched to anything, so it stands at the end beside the dummies.
+
+The pitch is 0.8 um, and neighbours overlap in their implant and salicide-block layers as in the core. The units of each string are joined in series on alternate sides on a Metal2 track of its own, five tracks above the row and five below (RS1 and RD have one unit each and need none). A string enters its first unit on the side of its first net's line and leaves its last unit on a riser to its last net's line, wherever that lies, so a change of parity needs no other wiring. RF enters from X at the top and leaves at the bottom on T16, the segments run from line to line below the row, RS1 ends at the top on the ring (VSS), and RD runs from VDD at the top to VDRV below. The dummies have both ends on the ring, so LVS drops them.
+
+The segments are spread over the whole row, so no switch can stand beside the units of its own segment. Each switch stands instead with its driver in one slice of the strip, bit 4 on the left to bit 0 on the right, and goes up on Metal2 to the two lines that its segment's ends reach, a few um below the row. The switches thus form the chain from T16 to VSS of the schematic. In a slice the switch stands over the output of its second inverter, the two driver NMOS form a row under it, and the two driver PMOS stand under their NMOS partners, gate under gate.
+
+### Capacitors
+
+Both bottom plates are on VSS. They are joined by a Metal5 bridge across the gap between them and taken down to the VSS line by a Metal5 tab. Over the row the grounded Metal5 plate lies between the resistor and the top plates (T16 and VDRV), so it screens the strings from the driver supply's edges on XCD's top plate. The straps are 1.64 um of TopMetal1 and leave each capacitor at a place where no riser of the row crosses the line below.
+
+### Ports
+
+The ports are labelled in the top cell, on their metal.
+
+| Port | Layer | Where |
+|---|---|---|
+| X | Metal3 | short line above the row's left end, on RF's first unit |
+| VDD | Metal3 | short line above the row's right end, on RD |
+| VSS | Metal3 | bottom line of the bundle, over the strip |
+| TRIM4 to TRIM0 | Metal2 | bottom edge of the strip, one a slice from the left |
+
+LVS matches every net of the switches and drivers uniquely, so the extracted netlist keeps their schematic names in lower case: t16, t8, t4, t2, t1, vdrv, gate0 to gate4 and trim0_b to trim4_b. The drift testbench's nodesets on xdut.xtrim.* find them there. The nodes inside each string (RF_1 and so on) are reduced away by LVS and come out as net_ names.
+
+### Ties and latch-up
+
+The row sits in a P+ ring on VSS. The strip has a second P+ ring on VSS around everything, and inside it the PMOS row stands in an NWell with its own N+ ring on VDRV, because the driver PMOS have their bulk on VDRV in the schematic. Every N+ area of the strip lies within 3 um of a contacted P+ ring (LU.b), and every PMOS within 1 um of the N+ ring (LU.a). The kit's ring spaces its contacts from the middle of each side, so a side that is not a whole number of hundredths of a um puts its contacts off the 5 nm grid. The script therefore grows each ring box to whole hundredths.
+
+### Sizes
+
+The script reads the sizes, counts and nets from design/trim_resistor.spice (the `* units` lines through design/units.py's parser, the MOS lines and the capacitor lines), so a unit count changed in the schematic redraws the row. With RF at 46 units and RS8 at 16 the row grew by 7 slots and still passed DRC and LVS. The layout's own choices are constants at the top of the script:
+
+| Constant | Now | Meaning |
+|---|---|---|
+| RES_DUMMIES | 2 | dummies at each end of the row |
+| TOP_NETS | X, VDD | nets with a line above the row; every other string end and top plate goes to a line below it |
+| TRACK_GAP, TRACK_PITCH | 0.9, 0.65 um | unit pad to the first string track, and track to track |
+| LINE_WIDTH, LINE_PITCH | 0.5, 1.0 um | the Metal3 lines |
+| PAIR_GAP, SLICE_GAP | 0.8, 1.0 um | between a slice's two inverters, and between slices |
+| CAP_MARGIN | 1.0 um | ring's outer edge to a capacitor's Metal5 |
+
+Read from the schematic now: the rppd unit 0.5 by 76 um; RF 47, RS16 16, RS8 8, RS4 4, RS2 2, RS1 1 and RD 1 units; switches 1/0.13 um; first inverters 0.15/1 um (NMOS) and 0.3/1 um (PMOS); second inverters 0.15/2 um and 0.45/2 um; XCT 45 by 45 um on T16 and XCD 26 by 26 um on VDRV. The slice pitch (7.65 um now) follows from the device sizes. The script stops with a message when the strings no longer run from X to VSS with one more from VDD to VDRV, when a segment has no switch across it or its switch is not driven by two inverters on VDRV, when the slices or the units differ in size, when a capacitor's bottom plate is not on VSS, when the capacitors no longer fit over the row, or when a port is left without its label.
+
+### Build and check
+
+| Command | What it does |
+|---|---|
+| `make gds` | writes build/gds/trim_resistor.gds with the other drawn blocks |
+| `make png` | redraws doc/trim_resistor_layout.png with the other pictures |
+| `signoff extract signoff/trim_resistor.toml trim_resistor` | LVS and the extracted netlist in seconds, while drawing |
+| `signoff run signoff/trim_resistor.toml --only drc,lvs` | the kit's DRC and LVS |
+| `signoff run signoff/trim_resistor.toml` | also extraction, the trimmed IREF with the trim resistor extracted at each corner, and the planted fault |
+
+The planted fault tests/faults/fault_trim_layout.patch drops the drain of every switch to its segment's top line instead of its bottom line, so no switch can short its segment. LVS must fail on the GDS it makes.
+
+## Converter
+
+layout/converter.py places the devices of design/converter.spice with klayout.db and writes build/gds/converter.gds, which `make gds` builds with the other drawn blocks. At the sizes below the block is 129.9 by 55.1 um (7,161 um2 as signoff measures it), of which Cc and its contacts take the left 56 um.
+
+![converter](../doc/converter_layout.png)
+
+Cc stands on the left. Right of it a set of Metal3 columns runs the full height, one for each port and for each net that more than one row needs, and right of the columns lies a P+ ring on VSS that holds the transistors in five rows. The two NMOS rows are at the bottom, and the three PMOS rows above them share one NWell inside an N+ ring on VDD. From the bottom the rows are:
+
+| Row | Devices |
+|---|---|
+| 1 | XKB, XNC |
+| 2 | dummy, XN1, XN2, XN2, XN1, dummy, then XK1, XK2, XNB, XNT |
+| 3 | XB1 to XB4 as one PCell, XBN1 to XBN4 as one PCell, XPB |
+| 4 | dummy, XL1, XL2, XL2, XL1, dummy, then XEN, XCD |
+| 5 | XPK, dummy, XP, XC, XC, XP, dummy, XCK |
+
+Every finger stands with its gate upright, and its gate is contacted on poly carried 0.6 um past the top of the active. Sources and drains go down on Metal1 to Metal2 tracks under their row, and gates go up to Metal2 tracks over it, one track for each net. A track runs left to its net's Metal3 column, or to the N+ ring for VDD and to the P+ ring for VSS, or only between its own pins when the net stays on one track. The wiring is thus fixed by the rows and the schematic's nets, and a change of size in the schematic moves it along.
+
+GATE, MIRROR and CASP take the tracks nearest their rows and the columns nearest the rings, with a free track or column between them and every other net. Their coupling to nets that stay put when VDD moves reaches IREF on a supply edge. CASP matters most, because XNC feeds it with only about 35 nA, so every fF off VDD makes it lag the edge. In a first drawing with the tracks in plain order, CASP had about 37 fF to VSS, CASN and BIAS, and with the converter extracted the IREF peak after a supply edge (iref_supply_step_peak, fast, 70 C) rose from 4.3% on the schematic to 6.9%. Now CASP has about 8 fF to those nets and the peak is 4.5%.
+
+### Matching
+
+The three matched pairs each stand in one row as ABBA with a dummy at each end. Each device is split into two equal fingers (XP and XC 16/8 um, XN1 and XN2 4/2 um, XL1 and XL2 4/4 um), and the second finger of each is turned round, so every device has one finger of each orientation and the row is mirror-symmetric. LVS adds the parallel fingers back to the schematic's width (the kit's LVS merges parallel MOS by adding W and drops ng). The dummies are the size of a finger and have gate, source and drain on the supply, so LVS drops them. XP and XC are drawn alike because IREF copies the pass current in their ratio, and the cascodes XPK and XCK stand at the two ends of their row.
+
+The series stacks XB1 to XB4 and XBN1 to XBN4 are each one multi-finger PCell with only its two outer strips wired, so the strips between the gates are STACK1 to STACK3 and CSTACK1 to CSTACK3. The script checks that those nets reach nothing else.
+
+### Capacitor
+
+Cc is the kit's cmim PCell at 51.6 by 51.6 um, with X on the top plate (TopMetal1) and FOLD2 on the bottom plate (Metal5), as the schematic has them. The bottom plate is reached through a Metal5 tab low on the right, and the top plate through a TopMetal1 tab high on the right that comes down on a TopVia1 to a Metal5 island clear of the plate. Both go on Metal4 to their columns.
+
+### Ports
+
+The ports are labelled in the top cell, on their metal.
+
+| Port | Layer | Where |
+|---|---|---|
+| VDD | Metal1 | N+ ring, top left corner |
+| VSS | Metal1 | P+ ring, top left corner |
+| EN, VREF, X, XS, PG, IREF, REL | Metal3 | top end of each column, at the block's top edge |
+
+LVS matches every net of the converter uniquely, so the extracted netlist keeps the schematic's net names, the internal ones in lower case (gate, mirror, bias, tail, fold1, fold2, casn, casp, sp, sc, stack1 to stack3, cstack1 to cstack3). The drift testbench's nodesets on xdut.xconv.* find them. The devices come out as X0, X1 and so on, with the matched ones in fingers, so the converter loop testbench finds the devices whose operating points it reads by their nets, through benches/device_names.py, on the schematic and on the extracted netlist alike.
+
+### Ties and latch-up
+
+The P+ ring on VSS surrounds every row, and every N+ area of the NMOS rows lies wholly within 12 um of it (LU.b asks for some part within 20 um). The N+ ring on VDD surrounds the PMOS rows inside the NWell, and every PMOS lies wholly within 18 um of it. All PMOS bodies are on VDD and all NMOS bodies on VSS in the schematic, which the script checks.
+
+### Sizes
+
+The script reads every device of design/converter.spice, with its nets and sizes, so the schematic is the one place for them. The layout's own choices are constants at the top of the script:
+
+| Constant | Now | Meaning |
+|---|---|---|
+| MATCHED_FINGERS | 2 | fingers of each device in a matched row |
+| DUMMIES | 1 | dummies at each end of a matched row |
+| GAP | 0.7 um | between devices in a row, which keeps their pSD 0.34 um apart |
+| PITCH | 0.42 um | Metal2 tracks and Metal3 columns |
+| MARGIN | 0.6 um | outermost devices and tracks to the rings |
+| RING_GAP | 1.0 um | N+ ring to P+ ring |
+| CAP_TAB | 2.0 um | how far the top plate's tab reaches right of the Metal5 plate |
+| QUIET | GATE, MIRROR, CASP | nets kept a free track away from the rest |
+
+Read from the schematic now: XP and XC 32/8 um, XN1 and XN2 8/2 um, XL1 and XL2 8/4 um, XB1 to XB4 2/4 um, XBN1 to XBN4 0.5/4 um, XNB and XNT 2/4 um, XK1 and XK2 4/1 um, XKB 0.5/32 um, XPK and XCK 8/1 um, XCD 2/1 um, XPB 0.5/16 um, XNC 0.5/8 um, XEN 0.15/4 um, and XCC 51.6 by 51.6 um. The script stops with a message when the schematic has a device that the rows do not place or the other way round, when a device has m other than 1, when the two devices of a matched row differ in kind or size or their fingers fall off the 10 nm grid, when a stack is not a chain of one size and one gate or its inner nets reach anything else, when a MOS body is not on the supply of its ring, or when the ports change.
+
+### Build and check
+
+| Command | What it does |
+|---|---|
+| `make gds` | writes build/gds/converter.gds with the other drawn blocks |
+| `make png` | redraws doc/converter_layout.png with the other pictures |
+| `signoff extract signoff/converter.toml converter` | LVS and the extracted netlist in seconds, while drawing |
+| `signoff run signoff/converter.toml --only drc,lvs` | the kit's DRC and LVS |
+| `signoff run signoff/converter.toml` | also extraction, the loop's phase margin with the converter extracted at each corner and at both supply and temperature ends, and the planted fault |
+
+The planted fault tests/faults/fault_converter_layout.patch repeats the second device in the second half of the ABBA pattern, so each matched row is drawn as A B B B. LVS must fail on the GDS it makes.
