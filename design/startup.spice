@@ -52,14 +52,16 @@ XM17 PG ENI HOLD VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=1
 * REL is held at VSS while EN is low or VREF is under the detector's trip point. Then
 * a copy of the core current charges it, so it ramps only once the core runs. The
 * converter steers IREF from its dump to the pin as REL passes its cascode bias.
-* 0.5 um wide, because at w=0.15u the narrow channel's threshold spread the ramp from 8 us
-* at fast, 0 C to 25 us at slow, and with the converter extracted the release at fast,
-* 1.14 V, 0 C came while the loop still charged X (IREF peak 26%)
-XR1 REL PG VDD VDD sg13_lv_pmos w=0.5u l=32u ng=1 m=1
+* At w=0.15u the narrow channel's threshold spread the ramp from 8 us at fast, 0 C to 25 us
+* at slow, and the release at fast, 1.14 V, 0 C came too early (IREF peak 26% with the
+* converter extracted). The gate stays small, because REL lags VDD at high frequencies and
+* the gate couples that lag into PG: at w=0.5u l=32u IREF moved by 20 to 30 %/V of VDD
+* ripple at 100 kHz.
+XR1 REL PG VDD VDD sg13_lv_pmos w=0.25u l=16u ng=1 m=1
 * resets, each empties the ramp capacitor within 0.1 us
 XR2 REL DETECT VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 XR3 REL ENB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
-* 0.7 pF, so IREF reaches half its final value 13 to 38 us after the detector falls
+* 0.7 pF, so IREF reaches half its final value 11 to 38 us after the detector falls
 XCR REL VSS cap_cmim w=22u l=22u m=1
 
 * wire estimates

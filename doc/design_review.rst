@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - W1
      - EN low for 100 us with the supply up, then high, word 10000, IREF into the sink. IREF peaked 68% above its final value at typical, 51% at slow and 101% at fast, while VREF peaked by 0.6 to 1.9%. After the function testbench's 10 us supply ramp IREF peaked 58%, 39% and 85%. The converter ran as soon as the core started, while VREF and its own bias were still rising, and every amplifier biased from IREF would see 1.4 to 2 times its current for tens of microseconds at each wake-up.
      - high
-     - IREF copies the pass current, and while X rises the pass current carries Cc dX/dt on top of X/R. Charging X's 4.4 pF by 0.6 V with at most 10% of 250 nA takes at least 106 us, so the plan's slew-limited or clamped pass gate cannot meet both the peak and the 100 us wake-up. The pass device therefore runs from the start, and a PMOS on the copy cascode's source (XCD) sends the copy's current to VSS until REL, a ramp made in the start-up, passes the cascode bias. REL is held at VSS while EN is low or VREF is under the detector's trip point, and a copy of the core current then charges 0.7 pF, so it ramps only once the core runs and moves IREF to the pin 13 to 38 us after the detector falls, with the loop holding X (the ramp source XR1 was widened to w=0.5u l=32u when the drawn converter showed a 26% peak at fast, 1.14 V, 0 C with the first w=0.15u l=8u, as Design failures, Power-down and wake-up records). The kick was made stronger (XM20 at l=32u) to bring the wake-up at ss, 1.14 V, 0 C from 95 to 85 us. In one ``signoff run signoff/tsubiasref.toml`` IREF peaked at most 0.63% above its final value on wake-up (fast, 1.14 V, 0 C) and 0.11% after the supply ramp, VREF 2.00% and 2.33% (typical, 1.32 V, 0 C), and both outputs settled within 1% in at most 85.0 us after EN rose (slow, 1.14 V, 0 C, after 2 us low).
+     - IREF copies the pass current, and while X rises the pass current carries Cc dX/dt on top of X/R. Charging X's 4.4 pF by 0.6 V with at most 10% of 250 nA takes at least 106 us, so the plan's slew-limited or clamped pass gate cannot meet both the peak and the 100 us wake-up. The pass device therefore runs from the start, and a PMOS on the copy cascode's source (XCD) sends the copy's current to VSS until REL, a ramp made in the start-up, passes the cascode bias. REL is held at VSS while EN is low or VREF is under the detector's trip point, and a copy of the core current then charges 0.7 pF, so it ramps only once the core runs and moves IREF to the pin 11 to 38 us after the detector falls, with the loop holding X (the ramp source XR1 became w=0.25u l=16u when the drawn converter showed a 26% peak at fast, 1.14 V, 0 C with the first w=0.15u l=8u, as Design failures, Power-down and wake-up records). The kick was made stronger (XM20 at l=32u) to bring the wake-up at ss, 1.14 V, 0 C from 95 to 85 us. In one ``signoff run signoff/tsubiasref.toml`` IREF peaked at most 0.63% above its final value on wake-up (fast, 1.14 V, 0 C) and 0.11% after the supply ramp, VREF 2.00% and 2.33% (typical, 1.32 V, 0 C), and both outputs settled within 1% in at most 85.0 us after EN rose (slow, 1.14 V, 0 C, after 2 us low).
      - enable at every corner and end (own rows wake_time, wake_iref_peak and wake_vref_peak), function at every corner and end (own rows powerup_iref_peak and startup_peak), and the planted fault fault_converter_release (the dump's gate typed EN instead of REL), which fails wake_iref_peak in 9 of its 12 runs.
    * - W2
      - The start-up's VREF detector and kick ran from EN, which sourced up to 0.57 uA during the kick and about 50 nA in operation. An EN driven through a resistance, or from another supply domain, changed the start-up.

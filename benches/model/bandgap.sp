@@ -20,10 +20,12 @@ Cw_va VA 0 2f
 Cw_vb VB 0 2f
 Cw_en EN 0 3f
 
-* The start-up's EN buffer and release ramp sit at the rails in operation. Without
-* their guesses the operating point at the slow corner failed.
-.nodeset v(pg)={$VDD-0.48} v(vref)=0.6 v(va)=0.6 v(vb)=0.6
+* The start-up's EN buffer, release ramp and kick sit at the rails in operation. Without
+* their guesses the operating point at the slow corner failed, and at typical once the
+* ramp source changed size (singular matrix inside an rhigh unit of the core).
+.nodeset v(pg)={$VDD-0.48} v(vref)=0.6 v(va)=0.6 v(vb)=0.6 v(xcore.vc)=0.49
 + v(xstart.detect)=0 v(xstart.enb)=0 v(xstart.eni)={$VDD} v(xstart.env)={$VDD} v(rel)={$VDD}
++ v(xstart.diode)=0 v(xstart.mirror)=0 v(xstart.hold)={$VDD} v(xstart.kick)={$VDD}
 
 .control
 set wr_singlescale

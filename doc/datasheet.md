@@ -48,7 +48,7 @@ A 1 on a trim pin shorts its segment of the trim resistor, so a higher word give
 
 ## Electrical characteristics
 
-Every figure below comes from ngspice with the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is one `signoff run signoff/tsubiasref.toml` of the committed sources, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots`.
+Every figure below comes from ngspice with the bandgap core, the converter and the trim resistor extracted from their layouts and the bandgap OTA and the start-up as schematics with estimated wire loads, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is one `signoff run signoff/tsubiasref.toml` of the committed sources, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots`.
 
 ### Voltage reference
 
@@ -115,7 +115,7 @@ The supply current with EN high includes what the EN driver delivers, and with E
 
 With EN low, PG and the converter's pass gate are held at VDD. The core, the OTA, the converter and the start-up then carry no current, VREF and IREF fall to zero within the stop time, and the supply current is leakage. The trim pins may change while EN is low and the outputs stay at zero.
 
-When EN rises, the start-up pulls PG down until VREF passes its detector, near 0.38 V. The converter's loop runs as soon as the core current flows, but the copy's current goes to VSS while the loop charges X and its 4 pF compensation capacitor, because that charge is several times IREF for the first microseconds. Once the detector has fallen, a copy of the core current charges a 0.7 pF ramp (REL), and as REL passes the copy cascode's bias the current moves over to the IREF pin, which reaches half its final value 13 to 38 us after the detector falls. IREF therefore rises to its final value without overshoot, and the wake-up time counts until both outputs stay within 1% of their final values. The same order holds when EN is tied to VDD and the supply ramps up. When EN falls, the copy's current goes to the dump again within nanoseconds and the pass gate rises over about 1 us, so IREF falls with at most a 12% bump of about 10 ns (slow corner, 7% at typical). The wake-up is slowest at the slow corner, 1.14 V and 0 C, where the core alone takes about half of it.
+When EN rises, the start-up pulls PG down until VREF passes its detector, near 0.38 V. The converter's loop runs as soon as the core current flows, but the copy's current goes to VSS while the loop charges X and its 4 pF compensation capacitor, because that charge is several times IREF for the first microseconds. Once the detector has fallen, a copy of the core current charges a 0.7 pF ramp (REL), and as REL passes the copy cascode's bias the current moves over to the IREF pin, which reaches half its final value 11 to 38 us after the detector falls. IREF therefore rises to its final value without overshoot, and the wake-up time counts until both outputs stay within 1% of their final values. The same order holds when EN is tied to VDD and the supply ramps up. When EN falls, the copy's current goes to the dump again within nanoseconds and the pass gate rises over about 1 us, so IREF falls with at most a 12% bump of about 10 ns (slow corner, 7% at typical). The wake-up is slowest at the slow corner, 1.14 V and 0 C, where the core alone takes about half of it.
 
 ## Trimming
 

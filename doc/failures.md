@@ -38,7 +38,19 @@ Each entry is a failure met while the design was brought up at typical, checked 
 
 **PG lifted as the release ramp ended.** The first ramp source was a w=0.5u l=48u PMOS on PG. As REL neared VDD it entered triode, its channel charge moved onto REL and PG rose by about 1 mV, so the core current dipped by 1% and VREF by 0.6% 10 us after IREF had settled. A w=0.15u l=8u device with 0.7 pF instead of 0.4 pF gives the same ramp with a twentieth of the gate.
 
-**IREF peak of 26% on wake-up with the converter extracted.** With the drawn converter, EN rising after 1 ms low at fast, 1.14 V, 0 C gave an IREF peak of 25.9% (5.1% at typical, 1.14 V, 0 C), where the schematic had given 0.63%. The ramp had released IREF only 1.9 us after VREF settled. As XCD lets go, SC rises by about 0.6 V with REL, and through the copy's gate-source capacitance it lifted the pass gate by tens of mV, so X dipped by 77 mV and the loop's recovery drove the pass gate 8 mV below its final value. The w=0.15u l=8u ramp source had its narrow channel's threshold spread the ramp from 7.6 us after the detector at fast to 25 to 34 us at slow. A larger ramp capacitor fixed the peak only by lengthening the slow wake-up to 98.6 us (1.0 pF) or left 6.7% at fast (0.86 pF). XR1 is now w=0.5u l=32u, which moves the release at fast to 13.5 us after the detector and keeps slow at 29 to 37 us. In the EN testbench at every corner and end the peak is then at most 0.24% and the wake-up at most 88.1 us. The larger gate lifts PG a little as REL reaches VDD (about two thirds of the dip that the first w=0.5u l=48u source gave, below), and REL now follows a supply edge more slowly, which lengthened the IREF settling after a supply step at slow, 0 C from 7.1 to 9.4 us.
+**IREF peak of 26% on wake-up with the converter extracted.** With the drawn converter, EN rising after 1 ms low at fast, 1.14 V, 0 C gave an IREF peak of 25.9% (5.1% at typical, 1.14 V, 0 C), where the schematic had given 0.63%. The ramp had released IREF only 1.9 us after VREF settled. As XCD lets go, SC rises with REL, and through the copy's gate-source capacitance it lifted the pass gate, so X dipped by 77 mV and the loop's recovery drove the pass gate 8 mV below its final value. The w=0.15u l=8u ramp source had its narrow channel's threshold spread the ramp from 7.6 us after the detector at fast to 25 to 34 us at slow. Each fix was tried in the EN testbench at the four cold points (fast, typical and slow at 1.14 V, fast at 1.32 V) and in the PSRR testbench (a blank cell was not run):
+
+| Ramp source and capacitor | Largest IREF peak | Wake-up, slow, 1.14 V, 0 C | IREF per volt of VDD at 100 kHz, typical and slow |
+|---|---|---|---|
+| w=0.15u l=8u, 0.7 pF (first) | 25.9% | 86.2 us | 0.74 %/V at typical |
+| w=0.15u l=8u, 0.86 pF | 6.7% | 92.1 us | |
+| w=0.15u l=8u, 0.94 pF | 1.8% | 95.3 us | 1.0 and 6.7 %/V |
+| w=0.15u l=8u, 1.0 pF | 0.58% | 98.6 us | |
+| w=0.5u l=32u, 0.7 pF | 0.24% | 88.1 us | 20.3 and 29.7 %/V |
+| w=0.3u l=24u, 0.7 pF | 0.20% | 95.3 us | 9.6 and 16.0 %/V |
+| w=0.25u l=16u, 0.7 pF (now) | 0.60% | 87.2 us | 5.9 and 12.2 %/V |
+
+A larger capacitor fixes the peak only by bringing the slow wake-up near its 100 us. A wider source spreads the ramp less, but its gate couples REL into PG. After the release REL follows VDD through the source in triode, and at 100 kHz it lags, so a large gate moves PG against VDD and every PG-biased current with it. XR1 is now w=0.25u l=16u, which releases IREF 11 to 38 us after the detector falls. In the EN testbench at every corner and end the peak is then at most 0.60% and the wake-up at most 87.2 us, and after a supply step IREF settles within 7.9 us (7.1 us before).
 
 **Wake-up of 95 us at ss, 1.14 V, 0 C.** With the kick of the power-up design (XM20 at l=40u) the core took 30 us after EN rose only to pull PG into conduction, and IREF settled 95 us after EN rose, against 100 us. At l=20u the wake-up took 69 us, but VREF overshot by 7.8% after the supply ramp at typical, 1.32 V, 0 C. XM20 at l=32u gives 85 us and 2.3%.
 
