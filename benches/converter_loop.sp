@@ -42,10 +42,13 @@ Iprobe 0 XS dc 0 ac 0
 .control
 * The default solver, and an operating point from a 200 us power-up from zero
 * (a transient operating point with no Newton, gmin or source stepping). Gmin
-* stepping on this netlist stalls on branches that end, or takes minutes, and the
-* power-up reaches the same point within 0.003 deg of loop phase.
+* stepping on this netlist stalls on branches that end, or takes minutes. IREF settles
+* within 1% by 88 us after the supply at slow, and a 150 us power-up gives the phase
+* margins of a 200 us one within 0.001 deg at every corner and end. Each ac analysis
+* powers up again, so the operating points are read after the first one instead of
+* after an op of their own, which saves a third of the run.
 option sparse
-optran 0 0 0 0.2u 200u 0
+optran 0 0 0 0.2u 150u 0
 set wr_singlescale
 set wr_vecnames
 set core_off = 0
@@ -53,8 +56,11 @@ set supply = "$&supply"
 
 * An extracted converter numbers its devices afresh and splits the matched ones into
 * fingers, so the devices whose operating points are read below are found by their nets.
+* The core current is the sum of the mirror branches, read the same way.
 shell python3 $ROOT/benches/device_names.py cells.spice converter probes.sp pass=GATE:SP:VDD copy=GATE:SC:VDD load=MIRROR:GATE:VDD cascode=CASN:GATE:FOLD2 pullup=EN:GATE:VDD
 source probes.sp
+shell python3 $ROOT/benches/device_names.py cells.spice bandgap_core core_probes.sp branch_a=PG:VA:VDD branch_b=PG:VB:VDD branch_ref=PG:VREF:VDD
+source core_probes.sp
 
 foreach word 00000 10000 11111
   if $word = 0
@@ -74,11 +80,21 @@ foreach word 00000 10000 11111
     alter vt0 dc = $supply
   end
 
+  * voltage injection, then current injection
+  * The sweep starts at 0.1 Hz, because the cascoded first stage puts the dominant pole
+  * near 10 Hz at slow and 0 C.
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 20 0.1 100meg
+  wrdata loop_{$word}_v.txt v(xs) v(x)
+
   * operating point of the pass device, its gate node and the cascode that Cc feeds
   * C1 is estimated from the device capacitances on the pass gate, overlaps included,
   * without wiring. gmc is the conductance into the source of XK2.
-  op
-  let core = i(vcore)
+  let core = 0
+  foreach dev $branch_a $branch_b $branch_ref
+    let core = core + abs(@n.xdut.xcore.{$dev}.nsg13_lv_pmos[ids])
+  end
   if core < 0.9e-6
     set core_off = 1
   end
@@ -108,13 +124,6 @@ foreach word 00000 10000 11111
   echo "gmc_us_$word = $&gmc_us"
   echo "core_ua_$word = $&core_ua"
 
-  * voltage injection, then current injection
-  * The sweep starts at 0.1 Hz, because the cascoded first stage puts the dominant pole
-  * near 10 Hz at slow and 0 C.
-  alter vprobe acmag = 1
-  alter iprobe acmag = 0
-  ac dec 20 0.1 100meg
-  wrdata loop_{$word}_v.txt v(xs) v(x)
   alter vprobe acmag = 0
   alter iprobe acmag = 1
   ac dec 20 0.1 100meg

@@ -63,13 +63,14 @@ option sparse
 
 * Steps longer than 0.25 us stall an npn13G2 of the 16:128 core as the start-up kick
 * releases (4 of 30 slow samples stopped at 43 to 48 us with 1 us steps). VPACE puts a
-* breakpoint every 0.5 us through the first 150 us of each power-up, which holds the
-* steps there to 0.2 us, and the rest of each run takes steps of up to 1 us.
-* That saves a third of the time points, and on slow sample 8 every figure moved by
-* less than 1e-4 of a percent point.
+* breakpoint every 0.5 us through the first 100 us of each power-up, which holds the
+* steps there to 0.2 us while the core starts (within 60 us at the slow end), and the
+* rest of each run takes steps of up to 1 us. On slow sample 8 the word sweep then took
+* 26 s instead of 43 s (with a 150 us window), and every figure moved by less than 1e-4
+* of a percent point. The 100 us window takes another 10% off a whole run at slow.
 let pace_time = 0
 set pace = ( 0 0 )
-while pace_time < 150e-6
+while pace_time < 100e-6
   let pace_time = pace_time + 0.5e-6
   set pace = ( $pace "$&pace_time" 0 )
 end

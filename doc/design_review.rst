@@ -90,17 +90,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - W1
      - EN low for 100 us with the supply up, then high, word 10000, IREF into the sink. IREF peaked 68% above its final value at typical, 51% at slow and 101% at fast, while VREF peaked by 0.6 to 1.9%. After the function testbench's 10 us supply ramp IREF peaked 58%, 39% and 85%. The converter ran as soon as the core started, while VREF and its own bias were still rising, and every amplifier biased from IREF would see 1.4 to 2 times its current for tens of microseconds at each wake-up.
      - high
-     - IREF copies the pass current, and while X rises the pass current carries Cc dX/dt on top of X/R. Charging X's 4.4 pF by 0.6 V with at most 10% of 250 nA takes at least 106 us, so the plan's slew-limited or clamped pass gate cannot meet both the peak and the 100 us wake-up. The pass device therefore runs from the start, and a PMOS on the copy cascode's source (XCD) sends the copy's current to VSS until REL, a ramp made in the start-up, passes the cascode bias. REL is held at VSS while EN is low or VREF is under the detector's trip point, and a copy of the core current then charges 0.7 pF, so it ramps only once the core runs and moves IREF to the pin 11 to 38 us after the detector falls, with the loop holding X (the ramp source XR1 became w=0.25u l=16u when the drawn converter showed a 26% peak at fast, 1.14 V, 0 C with the first w=0.15u l=8u, as Design failures, Power-down and wake-up records). The kick was made stronger (XM20 at l=32u) to bring the wake-up at ss, 1.14 V, 0 C from 95 to 85 us. In one ``signoff run signoff/tsubiasref.toml`` IREF peaked at most 0.63% above its final value on wake-up (fast, 1.14 V, 0 C) and 0.11% after the supply ramp, VREF 2.00% and 2.33% (typical, 1.32 V, 0 C), and both outputs settled within 1% in at most 85.0 us after EN rose (slow, 1.14 V, 0 C, after 2 us low).
-     - enable at every corner and end (own rows wake_time, wake_iref_peak and wake_vref_peak), function at every corner and end (own rows powerup_iref_peak and startup_peak), and the planted fault fault_converter_release (the dump's gate typed EN instead of REL), which fails wake_iref_peak in 9 of its 12 runs.
+     - IREF copies the pass current, and while X rises the pass current carries Cc dX/dt on top of X/R. Charging X's 4.4 pF by 0.6 V with at most 10% of 250 nA takes at least 106 us, so the plan's slew-limited or clamped pass gate cannot meet both the peak and the 100 us wake-up. The pass device therefore runs from the start, and a PMOS on the copy cascode's source (XCD) sends the copy's current to VSS until REL, a ramp made in the start-up, passes the cascode bias. REL is held at VSS while EN is low or VREF is under the detector's trip point, and a copy of the core current then charges 0.7 pF, so it ramps only once the core runs and moves IREF to the pin 11 to 38 us after the detector falls, with the loop holding X (the ramp source XR1 became w=0.25u l=16u when the drawn converter showed a 26% peak at fast, 1.14 V, 0 C with the first w=0.15u l=8u, as Design failures, Power-down and wake-up records). The kick was made stronger (XM20 at l=32u) to bring the wake-up at ss, 1.14 V, 0 C from 95 to 85 us. In one ``signoff run signoff/tsubiasref.toml`` with the converter and the trim resistor extracted, IREF peaked at most 0.60% above its final value on wake-up and 0.31% after the supply ramp (fast, 1.14 V, 0 C), VREF 1.65% and 1.96% (typical, 1.32 V, 0 C), and both outputs settled within 1% in at most 87.2 us after EN rose (slow, 1.14 V, 0 C, after 2 us low).
+     - enable at every corner and end (own rows wake_time, wake_iref_peak and wake_vref_peak), function at every corner and end (own rows powerup_iref_peak and startup_peak), and the planted fault fault_converter_release (the dump's gate typed EN instead of REL), which fails wake_iref_peak in all 12 of its runs.
    * - W2
      - The start-up's VREF detector and kick ran from EN, which sourced up to 0.57 uA during the kick and about 50 nA in operation. An EN driven through a resistance, or from another supply domain, changed the start-up.
      - medium
-     - EN drives one inverter and the converter's gate pull-up, and nothing else. The detector and kick draw from VDD through a PMOS switch that EN opens, and a second inverter drives the PG hold pair. The NMOS gates leak most (a w=0.15u l=1u NMOS draws 1.09 nA into its gate at ff, 1.32 V, 70 C), so the inverter's NMOS is 0.13 um long. In the same run the current into EN was at most 0.20 nA (fast, 1.32 V, 70 C). The supply's ripple now reaches the detector, which the PSRR testbench had kept off EN, and VREF's rejection at 100 Hz fell from 60.3 to 53.7 dB at the fast corner (stretch row, at least 40 dB).
+     - EN drives one inverter and the converter's gate pull-up, and nothing else. The detector and kick draw from VDD through a PMOS switch that EN opens, and a second inverter drives the PG hold pair. The NMOS gates leak most (a w=0.15u l=1u NMOS draws 1.09 nA into its gate at ff, 1.32 V, 70 C), so the inverter's NMOS is 0.13 um long. In the same run the current into EN was at most 0.20 nA (fast, 1.32 V, 70 C). The supply's ripple now reaches the detector, which the PSRR testbench had kept off EN, and VREF's rejection at 100 Hz fell from 60.3 to 53.7 dB at the fast corner (stretch row, at least 40 dB), and is 53.8 dB with the converter and trim resistor extracted.
      - enable at every corner and end (own row en_current, at most 1 nA with EN high and with EN low).
    * - W3
      - The EN testbench timed only VREF (22.1 to 53.4 us) from a single EN pulse, and the supply current with EN low (0.28 nA slow, 2.25 nA typical, 39.0 nA fast) carried no row, so neither the wake-up nor the off state was defined.
      - medium
-     - The EN testbench starts from the running reference and holds EN low for 1 ms, then for 2 us, with the word moved to 01111 and back while EN is low. It prints the wake-up time until IREF and VREF both stay within 1% of their final values, their peaks above those values, the stop time, the supply current with EN low at both words, the current into EN in both states and the largest IREF with EN low. The model testbench takes its start and stop times from it at each corner. In the same run the supply current with EN low was at most 44.7 nA (fast, 1.32 V, 70 C) and 2.90 nA at typical, 1.2 V, 27 C, and IREF with EN low at most 0.059 nA.
+     - The EN testbench starts from the running reference and holds EN low for 1 ms, then for 2 us, with the word moved to 01111 and back while EN is low. It prints the wake-up time until IREF and VREF both stay within 1% of their final values, their peaks above those values, the stop time, the supply current with EN low at both words, the current into EN in both states and the largest IREF with EN low. The model testbench takes its start and stop times from it at each corner. In the same run the supply current with EN low was at most 44.5 nA (fast, 1.32 V, 70 C) and 2.87 nA at typical, 1.2 V, 27 C, and IREF with EN low at most 0.13 nA.
      - enable at every corner and end (own rows wake_time, off_supply_current, off_supply_current_typical, en_current and off_iref), and the model testbench (start_us and stop_us, model_agreement).
    * - D1
      - The converter as a schematic. IREF is the copy of the pass current, so the ratio of XC to XP is IREF's ratio to the trimmed current, and the first-stage pair's offset and the load mirror's error move X against VREF. A gradient across unmatched halves would move IREF by the same share.
@@ -110,5 +110,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - D2
      - The trim resistor as a schematic. The trimmed IREF is VREF over the string of the word, so each segment must keep its ratio to the fixed string, and a gradient along segments grouped apart from the fixed string would move that ratio.
      - medium
-     - layout/trim_resistor.py puts all 79 rppd units in one row with two dummies at each end, every segment's units spread among the fixed string's, so the centroids of RS16 to RS2 lie within 0.01 unit pitch of the fixed string's (RS1, one unit, within 0.51 pitch). The reservoir and filter capacitors lie over the row. Every count is read from the schematic's unit lines. DRC shows no violation, LVS matches 106 devices and 8 ports, the extraction adds 913 fF of wiring, and the block takes 7,818 um2. With the trim resistor extracted the trimmed IREF error is at most 1.52% (fast).
+     - layout/trim_resistor.py puts all 79 rppd units in one row with two dummies at each end, every segment's units spread among the fixed string's, so the centroids of RS16 to RS2 lie within 0.01 unit pitch of the fixed string's (RS1, one unit, within 0.51 pitch). The reservoir and filter capacitors lie over the row. Every count is read from the schematic's unit lines. DRC shows no violation, LVS matches 106 devices and 8 ports, the extraction adds 913 fF of wiring, and the block takes 7,818 um2. With the trim resistor extracted the trimmed IREF error is at most 1.53% (fast).
      - signoff/trim_resistor.toml: DRC, LVS, extraction, the row iref_trimmed_extracted at every corner, and the planted fault fault_trim_layout (every switch's drain on its segment's top line), which LVS catches. signoff/tsubiasref.toml simulates the extracted trim resistor in every testbench, and fault_trim_segment_weight redraws the trim resistor from the patched schematic.

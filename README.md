@@ -35,46 +35,48 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 
 ## Results
 
-The figures come from one `signoff run` of each configuration. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. signoff/tsubiasref.toml ends in SIGNOFF PASS: its 26 gating rows are met with every mismatch sample run, and so are its two stretch rows. Its three planted faults are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (3.8 to 14.6 degrees), fault_trim_segment_weight fails model_agreement at every corner (14.6%), and fault_converter_release fails wake_iref_peak in 9 of its 12 runs (up to 175% at slow, 1.32 V, 0 C). The verdict covers the rows that are built. The blocks that are not drawn yet stay listed in signoff/pending. Every testbench there simulates the bandgap core extracted from its layout and the other four blocks as schematics with estimated wire loads. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+The figures come from one `signoff run` of each configuration, the four running side by side in CI. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. signoff/converter.toml ends in SIGNOFF PASS: no DRC error, LVS matches (26 devices and 9 ports), 431 fF of wiring, 7,161 um2, and its planted layout fault is caught. signoff/trim_resistor.toml ends in SIGNOFF PASS: no DRC error, LVS matches (106 devices and 8 ports), 913 fF of wiring, 7,818 um2, and its planted layout fault is caught. signoff/tsubiasref.toml ends in SIGNOFF PASS: its 26 gating rows are met with every mismatch sample run, and so are its two stretch rows. Its three planted faults are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (2.4 to 14.3 degrees), fault_trim_segment_weight fails model_agreement at every corner (14.6%), and fault_converter_release fails wake_iref_peak in all 12 of its runs (1,440 to 2,050%). Each circuit fault reaches the simulation through the redrawn GDS of its block, since every testbench of signoff/tsubiasref.toml simulates the bandgap core, the converter and the trim resistor extracted from their layouts, and the bandgap OTA and the start-up as schematics with estimated wire loads. The blocks that are not drawn yet stay listed in signoff/pending. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
 | VREF at typical, 1.2 V, 27 C | 588 to 612 mV | 599.3 mV | function, typ |
 | IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 249.4 nA | function, typ |
 | Supply current with IREF, typical | at most 5 uA | 2.50 uA | function, typ |
-| VREF at every corner and end | 582 to 618 mV | 597.6 mV | function, fast at 1.14 V and 70 C |
-| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 60.4 us | function, slow at 1.14 V and 0 C |
-| VREF drift, box method, untrimmed | at most 60 ppm/C | 33.6 ppm/C | drift, fast at 1.14 V |
-| VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 33.6 ppm/C | drift, fast at 1.14 V |
+| VREF at every corner and end | 582 to 618 mV | 597.5 mV | function, fast at 1.14 V and 70 C |
+| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 60.7 us | function, slow at 1.14 V and 0 C |
+| VREF drift, box method, untrimmed | at most 60 ppm/C | 33.8 ppm/C | drift, fast at 1.14 V |
+| VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 34.0 ppm/C | drift, fast at 1.14 V |
+| Converter phase margin with the converter extracted (converter configuration) | at least 45 deg | 54.6 deg | converter_loop, fast at 1.32 V and 70 C |
+| IREF error after trim with the trim resistor extracted (trim_resistor configuration) | at most 5% | 1.53% | trim, fast |
 | IREF error after trim, both loads | at most 5% | 1.52% | trim, fast |
 | Trim span each way from 10000 | at least 20% | 24.1% | trim, fast |
-| Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 55.2 deg | converter_loop, fast at 1.32 V and 70 C, word 00000 |
-| Bandgap phase margin | at least 45 deg | 60.6 deg | bandgap_loop, fast at 1.14 V and 0 C |
-| Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.43 us | trim_step, slow at 1.32 V and 70 C |
-| Trim step peak deviation | under 5% | 1.99% | trim_step, fast at 1.32 V and 70 C |
-| Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.065% | model, fast |
-| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 53.7 dB | psrr, fast |
+| Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 54.5 deg | converter_loop, fast at 1.32 V and 70 C, word 00000 |
+| Bandgap phase margin | at least 45 deg | 61.6 deg | bandgap_loop, fast at 1.32 V and 0 C |
+| Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.47 us | trim_step, slow at 1.32 V and 70 C |
+| Trim step peak deviation | under 5% | 2.90% | trim_step, fast at 1.32 V and 0 C |
+| Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.063% | model, fast |
+| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 53.8 dB | psrr, fast |
 | VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 86.2 ppm/C | drift, typ, 30 seeded samples |
 
 The project adds thirteen rows of its own to the same configuration:
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 2.33% | function, typ at 1.32 V and 0 C |
+| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 1.96% | function, typ at 1.32 V and 0 C |
 | VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 585.4 to 617.8 mV | function, typ, 30 seeded samples |
-| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.70% | trim, every corner, 30 seeded samples each, fast sample 11 |
-| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 4.31% | supply_step, fast at 70 C |
-| IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 7.08 us | supply_step, slow at 0 C |
-| IREF peak above its final value after the supply ramp (powerup_iref_peak) | at most 10% | 0.11% | function, fast at 1.32 V and 0 C |
-| Wake-up, EN rising until IREF and VREF stay within 1%, after EN low for 1 ms and for 2 us (wake_time) | at most 100 us | 85.0 us | enable, slow at 1.14 V and 0 C, 2 us low |
-| IREF peak above its final value on wake-up (wake_iref_peak) | at most 10% | 0.63% | enable, fast at 1.14 V and 0 C |
-| VREF peak above its final value on wake-up (wake_vref_peak) | at most 10% | 2.00% | enable, typ at 1.32 V and 0 C |
-| Supply current with EN low, words 10000 and 01111 (off_supply_current) | at most 100 nA | 44.7 nA | enable, fast at 1.32 V and 70 C |
-| The same at typical, 1.2 V, 27 C (off_supply_current_typical) | at most 10 nA | 2.90 nA | enable, typ |
+| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.79% | trim, every corner, 30 seeded samples each, fast sample 26 |
+| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 4.29% | supply_step, fast at 70 C |
+| IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 7.88 us | supply_step, slow at 0 C |
+| IREF peak above its final value after the supply ramp (powerup_iref_peak) | at most 10% | 0.31% | function, fast at 1.14 V and 0 C |
+| Wake-up, EN rising until IREF and VREF stay within 1%, after EN low for 1 ms and for 2 us (wake_time) | at most 100 us | 87.2 us | enable, slow at 1.14 V and 0 C, 2 us low |
+| IREF peak above its final value on wake-up (wake_iref_peak) | at most 10% | 0.60% | enable, fast at 1.14 V and 0 C |
+| VREF peak above its final value on wake-up (wake_vref_peak) | at most 10% | 1.65% | enable, typ at 1.32 V and 0 C |
+| Supply current with EN low, words 10000 and 01111 (off_supply_current) | at most 100 nA | 44.5 nA | enable, fast at 1.32 V and 70 C |
+| The same at typical, 1.2 V, 27 C (off_supply_current_typical) | at most 10 nA | 2.87 nA | enable, typ |
 | Static current into EN, high and low (en_current) | at most 1 nA | 0.20 nA | enable, fast at 1.32 V and 70 C |
-| IREF with EN low, while the word changes (off_iref) | at most 1 nA | 0.059 nA | enable, fast at 1.32 V and 70 C |
+| IREF with EN low, while the word changes (off_iref) | at most 1 nA | 0.13 nA | enable, fast at 1.32 V and 0 C |
 
-VREF under mismatch leaves the least margin: 0.17 mV at the upper limit over the row's 30 samples. A 100-sample run of the same testbench gives 584.7 to 614.9 mV (doc/mismatch.md, which also has the share of each device group). signoff/pending holds only the blocks not drawn yet, each with its reason: the converter and the trim resistor (second phase), the bandgap OTA and the start-up, and the whole IP as one macro (third phase). doc/failures.md records the attempts that led here.
+VREF under mismatch leaves the least margin: 0.19 mV at the upper limit over the row's 30 samples. A 100-sample run of the same testbench gives 584.7 to 614.9 mV (doc/mismatch.md, which also has the share of each device group). signoff/pending holds only the blocks not drawn yet, each with its reason: the bandgap OTA and the start-up, and the whole IP as one macro (third phase). doc/failures.md records the attempts that led here.
 
 ## Blocks
 

@@ -54,18 +54,20 @@ Every figure below comes from ngspice with the bandgap core, the converter and t
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| VREF | untrimmed, ends | 597.6 | 599.3 | 602.0 | mV | signoff run, function |
-| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 1.7 | 4.6 | 33.6 | ppm/C | signoff run, drift |
+| VREF | untrimmed, ends | 597.5 | 599.3 | 602.0 | mV | signoff run, function |
+| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 1.8 | 4.7 | 33.8 | ppm/C | signoff run, drift |
 | VREF under mismatch | typical, mean minus and plus 3 sigma, 30 samples | 585.4 | | 617.8 | mV | signoff run, function |
 | VREF drift under mismatch | typical, mean plus 3 sigma, 30 samples | | | 86.2 | ppm/C | signoff run, drift |
-| VREF PSRR at 100 Hz | each corner | 53.7 | 57.3 | 65.6 | dB | signoff run, psrr |
-| VREF PSRR, least from 10 Hz to 10 MHz | each corner, near 100 kHz | 21.0 | 21.6 | 23.1 | dB | sim, psrr |
-| VREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, each corner at its own temperature | 1.43 | 1.58 | 1.68 | % | sim, supply_step |
-| VREF settling to 1% after a supply edge | same | 2.48 | 3.14 | 3.72 | us | sim, supply_step |
-| VREF noise density at 100 Hz | each corner | 2.79 | 3.05 | 3.42 | uV/sqrt(Hz) | sim, noise |
-| VREF noise density at 10 kHz | each corner | 1.26 | 1.40 | 1.60 | uV/sqrt(Hz) | sim, noise |
-| VREF noise, 0.1 to 10 Hz | each corner | 53.7 | 58.5 | 65.2 | uV rms | sim, noise |
-| Bandgap loop phase margin | ends | 60.6 | | 69.7 | deg | signoff run, bandgap_loop |
+| VREF PSRR at 100 Hz | each corner | 53.8 | 58.0 | 65.6 | dB | signoff run, psrr |
+| VREF PSRR, least from 10 Hz to 10 MHz | each corner, near 100 kHz | 18.7 | 19.6 | 21.0 | dB | sim, psrr |
+| VREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, each corner at its own temperature | 1.79 | 2.03 | 2.21 | % | sim, supply_step |
+| VREF settling to 1% after a supply edge | same | 3.22 | 3.91 | 4.54 | us | sim, supply_step |
+| VREF noise density at 100 Hz | each corner | 2.36 | 2.36 | 3.40 | uV/sqrt(Hz) | sim, noise |
+| VREF noise density at 10 kHz | each corner | 1.11 | 1.11 | 1.59 | uV/sqrt(Hz) | sim, noise |
+| VREF noise, 0.1 to 10 Hz | each corner | 45.1 | 45.1 | 65.0 | uV rms | sim, noise |
+| Bandgap loop phase margin | ends | 61.6 | | 70.4 | deg | signoff run, bandgap_loop |
+
+The typical corner's noise is the lowest of the three since the release ramp's source changed to w=0.25u l=16u. With the earlier w=0.15u l=8u the same testbench at typical gave 3.02 uV/sqrt(Hz) at 100 Hz and 57.5 uV rms, between the fast and slow corners as before. The fast and slow corners were not rerun with it, and the cause was not found.
 
 ### Current reference
 
@@ -73,35 +75,35 @@ Every figure below comes from ngspice with the bandgap core, the converter and t
 |---|---|---|---|---|---|---|
 | IREF at word 10000, untrimmed | ends | 225.9 | 249.4 | 278.1 | nA | signoff run, function |
 | IREF error from 250 nA after trim | one word a corner chosen at 27 C and 1.2 V, ends, into the mirror and at VDD - 0.3 V | | | 1.52 | % | signoff run, trim |
-| IREF error after trim under mismatch | 30 samples at each corner, same conditions | | | 1.70 | % | signoff run, trim |
+| IREF error after trim under mismatch | 30 samples at each corner, same conditions | | | 1.79 | % | signoff run, trim |
 | Trim range each way from word 10000 | each corner | 24.1 | | 25.8 | % | signoff run, trim |
-| Trim step 10000 to 01111, settling to 1% | 1 ns edges, ends | 0.98 | | 1.43 | us | signoff run, trim_step |
-| Trim step peak deviation | 1 ns edges, ends | 1.69 | | 1.99 | % | signoff run, trim_step |
-| Converter loop phase margin | words 00000, 10000, 11111, ends | 55.2 | | 78.7 | deg | signoff run, converter_loop |
-| Converter loop unity-gain frequency | words 00000, 10000, 11111, ends | 73 | | 190 | kHz | signoff run, converter_loop |
-| IREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, word 10000, each corner at 0 and 70 C | 1.22 | | 4.31 | % | signoff run, supply_step |
-| IREF settling to 1% after a supply edge | same | 1.55 | | 7.08 | us | signoff run, supply_step |
-| IREF noise density at 100 Hz | each corner | 1.92 | 1.92 | 1.94 | pA/sqrt(Hz) | sim, noise |
-| IREF noise density at 10 kHz | each corner | 0.81 | 0.81 | 0.82 | pA/sqrt(Hz) | sim, noise |
-| IREF change per volt on VDD at 100 Hz | each corner | 0.18 | 0.29 | 0.31 | %/V | sim, psrr |
-| IREF change per volt on VDD at 100 kHz | each corner | 4.4 | 4.4 | 8.8 | %/V | sim, psrr |
+| Trim step 10000 to 01111, settling to 1% | 1 ns edges, ends | 1.03 | | 1.47 | us | signoff run, trim_step |
+| Trim step peak deviation | 1 ns edges, ends | 2.45 | | 2.90 | % | signoff run, trim_step |
+| Converter loop phase margin | words 00000, 10000, 11111, ends | 54.5 | | 78.3 | deg | signoff run, converter_loop |
+| Converter loop unity-gain frequency | words 00000, 10000, 11111, ends | 71 | | 179 | kHz | signoff run, converter_loop |
+| IREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, word 10000, each corner at 0 and 70 C | 1.26 | | 4.29 | % | signoff run, supply_step |
+| IREF settling to 1% after a supply edge | same | 1.40 | | 7.88 | us | signoff run, supply_step |
+| IREF noise density at 100 Hz | each corner | 1.75 | 1.75 | 1.93 | pA/sqrt(Hz) | sim, noise |
+| IREF noise density at 10 kHz | each corner | 0.72 | 0.72 | 0.81 | pA/sqrt(Hz) | sim, noise |
+| IREF change per volt on VDD at 100 Hz | each corner | 0.18 | 0.27 | 0.31 | %/V | sim, psrr |
+| IREF change per volt on VDD at 100 kHz | each corner | 4.5 | 5.9 | 12.2 | %/V | sim, psrr |
 
 ### Supply and timing
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Supply current, EN high, IREF included | ends | 1.94 | 2.50 | 3.58 | uA | signoff run, function |
-| Supply current, EN low | words 10000 and 01111, ends | 0.41 | 2.90 | 44.7 | nA | signoff run, enable |
+| Supply current, EN low | words 10000 and 01111, ends | 0.41 | 2.87 | 44.5 | nA | signoff run, enable |
 | Current into EN | EN high and EN low, ends | | 0.049 | 0.20 | nA | signoff run, enable |
-| IREF with EN low | while the word changes, ends | | 0.024 | 0.059 | nA | signoff run, enable |
-| Start-up, VREF within 1% after a 10 us supply ramp | EN tied high, ends | 25.4 | 36.3 | 60.4 | us | signoff run, function |
-| VREF overshoot after the supply ramp | ends | 0.23 | 0.55 | 2.33 | % | signoff run, function |
-| IREF overshoot after the supply ramp | ends | 0.005 | 0.010 | 0.11 | % | signoff run, function |
-| Wake-up, EN rising until VREF and IREF stay within 1% | after EN low for 1 ms, ends | 25.2 | 45.0 | 82.3 | us | signoff run, enable |
-| Wake-up, the same | after EN low for 2 us, ends | 26.2 | 46.5 | 85.0 | us | signoff run, enable |
-| VREF peak above its final value on wake-up | both wake-ups, ends | 0.24 | 0.54 | 2.00 | % | signoff run, enable |
-| IREF peak above its final value on wake-up | both wake-ups, ends | 0.004 | 0.012 | 0.63 | % | signoff run, enable |
-| Stop time, EN falling until VREF and IREF stay under 1% | ends | 5.0 | 7.2 | 9.5 | us | signoff run, enable |
+| IREF with EN low | while the word changes, ends | | 0.074 | 0.13 | nA | signoff run, enable |
+| Start-up, VREF within 1% after a 10 us supply ramp | EN tied high, ends | 25.2 | 36.5 | 60.7 | us | signoff run, function |
+| VREF overshoot after the supply ramp | ends | 0.13 | 0.44 | 1.96 | % | signoff run, function |
+| IREF overshoot after the supply ramp | ends | 0.11 | 0.18 | 0.31 | % | signoff run, function |
+| Wake-up, EN rising until VREF and IREF stay within 1% | after EN low for 1 ms, ends | 30.1 | 49.0 | 84.1 | us | signoff run, enable |
+| Wake-up, the same | after EN low for 2 us, ends | 31.0 | 50.4 | 87.2 | us | signoff run, enable |
+| VREF peak above its final value on wake-up | both wake-ups, ends | 0.11 | 0.41 | 1.65 | % | signoff run, enable |
+| IREF peak above its final value on wake-up | both wake-ups, ends | 0.11 | 0.18 | 0.60 | % | signoff run, enable |
+| Stop time, EN falling until VREF and IREF stay under 1% | ends | 5.1 | 7.2 | 9.5 | us | signoff run, enable |
 
 The supply current with EN high includes what the EN driver delivers, and with EN low it is the current into VDD and EN together. With EN low it is lowest at the slow corner, 1.14 V and 0 C, and highest at the fast corner, 1.32 V and 70 C, where gate and junction leakage grow. The wake-up is longest at the slow corner, 1.14 V and 0 C, and about as long after 2 us low as after 1 ms, since PG is back at VDD within the 2 us and the core starts again from the start-up's kick.
 
@@ -109,7 +111,7 @@ The supply current with EN high includes what the EN driver delivers, and with E
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Model IREF against the transistors | all 32 words, 27 C, 1.2 V, Icarus Verilog and Verilator | 0.024 | 0.038 | 0.065 | % | signoff run, model |
+| Model IREF against the transistors | all 32 words, 27 C, 1.2 V, Icarus Verilog and Verilator | 0.024 | 0.037 | 0.063 | % | signoff run, model |
 
 ## Power-down and wake-up
 

@@ -70,7 +70,9 @@ A larger capacitor fixes the peak only by bringing the slow wake-up near its 100
 
 **Power-up at slow stopped with 'timestep too small'.** At ss, 1.14 V, 0 C the Q2 devices stalled at 7.3 us into the ramp, while they were still nearly off. A maximum step of 1 us in the power-up transient avoids it.
 
-**Trim testbench with 1 us steps.** The trim testbench's runs are about 40% of CI's CPU time, and its word sweep is held to 0.25 us steps only because the power-up before it stalls with longer ones. With a 1 us maximum step for the whole sweep, 4 of 30 slow samples stopped with 'timestep too small' in an npn13G2 at 43 to 48 us, as the start-up kick released. The runs now keep steps of at most 0.2 us through the first 150 us with a breakpoint every 0.5 us (VPACE) and allow 1 us after that. On slow samples 8 and 11 the sweep then runs, with about a third fewer time points, and on sample 8 every figure moved by less than 1e-4 of a percent point.
+**Trim testbench with 1 us steps.** The trim testbench's runs are about 40% of CI's CPU time, and its word sweep is held to 0.25 us steps only because the power-up before it stalls with longer ones. With a 1 us maximum step for the whole sweep, 4 of 30 slow samples stopped with 'timestep too small' in an npn13G2 at 43 to 48 us, as the start-up kick released. The runs now keep steps of at most 0.2 us through the first 100 us with a breakpoint every 0.5 us (VPACE) and allow 1 us after that. Every one of the 93 runs of the trim rows then ran, on slow sample 8 every figure moved by less than 1e-4 of a percent point, and a whole run at slow takes about a third less time than with 0.25 us steps throughout.
+
+**CI over its CPU budget with the converter and trim resistor drawn.** With both blocks drawn and their configurations added, a clean-clone CI run took 31.6 minutes and 187 core-minutes of CPU (user plus sys), against 30 minutes and 180. A single run at typical took 65 s of CPU for the converter loop testbench, which runs 36 times (its row, the converter's own row and the compensation fault), 46 to 52 s for the trim testbench, which runs 102 times, and 37 s for the EN testbench. The loop testbench powered the circuit up nine times a run, once for each op and each ac analysis. It now reads the operating points after the first ac analysis of each word, which also powers up, and its power-ups last 150 us instead of 200 us. Its phase margins moved by at most 0.0003 degrees at every corner and end, and a run at typical takes about half the CPU time. The trim testbench's pacing window was cut from 150 to 100 us (see above). The four configurations run side by side.
 
 **The main command failed on a fresh clone.** `make sim` simulates the extracted core, but it did not build the GDS that the configuration reads, so on a clean tree every row stopped with "there is no file build/gds/bandgap_core.gds". The sim target now depends on `make gds`, and a unit test runs `make sim` in a copy of the tracked files with no build folder.
 
