@@ -56,10 +56,11 @@ set supply = "$&supply"
 
 * An extracted converter numbers its devices afresh and splits the matched ones into
 * fingers, so the devices whose operating points are read below are found by their nets.
-* The core current is the sum of the mirror branches, read the same way.
-shell python3 $ROOT/benches/device_names.py cells.spice converter probes.sp pass=GATE:SP:VDD copy=GATE:SC:VDD load=MIRROR:GATE:VDD cascode=CASN:GATE:FOLD2 pullup=EN:GATE:VDD
+* The core current is the sum of the mirror branches, read the same way. A block that the
+* configuration does not list is a schematic in the deck itself.
+shell python3 $ROOT/benches/device_names.py cells.spice:run.sp converter probes.sp pass=GATE:SP:VDD copy=GATE:SC:VDD load=MIRROR:GATE:VDD cascode=CASN:GATE:FOLD2 pullup=EN:GATE:VDD
 source probes.sp
-shell python3 $ROOT/benches/device_names.py cells.spice bandgap_core core_probes.sp branch_a=PG:VA:VDD branch_b=PG:VB:VDD branch_ref=PG:VREF:VDD
+shell python3 $ROOT/benches/device_names.py cells.spice:run.sp bandgap_core core_probes.sp branch_a=PG:VA:VDD branch_b=PG:VB:VDD branch_ref=PG:VREF:VDD
 source core_probes.sp
 
 foreach word 00000 10000 11111

@@ -11,8 +11,8 @@ import sys
 
 
 def devices(path, subckt):
-    """Fields of every MOS line of the subcircuit, continuation lines joined."""
-    lines, inside = [], False
+    """Fields of every MOS line of the subcircuit, continuation lines joined, or None if the file lacks it."""
+    lines, inside, found_subckt = [], False, False
     for raw in open(path).read().splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
@@ -23,10 +23,13 @@ def devices(path, subckt):
         fields = line.split()
         if fields[0].lower() == ".subckt":
             inside = fields[1].lower() == subckt.lower()
+            found_subckt = found_subckt or inside
         elif fields[0].lower().startswith(".ends"):
             inside = False
         elif inside:
             lines.append(line)
+    if not found_subckt:
+        return None
     found = []
     for line in lines:
         fields = [field for field in line.split() if "=" not in field]
@@ -37,13 +40,18 @@ def devices(path, subckt):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist")
+    parser.add_argument("netlists", help="files to search, with colons between them; the first that holds the subcircuit is read")
     parser.add_argument("subckt")
     parser.add_argument("script", help="the ngspice script to write")
     parser.add_argument("roles", nargs="+", metavar="NAME=GATE:NET:NET")
     args = parser.parse_args()
 
-    mos = devices(args.netlist, args.subckt)
+    for netlist in args.netlists.split(":"):
+        mos = devices(netlist, args.subckt)
+        if mos is not None:
+            break
+    else:
+        sys.exit(f"device_names.py: no subcircuit {args.subckt} in {args.netlists}")
     lines = ["*ng_script"]
     for role in args.roles:
         name, nets = role.split("=")
@@ -51,7 +59,7 @@ def main():
         found = [fields[0].lower() for fields in mos
                  if fields[2].upper() == gate and sorted((fields[1].upper(), fields[3].upper())) == sorted(channel)]
         if not found:
-            sys.exit(f"device_names.py: {args.subckt} in {args.netlist} has no MOS with its gate on {gate} "
+            sys.exit(f"device_names.py: {args.subckt} in {netlist} has no MOS with its gate on {gate} "
                      f"and its channel between {' and '.join(channel)}")
         lines.append(f"set {name} = ( {' '.join(found)} )")
     with open(args.script, "w") as script:
