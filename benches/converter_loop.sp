@@ -125,10 +125,18 @@ foreach word 00000 10000 11111
   echo "gmc_us_$word = $&gmc_us"
   echo "core_ua_$word = $&core_ua"
 
+  * The second ac analysis powers up on its own, so its core current is checked too.
   alter vprobe acmag = 0
   alter iprobe acmag = 1
   ac dec 20 0.1 100meg
   wrdata loop_{$word}_i.txt i(vprobe)
+  let core = 0
+  foreach dev $branch_a $branch_b $branch_ref
+    let core = core + abs(@n.xdut.xcore.{$dev}.nsg13_lv_pmos[ids])
+  end
+  if core < 0.9e-6
+    set core_off = 1
+  end
 end
 
 * A zero-state run leaves no tables, so the post finds none and fails.

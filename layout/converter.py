@@ -52,8 +52,6 @@ CAP_TAB = 2.0           # the capacitor's top plate reaches this far right of it
 # nets that stay put when VDD moves reaches IREF on a supply edge.
 QUIET = ("GATE", "MIRROR", "CASP")
 
-UPPER = {"Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
-
 canvas = Canvas("converter")
 layout, top = canvas.layout, canvas.top
 box, ring, place, shapes_of, label = canvas.box, canvas.ring, canvas.place, canvas.shapes_of, canvas.label
@@ -133,13 +131,9 @@ if any(len({one["kind"] for one in row}) != 1 for row in ROWS) or sorted(row[0][
     raise SystemExit("converter.py: every row holds one kind of MOS, and the PMOS rows come last")
 
 
-def upper(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*UPPER[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
 def cut(layer, x, y, size=0.19):
     """One via of minimum size without pads, since the wires that meet there enclose it."""
-    (upper if layer in UPPER else box)(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def stub(x, y1, y2):
@@ -244,15 +238,15 @@ def draw_cap(right, bottom):
 
     # bottom plate: a Metal5 tab on the right, low down
     y = y0 + 2.0
-    upper("Metal5", edge - 0.1, y - 0.5, edge + 1.3, y + 0.5)
+    box("Metal5", edge - 0.1, y - 0.5, edge + 1.3, y + 0.5)
     cut("Via4", edge + 0.8, y)
     reached = {plate_bottom: (edge + 0.8, y)}
 
     # top plate: a TopMetal1 tab on the right, high up, down to a Metal5 island clear of the plate
     y = y0 + sizes["l"] - 2.0
     x = right - 1.3
-    upper("TopMetal1", x0 + sizes["w"] - 1.0, y - 1.0, right, y + 1.0)
-    upper("Metal5", edge + 0.6, y - 0.7, right - 0.3, y + 0.7)
+    box("TopMetal1", x0 + sizes["w"] - 1.0, y - 1.0, right, y + 1.0)
+    box("Metal5", edge + 0.6, y - 0.7, right - 0.3, y + 0.7)
     cut("TopVia1", x, y, 0.42)
     cut("Via4", x, y)
     reached[plate_top] = (x, y)

@@ -1,4 +1,5 @@
 """The kit's PCell library and the few drawing steps that every block's script uses."""
+import math
 import os
 import sys
 
@@ -26,6 +27,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 VIAS = ["Via1", "Via2", "Via3"]
@@ -69,7 +71,15 @@ class Canvas:
         self.wire("Metal4", x, y_from, x, y_to, 0.4)
 
     def ring(self, x1, y1, x2, y2, well=False):
-        """A tie ring of RING_WIDTH around the box, P+ in the substrate or N+ in an NWell. Returns its centre lines."""
+        """A tie ring of RING_WIDTH around the box, P+ in the substrate or N+ in an NWell. Returns its centre lines.
+
+        The contacts are spaced from the middle of each side, so the box is grown to whole
+        hundredths of a um: a side of an odd number of 5 nm steps put every contact on it off
+        the manufacturing grid.
+        """
+        def whole(length):
+            return math.ceil(round(length * 100, 6)) / 100
+        x2, y2 = x1 + whole(x2 - x1), y1 + whole(y2 - y1)
         w = RING_WIDTH
         outer = db.DBox(x1 - w, y1 - w, x2 + w, y2 + w)
         inner = db.DBox(x1, y1, x2, y2)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draws the trim resistor of design/trim_resistor.spice with klayout.db into build/gds/trim_resistor.gds."""
 import argparse
-import math
 import os
 import sys
 
@@ -116,26 +115,10 @@ PAD_OFFSET = 0.4        # active edge to the centre of a gate contact
 CAP_MARGIN = 1.0        # ring's outer edge to a capacitor's Metal5
 STRAP = 1.64            # TopMetal1 from a top plate down to its line
 
-UPPER = {"Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
-
 canvas = Canvas("trim_resistor")
 layout, top = canvas.layout, canvas.top
 box, wire, via, riser, ring = canvas.box, canvas.wire, canvas.via, canvas.riser, canvas.ring
 place, shapes_of, label = canvas.place, canvas.shapes_of, canvas.label
-
-
-def tie_ring(x1, y1, x2, y2, well=False):
-    """The kit's tie ring, its box grown to whole hundredths of a um.
-
-    The ring spaces its contacts from the middle of each side, so a side of an odd number of
-    5 nm steps puts every contact on it off the manufacturing grid."""
-    def whole(length):
-        return math.ceil(round(length * 100, 6)) / 100
-    return ring(x1, y1, x1 + whole(x2 - x1), y1 + whole(y2 - y1), well)
-
-
-def upper_box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*UPPER[layer])).insert(db.DBox(x1, y1, x2, y2))
 
 
 def interleave(counts):
@@ -164,7 +147,7 @@ def draw_array(x0, y0):
     inner_x2 = slot_x1 + (len(order) - 1) * pitch + UNIT_W + SLOT_MARGIN
     base = inner_y1 + RING_CLEARANCE + tracks - bottom_pad.center().y
     inner_y2 = base + top_pad.center().y + tracks + RING_CLEARANCE
-    tie = tie_ring(inner_x1, inner_y1, inner_x2, inner_y2)
+    tie = ring(inner_x1, inner_y1, inner_x2, inner_y2)
 
     def pad(slot, side):
         centre = (top_pad if side == "top" else bottom_pad).center()
@@ -343,8 +326,8 @@ def draw_strip(x_mid, y_top):
 
     # NWell ring round the PMOS row inside the outer ring round everything
     well_x1, well_x2 = x_start - 0.6, right + 0.6
-    well = tie_ring(well_x1, y_well, well_x2, y_well_top, well=True)
-    outer = tie_ring(well_x1 - RING_WIDTH - 0.5 - 0.6, y_outer, well_x2 + RING_WIDTH + 0.5 + 0.6, y_outer_top)
+    well = ring(well_x1, y_well, well_x2, y_well_top, well=True)
+    outer = ring(well_x1 - RING_WIDTH - 0.5 - 0.6, y_outer, well_x2 + RING_WIDTH + 0.5 + 0.6, y_outer_top)
     via(well["left"], well["top"], 1, 2)
     drops.append((well["left"], well["top"], "VDRV"))
     via(outer["left"] + 1.0, outer["top"], 1, 2)
@@ -380,19 +363,19 @@ def draw_caps(outline, line_ys, taken):
         strap_x = free_x(low + STRAP / 2 + 0.5, x + w - STRAP / 2 - 0.5, taken, 1.2)
         taken.append(strap_x)
         line_y = line_ys[plate]
-        upper_box("TopMetal1", strap_x - STRAP / 2, line_y - STRAP / 2, strap_x + STRAP / 2, y + min(l, 4.0))
-        upper_box("Metal5", strap_x - STRAP / 2, line_y - STRAP / 2, strap_x + STRAP / 2, line_y + STRAP / 2)
-        upper_box("TopVia1", strap_x - 0.21, line_y - 0.21, strap_x + 0.21, line_y + 0.21)
-        upper_box("Via4", strap_x - 0.095, line_y - 0.095, strap_x + 0.095, line_y + 0.095)
+        box("TopMetal1", strap_x - STRAP / 2, line_y - STRAP / 2, strap_x + STRAP / 2, y + min(l, 4.0))
+        box("Metal5", strap_x - STRAP / 2, line_y - STRAP / 2, strap_x + STRAP / 2, line_y + STRAP / 2)
+        box("TopVia1", strap_x - 0.21, line_y - 0.21, strap_x + 0.21, line_y + 0.21)
+        box("Via4", strap_x - 0.095, line_y - 0.095, strap_x + 0.095, line_y + 0.095)
         via(strap_x, line_y, 3, 4)
 
     # bottom plates joined across the gap between them, and a Metal5 tab down to VSS
-    upper_box("Metal5", min(small_left, big_right) - 2.5, corners[0][1] + big_l, max(small_left, big_right) + 2.5, corners[1][1])
+    box("Metal5", min(small_left, big_right) - 2.5, corners[0][1] + big_l, max(small_left, big_right) + 2.5, corners[1][1])
     tab_x = free_x(corners[0][0] + 1.5, corners[0][0] + big_w / 2, taken, 3.0)
     vss_y = line_ys["VSS"]
-    upper_box("Metal5", tab_x - 1.0, vss_y - 0.5, tab_x + 1.0, corners[0][1])
+    box("Metal5", tab_x - 1.0, vss_y - 0.5, tab_x + 1.0, corners[0][1])
     for dx in (-0.5, 0.5):
-        upper_box("Via4", tab_x + dx - 0.095, vss_y - 0.095, tab_x + dx + 0.095, vss_y + 0.095)
+        box("Via4", tab_x + dx - 0.095, vss_y - 0.095, tab_x + dx + 0.095, vss_y + 0.095)
         via(tab_x + dx, vss_y, 3, 4)
 
 

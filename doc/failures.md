@@ -166,7 +166,7 @@ The npn pair's share falls only with its number of instances, so Q1:Q2 went from
 
 **pSD between the two PMOS of a driver slice.** The kit's PMOS cell draws pSD 0.18 um beyond its active area, so a 0.6 um gap left 0.30 um against the 0.31 um of pSD.b. The gap is 0.8 um now.
 
-**Ring contacts off the 5 nm grid.** The tie ring spaces its contacts from the middle of each side, so a side that is not a whole number of hundredths of a micrometre put 1,264 contacts off grid (cont_drw_Offgrid). The script grows each ring's box to whole hundredths.
+**Ring contacts off the 5 nm grid.** The tie ring spaces its contacts from the middle of each side, so a side that is not a whole number of hundredths of a micrometre put 1,264 contacts off grid (cont_drw_Offgrid). The trim resistor's script first grew each of its rings to whole hundredths. The shared ring step in layout/kit.py now does it for every block, which left the core's and the converter's GDS unchanged.
 
 **Capacitor bridge lost on a longer row.** The Metal5 bridge between the two bottom plates assumed that the plates overlap sideways, and a longer row made the script stop. The bridge now spans whatever gap lies between them.
 

@@ -121,7 +121,7 @@ LVS matches every net of the switches and drivers uniquely, so the extracted net
 
 ### Ties and latch-up
 
-The row sits in a P+ ring on VSS. The strip has a second P+ ring on VSS around everything, and inside it the PMOS row stands in an NWell with its own N+ ring on VDRV, because the driver PMOS have their bulk on VDRV in the schematic. Every N+ area of the strip lies within 3 um of a contacted P+ ring (LU.b), and every PMOS within 1 um of the N+ ring (LU.a). The kit's ring spaces its contacts from the middle of each side, so a side that is not a whole number of hundredths of a um puts its contacts off the 5 nm grid. The script therefore grows each ring box to whole hundredths.
+The row sits in a P+ ring on VSS. The strip has a second P+ ring on VSS around everything, and inside it the PMOS row stands in an NWell with its own N+ ring on VDRV, because the driver PMOS have their bulk on VDRV in the schematic. Every N+ area of the strip lies within 3 um of a contacted P+ ring (LU.b), and every PMOS within 1 um of the N+ ring (LU.a). The shared ring step spaces its contacts from the middle of each side, so it grows every ring box to whole hundredths of a um, since a side of an odd number of 5 nm steps would put its contacts off the manufacturing grid.
 
 ### Sizes
 
