@@ -1,4 +1,4 @@
-"""The kit's PCell library and the few drawing steps that every block's script uses."""
+"""The kit's PCell library, the few drawing steps that every block's script uses, and the row placer of the MOS blocks."""
 import math
 import os
 import sys
@@ -132,3 +132,314 @@ class Canvas:
         self.layout.write(path)
         bbox = self.top.dbbox()
         print(f"{path}: {bbox.width():.1f} by {bbox.height():.1f} um")
+
+
+def read_devices(path, cell, ports):
+    """{name: (model, nets, sizes in um)} of every device of one subcircuit, read from its schematic."""
+    devices, inside = {}, False
+    for line in open(path).read().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == cell
+            if inside and fields[2:] != ports:
+                raise SystemExit(f"{cell}.py: the schematic's ports are {' '.join(fields[2:])}, the drawing has {' '.join(ports)}")
+            continue
+        if fields[0].lower().startswith(".ends"):
+            inside = False
+        elif inside:
+            if not fields[0].upper().startswith("X"):
+                raise SystemExit(f"{cell}.py: {fields[0]} is no kit device, and LVS refuses ideal elements")
+            words = [word for word in fields[1:] if "=" not in word]
+            sizes = {key: float(value[:-1]) if value.endswith("u") else float(value) * (1e6 if key in "wl" else 1)
+                     for key, value in (word.split("=") for word in fields if "=" in word)}
+            if sizes.get("m", 1) != 1:
+                raise SystemExit(f"{cell}.py: {fields[0]} has m={sizes['m']:g}, and the drawing places one device per line")
+            devices[fields[0].upper()] = (words[-1], words[:-1], sizes)
+    return devices
+
+
+class MosBlock(Canvas):
+    """Rows of kit MOS from the bottom, the NMOS rows first and the PMOS rows above them in one NWell.
+
+    Each row has the Metal2 tracks of its sources and drains below it and of its gates above
+    it. Nets on more than one track, the ports and the capacitor plates get Metal3 columns
+    left of the rings, and the capacitors stand left of the columns.
+    """
+
+    GAP = 0.7               # between devices in a row, which keeps their pSD 0.34 um apart
+    PITCH = 0.42            # of the Metal2 tracks beside each row and the Metal3 columns on the left
+    MARGIN = 0.6            # from the outermost devices and tracks to the rings
+    RING_GAP = 1.0          # from the NWell tie ring out to the substrate ring
+    CAP_TAB = 2.0           # a capacitor's top plate reaches this far right of its Metal5 for the contact
+
+    def __init__(self, name, ports, schematic, quiet=()):
+        super().__init__(name)
+        self.name, self.ports, self.quiet = name, ports, tuple(quiet)
+        self.devices = read_devices(schematic, name, ports)
+        self.cells = {}
+
+    def stop(self, message):
+        raise SystemExit(f"{self.name}.py: {message}")
+
+    # units of a row
+
+    def kind(self, name):
+        """pmos or nmos, after checking that the body sits on the supply that its ring gives it."""
+        model, nets, _ = self.devices[name]
+        found = {"sg13_lv_pmos": ("pmos", "VDD"), "sg13_lv_nmos": ("nmos", "VSS")}.get(model)
+        if not found or nets[3] != found[1]:
+            self.stop(f"{name} must be an sg13_lv MOS with its body on the ring's supply, it is {model} on {nets[3]}")
+        return found[0]
+
+    def unit(self, names, w, l, strips, gates):
+        return {"devices": names, "kind": self.kind(names[0]), "w": w, "l": l, "strips": strips, "gates": gates}
+
+    def single(self, name):
+        drain, gate, source, _ = self.devices[name][1]
+        return [self.unit([name], self.devices[name][2]["w"], self.devices[name][2]["l"], [source, drain], [gate])]
+
+    def fingers(self, order, w, l, dummies):
+        """One finger of w for each name in order, each turned against the one before, with dummies of the same size at both ends."""
+        if abs(w * 100 - round(w * 100)) > 1e-6 or w < 0.3:
+            self.stop(f"{order[0]} in fingers of w={w:g}u is off the 10 nm grid or under 0.3 um")
+        supply = "VDD" if self.kind(order[0]) == "pmos" else "VSS"
+        dummy = dict(self.unit([order[0]], w, l, [supply, supply], [supply]), devices=[])
+        fingers = []
+        for k, name in enumerate(order):
+            drain, gate, source, _ = self.devices[name][1]
+            fingers.append(self.unit([name], w, l, [source, drain] if k % 2 == 0 else [drain, source], [gate]))
+        return [dummy] * dummies + fingers + [dummy] * dummies
+
+    def stack(self, *names):
+        """Devices in series as one multi-finger PCell. The strips inside the chain stay unwired, so their nets must be private."""
+        sizes = {(self.devices[name][2]["w"], self.devices[name][2]["l"]) for name in names}
+        gates = {self.devices[name][1][1] for name in names}
+        if len(sizes) != 1 or len(gates) != 1 or len({self.kind(name) for name in names}) != 1:
+            self.stop(f"the stack {' '.join(names)} must share one size, one gate and one kind")
+        strips = [self.devices[names[0]][1][2]]
+        for name in names:
+            drain, _, source, _ = self.devices[name][1]
+            if source != strips[-1]:
+                self.stop(f"{name} does not continue the stack {' '.join(names)} at {strips[-1]}")
+            strips.append(drain)
+        for net in strips[1:-1]:
+            users = [name for name, (_, nets, _) in self.devices.items() if net in nets and name not in names]
+            if users or net in self.ports:
+                self.stop(f"{net} inside the stack {' '.join(names)} also reaches {' '.join(users) or 'a port'}")
+        (w, l), = sizes
+        return [self.unit(list(names), w, l, [strips[0]] + [None] * (len(names) - 1) + [strips[-1]], [gates.pop()] * len(names))]
+
+    def check(self, rows, caps):
+        """Stops unless the rows and capacitors draw every device of the schematic and no other, one kind a row, PMOS last."""
+        drawn = {name for row in rows for one in row for name in one["devices"]} | set(caps)
+        if drawn != set(self.devices):
+            self.stop(f"the schematic has {' '.join(sorted(set(self.devices) - drawn)) or 'nothing'} that the drawing lacks, "
+                      f"and the drawing places {' '.join(sorted(drawn - set(self.devices))) or 'nothing'} that the schematic lacks")
+        if any(len({one["kind"] for one in row}) != 1 for row in rows) or sorted(row[0]["kind"] for row in rows) != [row[0]["kind"] for row in rows]:
+            self.stop("every row holds one kind of MOS, and the PMOS rows come last")
+
+    # small shapes
+
+    def cut(self, layer, x, y, size=0.19):
+        """One via of minimum size without pads, since the wires that meet there enclose it."""
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stub(self, x, y1, y2):
+        """A Metal1 strap along y, enclosing a Via1 at either end."""
+        self.box("Metal1", x - 0.13, min(y1, y2) - 0.15, x + 0.13, max(y1, y2) + 0.15)
+
+    def line(self, metal, x1, y1, x2, y2):
+        """A minimum wire along x or y, carried past both ends far enough to end-cap a via there."""
+        if y1 == y2:
+            self.box(metal, min(x1, x2) - 0.15, y1 - 0.1, max(x1, x2) + 0.15, y1 + 0.1)
+        else:
+            self.box(metal, x1 - 0.1, min(y1, y2) - 0.15, x1 + 0.1, max(y1, y2) + 0.15)
+
+    # rows
+
+    def mos(self, one):
+        key = (one["kind"], one["w"], one["l"], len(one["gates"]))
+        if key not in self.cells:
+            ng = len(one["gates"])
+            cell = self.pcell(one["kind"], w=f"{one['w'] * ng:.4g}u", l=f"{one['l']:.4g}u", ng=str(ng))
+            self.cells[key] = cell, self.shapes_of(cell, "Activ")[0], self.shapes_of(cell, "Metal1"), self.shapes_of(cell, "GatPoly")
+        return self.cells[key]
+
+    def height(self, row):
+        return max(self.mos(one)[1].height() for one in row)
+
+    def width(self, row):
+        return sum(self.mos(one)[1].width() for one in row) + self.GAP * (len(row) - 1)
+
+    def spaced(self, nets):
+        """The nets in track order, the quiet ones first and a free track between them and the rest."""
+        nets = list(nets)
+        quiet = [net for net in nets if net in self.quiet]
+        rest = [net for net in nets if net not in self.quiet]
+        return quiet + [None] * bool(quiet and rest) + rest
+
+    def nets_of(self, row, side):
+        """The tracks of a row's sources and drains (below) or of its gates (above), from the left."""
+        found = []
+        for one in row:
+            for net in one["strips"] if side == "below" else one["gates"] * bool(one["devices"]):
+                if net is not None and net not in found:
+                    found.append(net)
+        return self.spaced(found)
+
+    def draw_row(self, row, base):
+        """Places a row with its actives from y = base. Returns the pins {net: [(x, y)]} of its sources and drains and of its gates."""
+        box, cut = self.box, self.cut
+        below, above = {}, {}
+        x = 0.0
+        for one in row:
+            cell, active, strips, gates = self.mos(one)
+            move = db.DVector(x - active.left, base - active.bottom)
+            self.place(cell, move.x, move.y)
+            strips = [strip.moved(move) for strip in strips]
+            ceiling = base + active.height()
+
+            # gate contacts on the poly carried past the active's top
+            bar_y = ceiling + 0.42
+            for gate, net in zip((gate.moved(move) for gate in gates), one["gates"]):
+                box("GatPoly", gate.left, gate.bottom, gate.right, ceiling + 0.6)
+                count = int((gate.width() - 0.3) / 0.34) + 1
+                first = gate.center().x - (count - 1) * 0.17
+                for k in range(count):
+                    cut("Cont", first + k * 0.34, bar_y, 0.16)
+                box("Metal1", first - 0.13, bar_y - 0.13, first + (count - 1) * 0.34 + 0.13, bar_y + 0.13)
+                if not one["devices"]:
+                    # dummy: gate, source and drain on the supply
+                    for strip in strips:
+                        box("Metal1", strip.left, strip.bottom, strip.right, bar_y + 0.13)
+                        box("Metal1", min(strip.left, gate.left), bar_y - 0.13, max(strip.right, gate.right), bar_y + 0.13)
+                else:
+                    above.setdefault(net, []).append((gate.center().x, bar_y))
+
+            for strip, net in zip(strips, one["strips"]):
+                if net is not None:
+                    below.setdefault(net, []).append((strip.center().x, strip.bottom))
+                elif strip.area() < 0.09:
+                    # a bare strip inside a stack, grown for M1.d
+                    box("Metal1", strip.center().x - 0.13, strip.bottom - 0.2, strip.center().x + 0.13, strip.top)
+            x += active.width() + self.GAP
+        return below, above
+
+    def draw_cap(self, name, right, bottom):
+        """A cap_cmim with its top plate's tab ending at x = right. Returns where each plate is reached on Metal4."""
+        box, cut = self.box, self.cut
+        model, (plate_top, plate_bottom), sizes = self.devices[name]
+        if model != "cap_cmim":
+            self.stop(f"{name} is drawn as cap_cmim, the schematic has {model}")
+        cell = self.pcell("cmim", w=f"{sizes['w']:.4g}u", l=f"{sizes['l']:.4g}u")
+        metal5 = cell.dbbox()
+        edge = right - self.CAP_TAB
+        x0, y0 = edge - metal5.right, bottom - metal5.bottom
+        self.place(cell, x0, y0)
+
+        # bottom plate: a Metal5 tab on the right, low down
+        y = y0 + 2.0
+        box("Metal5", edge - 0.1, y - 0.5, edge + 1.3, y + 0.5)
+        cut("Via4", edge + 0.8, y)
+        reached = {plate_bottom: (edge + 0.8, y)}
+
+        # top plate: a TopMetal1 tab on the right, high up, down to a Metal5 island clear of the plate
+        y = y0 + sizes["l"] - 2.0
+        x = right - 1.3
+        box("TopMetal1", x0 + sizes["w"] - 1.0, y - 1.0, right, y + 1.0)
+        box("Metal5", edge + 0.6, y - 0.7, right - 0.3, y + 0.7)
+        cut("TopVia1", x, y, 0.42)
+        cut("Via4", x, y)
+        reached[plate_top] = (x, y)
+        return reached, x0 + metal5.left
+
+    def draw(self, rows, caps=()):
+        """Draws the rows, their tracks, the rings, the columns and the capacitors, and labels the ports."""
+        self.check(rows, caps)
+        cut, line = self.cut, self.line
+        pitch, margin = self.PITCH, self.MARGIN
+
+        # Each row has the tracks of its sources and drains below it and of its gates above it, on Metal2.
+        tracks, well, gates_above, y = [], None, {}, margin
+        for r, row in enumerate(rows):
+            if r:
+                for net in self.nets_of(rows[r - 1], "above"):
+                    if net:
+                        tracks.append((net, y, gates_above[net]))
+                    y += pitch
+                y += 0.1
+            if row[0]["kind"] == "pmos" and well is None:
+                well = y + 0.5
+                y = well + RING_WIDTH + margin
+            below_nets = self.nets_of(row, "below")
+            base = y + (len(below_nets) - 1) * pitch + 0.35
+            below, gates_above = self.draw_row(row, base)
+            tracks += [(net, y + (len(below_nets) - 1 - k) * pitch, below[net]) for k, net in enumerate(below_nets) if net]
+            y = base + self.height(row) + 0.6
+        for net in self.nets_of(rows[-1], "above"):
+            if net:
+                tracks.append((net, y, gates_above[net]))
+            y += pitch
+        ceiling = y - pitch + margin
+        widest = max(self.width(row) for row in rows)
+
+        # NWell ties round the PMOS rows, and one substrate ring round everything
+        n_ring = self.ring(-margin, well + RING_WIDTH, widest + margin, ceiling, well=True) if well is not None else None
+        out = self.RING_GAP + RING_WIDTH
+        p_ring = self.ring(-margin - out, 0.0, widest + margin + out, ceiling + out)
+        rings = {"VDD": n_ring, "VSS": p_ring}
+        left, bottom, _, roof = p_ring["outline"]
+
+        # Metal3 columns left of the rings for the ports, the capacitor plates and every net on more than one track
+        counts = {}
+        for net, *_ in tracks:
+            counts[net] = counts.get(net, 0) + 1
+        plates = [net for name in caps for net in self.devices[name][1]]
+        columned = self.spaced(net for net in dict.fromkeys(self.ports + plates + [net for net in counts if counts[net] > 1])
+                               if net not in ("VDD", "VSS"))
+        column_x = {net: left - 0.6 - k * pitch for k, net in enumerate(columned) if net}
+        cap_right = min(column_x.values()) - 0.6
+        cap_reach = {}
+        for name in caps:
+            reached, cap_right = self.draw_cap(name, cap_right, bottom)
+            cap_reach[name] = reached
+            cap_right -= 1.0
+
+        spans = {net: [] for net in column_x}
+        for net, y, pins in tracks:
+            for x, pin_y in pins:
+                self.stub(x, pin_y, y)
+                cut("Via1", x, y)
+            if net in ("VDD", "VSS"):
+                end = rings[net]["left"]
+                cut("Via1", end, y)
+            elif net in column_x:
+                end = column_x[net]
+                cut("Via2", end, y)
+                spans[net].append(y)
+            else:
+                end = min(x for x, _ in pins)
+            line("Metal2", end, y, max(x for x, _ in pins), y)
+        for reached in cap_reach.values():
+            for net, (x, y) in reached.items():
+                if net == "VSS":
+                    # down to the substrate ring's corner on Metal4, clear of every track
+                    line("Metal4", x, y, p_ring["left"], y)
+                    line("Metal4", p_ring["left"], y, p_ring["left"], p_ring["bottom"])
+                    self.via(p_ring["left"], p_ring["bottom"], 1, 4)
+                    continue
+                line("Metal4", x, y, column_x[net], y)
+                cut("Via3", column_x[net], y)
+                spans[net].append(y)
+
+        # ports: the signals at the top of their columns, the supplies on their rings
+        for net in column_x:
+            if net in self.ports:
+                spans[net].append(roof - 0.3)
+                self.label("Metal3", net, column_x[net], roof - 0.3)
+            line("Metal3", column_x[net], min(spans[net]), column_x[net], max(spans[net]))
+        if n_ring is not None:
+            self.label("Metal1", "VDD", n_ring["left"], n_ring["top"])
+        self.label("Metal1", "VSS", p_ring["left"], p_ring["top"])

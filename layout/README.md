@@ -1,6 +1,6 @@
 # Layout
 
-Three blocks are drawn: the bandgap core, the converter and the trim resistor. Each has its own short klayout.db script that reads its sizes from the block's schematic, and layout/kit.py holds the few steps that the scripts share (the kit's PCell library, the layer numbers, vias and tie rings). `make gds` runs every script into build/gds/, which is never committed. The bandgap OTA and the start-up are still schematics.
+Three blocks are drawn: the bandgap core, the converter and the trim resistor. Each has its own short klayout.db script that reads its sizes from the block's schematic, and layout/kit.py holds the few steps that the scripts share (the kit's PCell library, the layer numbers, vias, tie rings and the row placer of the MOS blocks). `make gds` runs every script into build/gds/, which is never committed. The bandgap OTA and the start-up are still schematics.
 
 | Block | Script | Size | Area (signoff) |
 |---|---|---|---|
