@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 BENCHES = {
     "function": ("startup", ["--at", "vdd=1.2", "--at", "temp=27"]),
+    # its one row is a mismatch row, which --samples 0 leaves out
+    "vref": ("vref_mismatch", ["--at", "vdd=1.2", "--at", "temp=27", "--samples", "2"]),
     "trim_step": ("trim_step_settling", ["--at", "vdd=1.2", "--at", "temp=27"]),
     "drift": ("vref_drift", ["--at", "vdd=1.2"]),
     "trim": ("trim_span", []),
