@@ -64,17 +64,4 @@ XR3 REL ENB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 * 0.7 pF, so IREF reaches half its final value 11 to 38 us after the detector falls
 XCR REL VSS cap_cmim w=22u l=22u m=1
 
-* wire estimates
-Cw_ENB ENB VSS 2f
-Cw_ENI ENI VSS 2f
-Cw_ENV ENV VSS 2f
-Cw_DETECT DETECT VSS 3f
-Cw_MIRROR MIRROR VSS 2f
-Cw_DIODE DIODE VSS 2f
-Cw_KICK KICK VSS 2f
-Cw_HOLD HOLD VSS 2f
-Cw_EN EN VSS 3f
-Cw_PG PG VSS 3f
-Cw_VREF VREF VSS 2f
-Cw_REL REL VSS 3f
 .ends startup

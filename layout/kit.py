@@ -165,18 +165,21 @@ class MosBlock(Canvas):
 
     Each row has the Metal2 tracks of its sources and drains below it and of its gates above
     it. Nets on more than one track, the ports and the capacitor plates get Metal3 columns
-    left of the rings, and the capacitors stand left of the columns.
+    left of the rings, and the capacitors stand left of the columns or over the rows.
+    A PMOS whose body is one of wells stands in an NWell of its own, tied to that net and
+    placed above the VDD well.
     """
 
     GAP = 0.7               # between devices in a row, which keeps their pSD 0.34 um apart
     PITCH = 0.42            # of the Metal2 tracks beside each row and the Metal3 columns on the left
     MARGIN = 0.6            # from the outermost devices and tracks to the rings
     RING_GAP = 1.0          # from the NWell tie ring out to the substrate ring
+    WELL_GAP = 2.0          # between NWells on different nets, above NW.b1
     CAP_TAB = 2.0           # a capacitor's top plate reaches this far right of its Metal5 for the contact
 
-    def __init__(self, name, ports, schematic, quiet=()):
+    def __init__(self, name, ports, schematic, quiet=(), wells=()):
         super().__init__(name)
-        self.name, self.ports, self.quiet = name, ports, tuple(quiet)
+        self.name, self.ports, self.quiet, self.wells = name, ports, tuple(quiet), tuple(wells)
         self.devices = read_devices(schematic, name, ports)
         self.cells = {}
 
@@ -189,12 +192,15 @@ class MosBlock(Canvas):
         """pmos or nmos, after checking that the body sits on the supply that its ring gives it."""
         model, nets, _ = self.devices[name]
         found = {"sg13_lv_pmos": ("pmos", "VDD"), "sg13_lv_nmos": ("nmos", "VSS")}.get(model)
+        if found and found[0] == "pmos" and nets[3] in self.wells:
+            return "pmos"
         if not found or nets[3] != found[1]:
             self.stop(f"{name} must be an sg13_lv MOS with its body on the ring's supply, it is {model} on {nets[3]}")
         return found[0]
 
     def unit(self, names, w, l, strips, gates):
-        return {"devices": names, "kind": self.kind(names[0]), "w": w, "l": l, "strips": strips, "gates": gates}
+        return {"devices": names, "kind": self.kind(names[0]), "body": self.devices[names[0]][1][3],
+                "w": w, "l": l, "strips": strips, "gates": gates}
 
     def single(self, name):
         drain, gate, source, _ = self.devices[name][1]
@@ -216,7 +222,7 @@ class MosBlock(Canvas):
         """Devices in series as one multi-finger PCell. The strips inside the chain stay unwired, so their nets must be private."""
         sizes = {(self.devices[name][2]["w"], self.devices[name][2]["l"]) for name in names}
         gates = {self.devices[name][1][1] for name in names}
-        if len(sizes) != 1 or len(gates) != 1 or len({self.kind(name) for name in names}) != 1:
+        if len(sizes) != 1 or len(gates) != 1 or len({(self.kind(name), self.devices[name][1][3]) for name in names}) != 1:
             self.stop(f"the stack {' '.join(names)} must share one size, one gate and one kind")
         strips = [self.devices[names[0]][1][2]]
         for name in names:
@@ -239,6 +245,10 @@ class MosBlock(Canvas):
                       f"and the drawing places {' '.join(sorted(drawn - set(self.devices))) or 'nothing'} that the schematic lacks")
         if any(len({one["kind"] for one in row}) != 1 for row in rows) or sorted(row[0]["kind"] for row in rows) != [row[0]["kind"] for row in rows]:
             self.stop("every row holds one kind of MOS, and the PMOS rows come last")
+        bodies = [row[0]["body"] for row in rows if row[0]["kind"] == "pmos"]
+        runs = [body for k, body in enumerate(bodies) if k == 0 or body != bodies[k - 1]]
+        if any(len({one["body"] for one in row}) != 1 for row in rows) or len(runs) != len(set(runs)) or "VDD" in runs[1:]:
+            self.stop("every row holds one body, and the PMOS rows of each well stand together above those on VDD")
 
     # small shapes
 
@@ -305,6 +315,9 @@ class MosBlock(Canvas):
             bar_y = ceiling + 0.42
             for gate, net in zip((gate.moved(move) for gate in gates), one["gates"]):
                 box("GatPoly", gate.left, gate.bottom, gate.right, ceiling + 0.6)
+                if gate.width() < 0.3:
+                    # a pad, since a short gate cannot enclose its contact
+                    box("GatPoly", gate.center().x - 0.15, bar_y - 0.15, gate.center().x + 0.15, bar_y + 0.15)
                 count = int((gate.width() - 0.3) / 0.34) + 1
                 first = gate.center().x - (count - 1) * 0.17
                 for k in range(count):
@@ -355,14 +368,18 @@ class MosBlock(Canvas):
         reached[plate_top] = (x, y)
         return reached, x0 + metal5.left
 
-    def draw(self, rows, caps=()):
-        """Draws the rows, their tracks, the rings, the columns and the capacitors, and labels the ports."""
+    def draw(self, rows, caps=(), over=False):
+        """Draws the rows, their tracks, the rings, the columns and the capacitors, and labels the ports.
+
+        With over, the capacitors lie over the rows from the substrate ring's lower right
+        corner, since their plates sit between Metal5 and TopMetal1 and the rows use no Metal4.
+        """
         self.check(rows, caps)
         cut, line = self.cut, self.line
         pitch, margin = self.PITCH, self.MARGIN
 
         # Each row has the tracks of its sources and drains below it and of its gates above it, on Metal2.
-        tracks, well, gates_above, y = [], None, {}, margin
+        tracks, wells, gates_above, y = [], [], {}, margin
         for r, row in enumerate(rows):
             if r:
                 for net in self.nets_of(rows[r - 1], "above"):
@@ -370,9 +387,12 @@ class MosBlock(Canvas):
                         tracks.append((net, y, gates_above[net]))
                     y += pitch
                 y += 0.1
-            if row[0]["kind"] == "pmos" and well is None:
-                well = y + 0.5
-                y = well + RING_WIDTH + margin
+            if row[0]["kind"] == "pmos" and (not wells or wells[-1][0] != row[0]["body"]):
+                if wells:
+                    wells[-1][2] = y - 0.1 - pitch + margin
+                    y = wells[-1][2] + RING_WIDTH + 0.5 + self.WELL_GAP
+                wells.append([row[0]["body"], y + 0.5, None])
+                y = wells[-1][1] + RING_WIDTH + margin
             below_nets = self.nets_of(row, "below")
             base = y + (len(below_nets) - 1) * pitch + 0.35
             below, gates_above = self.draw_row(row, base)
@@ -383,14 +403,16 @@ class MosBlock(Canvas):
                 tracks.append((net, y, gates_above[net]))
             y += pitch
         ceiling = y - pitch + margin
+        if wells:
+            wells[-1][2] = ceiling
         widest = max(self.width(row) for row in rows)
 
-        # NWell ties round the PMOS rows, and one substrate ring round everything
-        n_ring = self.ring(-margin, well + RING_WIDTH, widest + margin, ceiling, well=True) if well is not None else None
+        # NWell ties round the PMOS rows of each well, and one substrate ring round everything
+        rings = {net: self.ring(-margin, floor + RING_WIDTH, widest + margin, top, well=True) for net, floor, top in wells}
         out = self.RING_GAP + RING_WIDTH
         p_ring = self.ring(-margin - out, 0.0, widest + margin + out, ceiling + out)
-        rings = {"VDD": n_ring, "VSS": p_ring}
-        left, bottom, _, roof = p_ring["outline"]
+        rings["VSS"] = p_ring
+        left, bottom, right, roof = p_ring["outline"]
 
         # Metal3 columns left of the rings for the ports, the capacitor plates and every net on more than one track
         counts = {}
@@ -400,19 +422,21 @@ class MosBlock(Canvas):
         columned = self.spaced(net for net in dict.fromkeys(self.ports + plates + [net for net in counts if counts[net] > 1])
                                if net not in ("VDD", "VSS"))
         column_x = {net: left - 0.6 - k * pitch for k, net in enumerate(columned) if net}
-        cap_right = min(column_x.values()) - 0.6
+        cap_right = right if over else min(column_x.values()) - 0.6
         cap_reach = {}
         for name in caps:
             reached, cap_right = self.draw_cap(name, cap_right, bottom)
             cap_reach[name] = reached
             cap_right -= 1.0
 
-        spans = {net: [] for net in column_x}
+        spans, tied = {net: [] for net in column_x}, set()
         for net, y, pins in tracks:
             for x, pin_y in pins:
                 self.stub(x, pin_y, y)
                 cut("Via1", x, y)
             if net in ("VDD", "VSS"):
+                if not rings[net]["bottom"] < y < rings[net]["top"]:
+                    self.stop(f"a {net} track at y = {y:.2f} lies outside its ring")
                 end = rings[net]["left"]
                 cut("Via1", end, y)
             elif net in column_x:
@@ -421,7 +445,14 @@ class MosBlock(Canvas):
                 spans[net].append(y)
             else:
                 end = min(x for x, _ in pins)
+            if net in self.wells and rings[net]["bottom"] < y < rings[net]["top"]:
+                # the well's own ties, joined where the track crosses its ring
+                end = min(end, rings[net]["left"])
+                cut("Via1", rings[net]["left"], y)
+                tied.add(net)
             line("Metal2", end, y, max(x for x, _ in pins), y)
+        for net in set(rings) & set(self.wells) - tied:
+            self.stop(f"no track of {net} crosses the ring of its own well")
         for reached in cap_reach.values():
             for net, (x, y) in reached.items():
                 if net == "VSS":
@@ -440,6 +471,6 @@ class MosBlock(Canvas):
                 spans[net].append(roof - 0.3)
                 self.label("Metal3", net, column_x[net], roof - 0.3)
             line("Metal3", column_x[net], min(spans[net]), column_x[net], max(spans[net]))
-        if n_ring is not None:
-            self.label("Metal1", "VDD", n_ring["left"], n_ring["top"])
+        if "VDD" in rings:
+            self.label("Metal1", "VDD", rings["VDD"]["left"], rings["VDD"]["top"])
         self.label("Metal1", "VSS", p_ring["left"], p_ring["top"])
