@@ -42,12 +42,4 @@ XM10 PG LOAD VDD VDD sg13_lv_pmos w=1.5u l=30u ng=1 m=1
 * through Q1's 55 kOhm, is far above the loop's crossover.
 * 400 um2 for about 0.6 pF
 XCA VA VSS cap_cmim w=20u l=20u m=1
-
-* wire estimates
-Cw_BIAS BIAS VSS 3f
-Cw_TAIL TAIL VSS 3f
-Cw_LOAD LOAD VSS 3f
-Cw_PG PG VSS 3f
-Cw_VA VA VSS 2f
-Cw_VB VB VSS 2f
 .ends bandgap_amplifier

@@ -179,6 +179,7 @@ class MosBlock(Canvas):
         self.name, self.ports, self.quiet = name, ports, tuple(quiet)
         self.devices = read_devices(schematic, name, ports)
         self.cells = {}
+        self.placed = []    # (unit, active, gates) as drawn, for a script's own checks
 
     def stop(self, message):
         raise SystemExit(f"{self.name}.py: {message}")
@@ -200,12 +201,15 @@ class MosBlock(Canvas):
         drain, gate, source, _ = self.devices[name][1]
         return [self.unit([name], self.devices[name][2]["w"], self.devices[name][2]["l"], [source, drain], [gate])]
 
-    def fingers(self, order, w, l, dummies):
-        """One finger of w for each name in order, each turned against the one before, with dummies of the same size at both ends."""
+    def fingers(self, order, w, l, dummies, dummy_l=None):
+        """One finger of w for each name in order, each turned against the one before, with dummies at both ends.
+
+        The dummies are the size of a finger unless dummy_l gives them a length of their own.
+        """
         if abs(w * 100 - round(w * 100)) > 1e-6 or w < 0.3:
             self.stop(f"{order[0]} in fingers of w={w:g}u is off the 10 nm grid or under 0.3 um")
         supply = "VDD" if self.kind(order[0]) == "pmos" else "VSS"
-        dummy = dict(self.unit([order[0]], w, l, [supply, supply], [supply]), devices=[])
+        dummy = dict(self.unit([order[0]], w, dummy_l or l, [supply, supply], [supply]), devices=[])
         fingers = []
         for k, name in enumerate(order):
             drain, gate, source, _ = self.devices[name][1]
@@ -298,6 +302,7 @@ class MosBlock(Canvas):
             cell, active, strips, gates = self.mos(one)
             move = db.DVector(x - active.left, base - active.bottom)
             self.place(cell, move.x, move.y)
+            self.placed.append((one, active.moved(move), [gate.moved(move) for gate in gates]))
             strips = [strip.moved(move) for strip in strips]
             ceiling = base + active.height()
 
@@ -327,14 +332,16 @@ class MosBlock(Canvas):
             x += active.width() + self.GAP
         return below, above
 
-    def draw_cap(self, name, right, bottom):
-        """A cap_cmim with its top plate's tab ending at x = right. Returns where each plate is reached on Metal4."""
+    def draw_cap(self, name, right, bottom, left=None):
+        """A cap_cmim with its top plate's tab ending at x = right, or its Metal5 starting at x = left. Returns where each plate is reached on Metal4."""
         box, cut = self.box, self.cut
         model, (plate_top, plate_bottom), sizes = self.devices[name]
         if model != "cap_cmim":
             self.stop(f"{name} is drawn as cap_cmim, the schematic has {model}")
         cell = self.pcell("cmim", w=f"{sizes['w']:.4g}u", l=f"{sizes['l']:.4g}u")
         metal5 = cell.dbbox()
+        if left is not None:
+            right = left + metal5.width() + self.CAP_TAB
         edge = right - self.CAP_TAB
         x0, y0 = edge - metal5.right, bottom - metal5.bottom
         self.place(cell, x0, y0)
@@ -355,8 +362,13 @@ class MosBlock(Canvas):
         reached[plate_top] = (x, y)
         return reached, x0 + metal5.left
 
-    def draw(self, rows, caps=()):
-        """Draws the rows, their tracks, the rings, the columns and the capacitors, and labels the ports."""
+    def draw(self, rows, caps=(), over=False):
+        """Draws the rows, their tracks, the rings, the columns and the capacitors, and labels the ports.
+
+        With over, the capacitors lie over the rows from the lower left corner inside the
+        substrate ring, since their plates sit between Metal5 and TopMetal1 and the rows use
+        no metal above Metal3 but the capacitors' own contacts.
+        """
         self.check(rows, caps)
         cut, line = self.cut, self.line
         pitch, margin = self.PITCH, self.MARGIN
@@ -401,11 +413,16 @@ class MosBlock(Canvas):
                                if net not in ("VDD", "VSS"))
         column_x = {net: left - 0.6 - k * pitch for k, net in enumerate(columned) if net}
         cap_right = min(column_x.values()) - 0.6
+        cap_left = left + RING_WIDTH + 0.6
         cap_reach = {}
         for name in caps:
-            reached, cap_right = self.draw_cap(name, cap_right, bottom)
+            if over:
+                reached, _ = self.draw_cap(name, None, bottom + RING_WIDTH + 0.6, left=cap_left)
+                cap_left = max(x for x, _ in reached.values()) + 2.0
+            else:
+                reached, cap_right = self.draw_cap(name, cap_right, bottom)
+                cap_right -= 1.0
             cap_reach[name] = reached
-            cap_right -= 1.0
 
         spans = {net: [] for net in column_x}
         for net, y, pins in tracks:
