@@ -81,12 +81,25 @@ def check_centroid(first, second):
                    f"{second} has {count_2} about ({x_2:.3f}, {y_2:.3f}) um")
 
 
+def over_pair(name):
+    """The capacitor centred on the pair's last source strip, between a finger of each device.
+
+    Metal over a gate can shift its threshold, so the plates cover the same length of one
+    finger of each device, on the source side of both.
+    """
+    _, _, gates = next(entry for entry in block.placed if len(set(entry[0]["devices"])) > 1)
+    half = DEVICES[name][2]["w"] / 2 + 0.6
+    if half > gates[-1].width():
+        block.stop(f"{name} is wider than two pair fingers, so it would cover more of one device than of the other")
+    return (gates[-2].right + gates[-1].left) / 2
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "bandgap_amplifier.gds"))
     args = parser.parse_args()
 
-    block.draw(ROWS, caps=["XCA"], over=True)
+    block.draw(ROWS, caps=["XCA"], over=over_pair)
     check_centroid("XM7", "XM8")
     block.write(args.out)
 

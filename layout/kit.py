@@ -332,16 +332,16 @@ class MosBlock(Canvas):
             x += active.width() + self.GAP
         return below, above
 
-    def draw_cap(self, name, right, bottom, left=None):
-        """A cap_cmim with its top plate's tab ending at x = right, or its Metal5 starting at x = left. Returns where each plate is reached on Metal4."""
+    def draw_cap(self, name, right, bottom, centre=None):
+        """A cap_cmim with its top plate's tab ending at x = right, or its plates centred on x = centre. Returns where each plate is reached on Metal4."""
         box, cut = self.box, self.cut
         model, (plate_top, plate_bottom), sizes = self.devices[name]
         if model != "cap_cmim":
             self.stop(f"{name} is drawn as cap_cmim, the schematic has {model}")
         cell = self.pcell("cmim", w=f"{sizes['w']:.4g}u", l=f"{sizes['l']:.4g}u")
         metal5 = cell.dbbox()
-        if left is not None:
-            right = left + metal5.width() + self.CAP_TAB
+        if centre is not None:
+            right = centre + metal5.width() / 2 + self.CAP_TAB
         edge = right - self.CAP_TAB
         x0, y0 = edge - metal5.right, bottom - metal5.bottom
         self.place(cell, x0, y0)
@@ -362,12 +362,13 @@ class MosBlock(Canvas):
         reached[plate_top] = (x, y)
         return reached, x0 + metal5.left
 
-    def draw(self, rows, caps=(), over=False):
+    def draw(self, rows, caps=(), over=None):
         """Draws the rows, their tracks, the rings, the columns and the capacitors, and labels the ports.
 
-        With over, the capacitors lie over the rows from the lower left corner inside the
-        substrate ring, since their plates sit between Metal5 and TopMetal1 and the rows use
-        no metal above Metal3 but the capacitors' own contacts.
+        With over, a function of a capacitor's name that gives the x of its centre once the
+        rows are placed, the capacitors lie over the rows just inside the bottom of the
+        substrate ring. Their plates sit between Metal5 and TopMetal1, and the rows use no metal above
+        Metal3 but the capacitors' own contacts.
         """
         self.check(rows, caps)
         cut, line = self.cut, self.line
@@ -413,12 +414,10 @@ class MosBlock(Canvas):
                                if net not in ("VDD", "VSS"))
         column_x = {net: left - 0.6 - k * pitch for k, net in enumerate(columned) if net}
         cap_right = min(column_x.values()) - 0.6
-        cap_left = left + RING_WIDTH + 0.6
         cap_reach = {}
         for name in caps:
             if over:
-                reached, _ = self.draw_cap(name, None, bottom + RING_WIDTH + 0.6, left=cap_left)
-                cap_left = max(x for x, _ in reached.values()) + 2.0
+                reached, _ = self.draw_cap(name, None, bottom + RING_WIDTH + 0.6, centre=over(name))
             else:
                 reached, cap_right = self.draw_cap(name, cap_right, bottom)
                 cap_right -= 1.0
