@@ -12,9 +12,9 @@ PORTS = ["VDD", "VSS", "VB", "VA", "PG"]
 # layout choices
 PAIR_FINGERS = 2        # each input device, in equal fingers that LVS adds back up
 DUMMIES = 1             # at each end of a matched group
-# Every device here is 12 to 30 um long, so dummies of a finger's full size would add a
-# third to the block. They keep the finger's width and the row's spacing, which is what
-# the outer fingers see, at a short length.
+# Every device here is 12 to 30 um long, so dummies of a finger's full size would make
+# the block about 40% wider. They keep the finger's width and the row's spacing, which is
+# what the outer fingers see, at a short length.
 DUMMY_L = 0.5           # um
 
 block = MosBlock("bandgap_amplifier", PORTS, os.path.join(ROOT, "design", "bandgap_amplifier.spice"))
