@@ -57,6 +57,8 @@ def pair(first, second):
         strips.append(source if k % 2 == 0 else DEVICES[name][1][0])
     gates = [DEVICES[name][1][1] for name in order]
     finger = w / PAIR_FINGERS
+    if abs(finger * 100 - round(finger * 100)) > 1e-6 or finger < 0.3:
+        block.stop(f"{first} in fingers of w={finger:g}u is off the 10 nm grid or under 0.3 um")
     return [dummy(first, finger)] * DUMMIES + [block.unit(order, finger, l, strips, gates)] + [dummy(first, finger)] * DUMMIES
 
 
