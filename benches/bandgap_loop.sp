@@ -42,9 +42,10 @@ Iprobe 0 PG dc 0 ac 0
 * (a transient operating point with no Newton, gmin or source stepping). Gmin
 * stepping on this netlist stalls on branches that end, or takes minutes. In the
 * converter loop testbench the power-up gave the same point within 0.003 deg of loop
-* phase.
+* phase. Its steps are 0.15 us, since at 0.2 us a drawn OTA of the same sizes stalled
+* an npn13G2 of the schematic core at fast with 'timestep too small'.
 option sparse
-optran 0 0 0 0.2u 200u 0
+optran 0 0 0 0.15u 200u 0
 set wr_singlescale
 set wr_vecnames
 op
