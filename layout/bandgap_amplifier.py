@@ -16,6 +16,10 @@ DUMMIES = 1             # at each end of a matched group
 # the block about 40% wider. They keep the finger's width and the row's spacing, which is
 # what the outer fingers see, at a short length.
 DUMMY_L = 0.5           # um
+# XM4's VDD strip goes straight down to the NWell ring. The pair's dummies keep their VSS track,
+# which runs beside LOAD: without it LOAD lost 20 fF to VSS, and at the fast corner the loop
+# bench's power-up no longer reached an operating point.
+STRAPS = ["VDD"]
 
 block = MosBlock("bandgap_amplifier", PORTS, os.path.join(ROOT, "design", "bandgap_amplifier.spice"))
 DEVICES = block.devices
@@ -62,12 +66,16 @@ def pair(first, second):
     return [dummy(first, finger)] * DUMMIES + [block.unit(order, finger, l, strips, gates)] + [dummy(first, finger)] * DUMMIES
 
 
-# rows from the bottom: tail mirror, input pair, then the PMOS in the NWell
+# rows from the bottom: the input pair, then XM4 and the load mirror in the NWell
+# The capacitor over the pair reaches into the NWell, so XM4 takes the row under its top edge
+# and the load mirror stands above the plates.
 ROWS = [
-    side_by_side("XM5", "XM6"),
     pair("XM7", "XM8"),
-    side_by_side("XM9", "XM10") + block.single("XM4"),
+    block.single("XM4"),
+    side_by_side("XM9", "XM10"),
 ]
+# the tail mirror, left of the NWell
+BESIDE = [side_by_side("XM5", "XM6")]
 
 
 def check_centroid(first, second):
@@ -96,13 +104,21 @@ def over_pair(name):
     return (gates[-2].right + gates[-1].left) / 2
 
 
+def check_cover(name, first, second):
+    """Stops when the capacitor lies over a gate of any device but the input pair."""
+    covered = {owner for one, _, gates in block.placed for owner, gate in zip(one["devices"], gates) if gate.overlaps(block.plates[name])}
+    if covered - {first, second}:
+        block.stop(f"{name} lies over {' '.join(sorted(covered - {first, second}))}, which would shift their thresholds")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "bandgap_amplifier.gds"))
     args = parser.parse_args()
 
-    block.draw(ROWS, caps=["XCA"], over=over_pair)
+    block.draw(ROWS, caps=["XCA"], over=over_pair, beside=BESIDE, straps=STRAPS, share=True, columns="ring")
     check_centroid("XM7", "XM8")
+    check_cover("XCA", "XM7", "XM8")
     block.write(args.out)
 
 

@@ -183,6 +183,7 @@ class MosBlock(Canvas):
         self.devices = read_devices(schematic, name, ports)
         self.cells = {}
         self.placed = []    # (unit, active, gates) as drawn, for a script's own checks
+        self.plates = {}    # each capacitor's outline as drawn
 
     def stop(self, message):
         raise SystemExit(f"{self.name}.py: {message}")
@@ -241,9 +242,9 @@ class MosBlock(Canvas):
         (w, l), = sizes
         return [self.unit(list(names), w, l, [strips[0]] + [None] * (len(names) - 1) + [strips[-1]], [gates.pop()] * len(names))]
 
-    def check(self, rows, caps):
+    def check(self, rows, caps, beside=()):
         """Stops unless the rows and capacitors draw every device of the schematic and no other, one kind a row, PMOS last."""
-        drawn = {name for row in rows for one in row for name in one["devices"]} | set(caps)
+        drawn = {name for row in list(rows) + list(beside) for one in row for name in one["devices"]} | set(caps)
         if drawn != set(self.devices):
             self.stop(f"the schematic has {' '.join(sorted(set(self.devices) - drawn)) or 'nothing'} that the drawing lacks, "
                       f"and the drawing places {' '.join(sorted(drawn - set(self.devices))) or 'nothing'} that the schematic lacks")
@@ -253,6 +254,8 @@ class MosBlock(Canvas):
         runs = [body for k, body in enumerate(bodies) if k == 0 or body != bodies[k - 1]]
         if any(len({one["body"] for one in row}) != 1 for row in rows) or len(runs) != len(set(runs)) or "VDD" in runs[1:]:
             self.stop("every row holds one body, and the PMOS rows of each well stand together above those on VDD")
+        if beside and (not bodies or any(one["kind"] != "nmos" for row in beside for one in row)):
+            self.stop("the rows beside the NWell hold NMOS only, and there must be PMOS rows to stand beside")
 
     # small shapes
 
@@ -294,20 +297,19 @@ class MosBlock(Canvas):
         rest = [net for net in nets if net not in self.quiet]
         return quiet + [None] * bool(quiet and rest) + rest
 
-    def nets_of(self, row, side):
+    def nets_of(self, row, side, skip=None):
         """The tracks of a row's sources and drains (below) or of its gates (above), from the left."""
         found = []
         for one in row:
             for net in one["strips"] if side == "below" else one["gates"] * bool(one["devices"]):
-                if net is not None and net not in found:
+                if net is not None and net not in found and net != skip:
                     found.append(net)
         return self.spaced(found)
 
-    def draw_row(self, row, base):
-        """Places a row with its actives from y = base. Returns the pins {net: [(x, y)]} of its sources and drains and of its gates."""
+    def draw_row(self, row, base, x=0.0):
+        """Places a row with its actives from y = base and x. Returns the pins {net: [(x, y)]} of its sources and drains and of its gates."""
         box, cut = self.box, self.cut
         below, above = {}, {}
-        x = 0.0
         for one in row:
             cell, active, strips, gates = self.mos(one)
             move = db.DVector(x - active.left, base - active.bottom)
@@ -373,39 +375,64 @@ class MosBlock(Canvas):
         cut("TopVia1", x, y, 0.42)
         cut("Via4", x, y)
         reached[plate_top] = (x, y)
+        self.plates[name] = db.DBox(x0 + metal5.left, y0 + metal5.bottom, right, y0 + metal5.top)
         return reached, x0 + metal5.left
 
-    def draw(self, rows, caps=(), over=None):
+    def draw(self, rows, caps=(), over=None, beside=(), straps=(), share=False, columns="outside"):
         """Draws the rows, their tracks, the rings, the columns and the capacitors, and labels the ports.
 
         With over, the capacitors lie over the rows, since their plates sit between Metal5 and
         TopMetal1 and the rows use no metal above Metal3 but the capacitors' own contacts.
         over=True puts them in the substrate ring's lower right corner, and a function of a
-        capacitor's name gives the x of its centre once the rows are placed, just inside the
-        bottom of the ring.
+        capacitor's name gives the x of its centre once the rows are placed, on the bottom side
+        of the ring.
+
+        The other options make a block smaller. beside holds NMOS rows that stand left of the
+        NWell, from the floor of the first PMOS row's well up, so the NWell ring goes round the
+        PMOS rows alone and the substrate ring follows the NMOS rows. Their tracks keep a pitch
+        from every track of another net there, since those run across them to the columns.
+        In the first row inside the ring of a supply named in straps, the strips on that supply
+        go straight down to the ring on Metal1 instead of taking a track. With share, a net on
+        the top gate track of one row that also runs below the next row in the same ring takes
+        one track for both. columns="ring" puts the Metal3 columns over the left side of the
+        substrate ring and the dummies next to it.
         """
-        self.check(rows, caps)
+        self.check(rows, caps, beside)
         cut, line = self.cut, self.line
         pitch, margin = self.PITCH, self.MARGIN
+        out = self.RING_GAP + RING_WIDTH
+        shift = max(self.width(row) for row in beside) + out + margin if beside else 0.0
 
         # Each row has the tracks of its sources and drains below it and of its gates above it, on Metal2.
-        tracks, wells, gates_above, y = [], [], {}, margin
+        tracks, wells, gates_above, y, band_floor = [], [], {}, margin, None
         for r, row in enumerate(rows):
+            pmos = row[0]["kind"] == "pmos"
+            above = self.nets_of(rows[r - 1], "above") if r else []
+            for net in above:
+                if net:
+                    tracks.append((net, y, gates_above[net]))
+                y += pitch
             if r:
-                for net in self.nets_of(rows[r - 1], "above"):
-                    if net:
-                        tracks.append((net, y, gates_above[net]))
-                    y += pitch
                 y += 0.1
-            if row[0]["kind"] == "pmos" and (not wells or wells[-1][0] != row[0]["body"]):
+            opens = pmos and (not wells or wells[-1][0] != row[0]["body"])
+            if opens:
                 if wells:
                     wells[-1][2] = y - 0.1 - pitch + margin
                     y = wells[-1][2] + RING_WIDTH + 0.5 + self.WELL_GAP
+                else:
+                    band_floor = y
                 wells.append([row[0]["body"], y + 0.5, None])
                 y = wells[-1][1] + RING_WIDTH + margin
-            below_nets = self.nets_of(row, "below")
+            tie = row[0]["body"] if row[0]["body"] in straps and (opens or r == 0) else None
+            below_nets = self.nets_of(row, "below", skip=tie)
+            if share and above and not opens and above[-1] in below_nets:
+                y -= pitch + 0.1
+                below_nets = [net for net in below_nets if net != above[-1]] + [above[-1]]
             base = y + (len(below_nets) - 1) * pitch + 0.35
-            below, gates_above = self.draw_row(row, base)
+            below, gates_above = self.draw_row(row, base, shift if pmos else 0.0)
+            for x, pin_y in below.pop(tie, []):
+                # to the centre line of the ring under the row
+                self.stub(x, pin_y, wells[-1][1] + RING_WIDTH / 2 if pmos else -RING_WIDTH / 2)
             tracks += [(net, y + (len(below_nets) - 1 - k) * pitch, below[net]) for k, net in enumerate(below_nets) if net]
             y = base + self.height(row) + 0.6
         for net in self.nets_of(rows[-1], "above"):
@@ -417,10 +444,50 @@ class MosBlock(Canvas):
             wells[-1][2] = ceiling
         widest = max(self.width(row) for row in rows)
 
+        # rows beside the well, each track on the lowest level that is clear of the band's tracks of other nets
+        taken = [(net, at) for net, at, _ in tracks if band_floor is not None and at > band_floor]
+
+        def level(y, net):
+            while True:
+                near = [at for other, at in taken if other != net and abs(at - y) < pitch - 1e-6]
+                if not near:
+                    taken.append((net, y))
+                    return y
+                y = max(near) + pitch
+
+        def gate_tracks(row, y):
+            for net in self.nets_of(row, "above"):
+                at = level(y, net)
+                if net:
+                    tracks.append((net, at, gates_above[net]))
+                y = at + pitch
+            return y
+
+        y = band_floor
+        for r, row in enumerate(beside):
+            if r:
+                y = gate_tracks(beside[r - 1], y) + 0.1
+            levels = {}
+            for net in reversed(self.nets_of(row, "below")):
+                levels[net] = level(y, net)
+                y = levels[net] + pitch
+            base = y - pitch + 0.35
+            below, gates_above = self.draw_row(row, base)
+            tracks += [(net, at, below[net]) for net, at in levels.items() if net]
+            y = base + self.height(row) + 0.6
+        if beside:
+            beside_ceiling = gate_tracks(beside[-1], y) - pitch + margin
+
         # NWell ties round the PMOS rows of each well, and one substrate ring round everything
-        rings = {net: self.ring(-margin, floor + RING_WIDTH, widest + margin, top, well=True) for net, floor, top in wells}
-        out = self.RING_GAP + RING_WIDTH
-        p_ring = self.ring(-margin - out, 0.0, widest + margin + out, ceiling + out)
+        if beside:
+            well_left, well_right = shift - margin, shift + max(self.width(row) for row in rows if row[0]["kind"] == "pmos") + margin
+            nmos_right = max(self.width(row) for row in list(rows) + list(beside) if row[0]["kind"] == "nmos") + margin
+            p_box = (-margin, 0.0, max(nmos_right, well_right + out), max(ceiling + out, beside_ceiling))
+        else:
+            well_left, well_right = -margin, widest + margin
+            p_box = (-margin - out, 0.0, widest + margin + out, ceiling + out)
+        rings = {net: self.ring(well_left, floor + RING_WIDTH, well_right, top, well=True) for net, floor, top in wells}
+        p_ring = self.ring(*p_box)
         rings["VSS"] = p_ring
         left, bottom, right, roof = p_ring["outline"]
 
@@ -431,18 +498,26 @@ class MosBlock(Canvas):
         plates = [net for name in caps for net in self.devices[name][1]]
         columned = self.spaced(net for net in dict.fromkeys(self.ports + plates + [net for net in counts if counts[net] > 1])
                                if net not in ("VDD", "VSS"))
-        column_x = {net: left - 0.6 - k * pitch for k, net in enumerate(columned) if net}
+        if columns == "ring":
+            inner = left + 0.3 + (len(columned) - 1) * pitch
+            column_x = {net: inner - k * pitch for k, net in enumerate(columned) if net}
+            first = min(active.left for one, active, _ in self.placed if one["devices"])
+            if inner + 0.1 > first:
+                self.stop(f"the columns over the ring reach x = {inner + 0.1:.2f} um, over a device at {first:.2f} um; "
+                          "give the rows more dummies at their left ends or draw the columns outside")
+        else:
+            column_x = {net: left - 0.6 - k * pitch for k, net in enumerate(columned) if net}
         cap_right = right if over is True else min(column_x.values()) - 0.6
         cap_reach = {}
         for name in caps:
             if callable(over):
-                reached, _ = self.draw_cap(name, None, bottom + RING_WIDTH + 0.6, centre=over(name))
+                reached, _ = self.draw_cap(name, None, bottom, centre=over(name))
             else:
                 reached, cap_right = self.draw_cap(name, cap_right, bottom)
                 cap_right -= 1.0
             cap_reach[name] = reached
 
-        spans, tied = {net: [] for net in column_x}, set()
+        spans, tied, lines = {net: [] for net in column_x}, set(), []
         for net, y, pins in tracks:
             for x, pin_y in pins:
                 self.stub(x, pin_y, y)
@@ -464,6 +539,11 @@ class MosBlock(Canvas):
                 cut("Via1", rings[net]["left"], y)
                 tied.add(net)
             line("Metal2", end, y, max(x for x, _ in pins), y)
+            lines.append((net, y, end, max(x for x, _ in pins)))
+        for k, (net, y, x1, x2) in enumerate(lines):
+            for other, at, x3, x4 in lines[:k]:
+                if other != net and abs(at - y) < pitch - 1e-6 and x1 < x4 + 0.6 and x3 < x2 + 0.6:
+                    self.stop(f"the tracks of {net} and {other} at y = {y:.2f} and {at:.2f} um come too close")
         for net in set(rings) & set(self.wells) - tied:
             self.stop(f"no track of {net} crosses the ring of its own well")
         for reached in cap_reach.values():
