@@ -13,6 +13,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--height", type=int, default=900, help="pixels")
+    parser.add_argument("--width", type=int, default=2200, help="pixels at most, for a long flat block")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -24,7 +25,8 @@ def main():
             layer.visible = False
     view.zoom_fit()
     outline = view.active_cellview().cell.dbbox()
-    view.save_image(args.png, round(args.height * outline.width() / outline.height()), args.height)
+    height = min(args.height, round(args.width * outline.height() / outline.width()))
+    view.save_image(args.png, round(height * outline.width() / outline.height()), height)
 
 
 if __name__ == "__main__":

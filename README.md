@@ -91,7 +91,7 @@ VREF under mismatch leaves the least margin: 0.19 mV at the upper limit over the
 
 The converter senses X on its own port XS, which the top level joins to X. Every testbench instantiates benches/probed.spice, which is the top level with PG, XS and the core's supply pin (VDDC) brought out. The loop testbenches open the converter loop between X and XS and the bandgap loop at PG, and the others join the pairs directly. A unit test checks that the two netlists agree once the breaks are joined.
 
-The bandgap core, the converter and the trim resistor are drawn (layout/README.md describes their layouts). Their schematics carry no estimated wire loads, and every testbench of signoff/tsubiasref.toml simulates their extracted netlists, with the bandgap OTA and the start-up as schematics with estimated wire loads. Each drawn block also has a configuration of its own (signoff/bandgap_core.toml, signoff/converter.toml and signoff/trim_resistor.toml) with its DRC, LVS, extraction, one row on that block extracted and a planted layout fault.
+Every block is drawn (layout/README.md describes the layouts). The schematics carry no estimated wire loads, and every testbench of signoff/tsubiasref.toml simulates all five extracted netlists, with only the top level's wiring estimated in benches/probed.spice. Each block also has a configuration of its own (signoff/bandgap_core.toml, signoff/bandgap_amplifier.toml, signoff/startup.toml, signoff/converter.toml and signoff/trim_resistor.toml) with its DRC, LVS, extraction, one row on that block extracted and a planted layout fault. The blocks are not yet assembled into one macro.
 
 Resistor strings are instanced unit by unit. Each string is written as one `* units` line in the block file, and design/units.py types out the units below it between two marker lines that say the block is generated (`make generated`, checked by `make check-generated`).
 
@@ -102,6 +102,7 @@ Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM t
 | Testbench | Analysis | Figures |
 |---|---|---|
 | function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct iref_peak_pct |
+| vref | operating point after a 200 us power-up from zero, word 10000, for the mismatch row (each sample gives the VREF of the function testbench in half its time) | vref_mv iref_na |
 | drift | power-up transient for the operating point at 27 C, then DC temperature sweeps from there to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
 | trim | power-up transients on one die: at 27 C and 1.2 V through all 32 words (each held 30 us and checked as settled, and written to words.txt), then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
 | converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111, from 0.1 Hz | pm_deg, with gm2, C1, gmc and the unity-gain frequency |
@@ -126,7 +127,7 @@ On a fresh machine these commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | the whole reference at typical, 1.2 V and 27 C, printing VREF (vref_mv), IREF (iref_na) and supply current (idd_ua) |
-| `make gds` | draws the bandgap core, the converter and the trim resistor into build/gds/, which every configuration reads |
+| `make gds` | draws every block (bandgap core, bandgap OTA, start-up, converter, trim resistor) into build/gds/, which every configuration reads |
 | `make test` | the GDS, the unit tests (the model's self-checking testbench in Icarus Verilog and Verilator among them), then `signoff run` whole on each configuration in signoff/, side by side, each printed as it ends |
 | `make model-test` | the model's tests alone (tests/test_model.py), its testbenches in both simulators |
 
@@ -139,7 +140,7 @@ These design runs stay outside CI, and each writes files that say they are gener
 | `make unit-steps` | doc/unit_steps.md, R3 (with R2) and R4 of the core stepped by whole units |
 | `make mismatch-table` | doc/mismatch.md, VREF spread and drift under mismatch by device group |
 | `make crossings` | doc/crossings.md, the shortest testbench of each block at the crossings of the ranges (benches/crossings.toml) |
-| `make png` | doc/bandgap_core_layout.png, doc/converter_layout.png and doc/trim_resistor_layout.png, pictures of the drawn blocks |
+| `make png` | doc/bandgap_core_layout.png, doc/bandgap_amplifier_layout.png, doc/startup_layout.png, doc/converter_layout.png and doc/trim_resistor_layout.png, pictures of the drawn blocks |
 | `make plots` | the datasheet's curves in doc/ (doc/plot_curves.py, through `signoff sim`) |
 | `make model-params` | model/tsubiasref_typ.params, _slow and _fast, the model's parameters at each corner from the model testbench |
 

@@ -209,17 +209,23 @@ VREF and IREF noise density at each corner (noise testbench). The kit's rppd and
 
 ## Layout
 
-The bandgap core, the converter and the trim resistor are drawn, each by its own klayout.db script (`make gds`), and the pictures below come from those scripts' GDS (`make png`). The bandgap OTA and the start-up are still schematics. Each drawn block has zero DRC errors in the kit's deck, matches its schematic in LVS, and has a configuration of its own in which its row is met with the block extracted. The areas are as signoff measures them.
+Every block is drawn, each by its own klayout.db script (`make gds`), and the pictures below come from those scripts' GDS (`make png`). Each block has zero DRC errors in the kit's deck, matches its schematic in LVS, and has a configuration of its own in which its row is met with the block extracted. The areas are as signoff measures them.
 
 | Block | Size | Area | Matching |
 |---|---|---|---|
 | bandgap core | 170.2 by 138.4 um | 23,543 um2 | Q1 spread over the middle of a 9 by 16 npn array, the mirror in one row with dummies, R1 to R4 interleaved in one rhigh array |
+| bandgap OTA | 105.0 by 27.9 um | 2,928 um2 | the input pair ABBA in one four-gate device on a shared source with dummies, whose common centroid the script checks, the load and tail mirrors each side by side with dummies, the balance capacitor over the pair |
+| start-up | 54.8 by 35.2 um | 1,926 um2 | the kick mirror side by side, the detector's pull-up in an NWell of its own on its switched supply, the release capacitor over the rows |
 | converter | 129.9 by 55.1 um | 7,161 um2 | pass and copy PMOS, the first-stage pair and the load mirror each ABBA in two fingers with dummies |
 | trim resistor | 71.1 by 110.0 um | 7,818 um2 | the fixed string and the five segments interleaved in one rppd row with dummies, both capacitors over the row |
 
-The converter and the trim resistor take 14,979 um2 together.
+The converter and the trim resistor take 14,979 um2 together, and the bandgap OTA and the start-up 4,854 um2. The blocks are not yet assembled into one macro.
 
 ![Bandgap core layout](bandgap_core_layout.png)
+
+![Bandgap OTA layout](bandgap_amplifier_layout.png)
+
+![Start-up layout](startup_layout.png)
 
 ![Converter layout](converter_layout.png)
 

@@ -183,3 +183,19 @@ The npn pair's share falls only with its number of instances, so Q1:Q2 went from
 **Loop testbench without its devices.** The extraction numbers the converter's MOS afresh and the matched devices come out as fingers, so `@n.xdut.xconv.xp` had no device behind it. benches/device_names.py finds the devices by their nets in the netlist that the run simulates, and the testbench sums gm, capacitance and conductance over the fingers. On the schematic it finds the old names, and at typical, 1.2 V, 27 C gm2 is 5.248 uS either way.
 
 **IREF peak after a supply edge at 6.9%.** With the tracks in plain order CASP had about 37 fF to VSS, CASN and BIAS, and with the converter extracted iref_supply_step_peak at fast, 70 C rose from 4.3% on the schematic to 6.9%. XNC feeds CASP with only about 35 nA, so every fF off VDD makes the cascode bias lag a VDD edge. Removing the extracted capacitors net by net pointed at CASP. GATE, MIRROR and CASP now take the tracks next to their rows with a free track beside them, CASP has about 8 fF to those nets, and the peak is 4.5%.
+
+## Layout of the bandgap OTA
+
+**Bandgap OTA over its area aim.** The OTA was to take about 3,000 um2 so that it and the start-up fit 0.005 mm2 together. Drawn on the shared row placer it takes 3,585 um2 (111.7 by 32.1 um). Every device is 12 to 30 um long, and the four 24 um fingers of the input pair fill one row that sets the block's width, while the tail mirror and the PMOS rows each need a full row of tracks across it. The first drawing, with separate pair fingers and 1 um dummies, took 3,714 um2. Drawing the pair as one four-gate PCell on a shared source and shortening the dummies to 0.5 um brought it to 3,585 um2. Dummies of a finger's full size would have made it about 40% wider. Reaching 3,000 um2 would need the tail mirror and the PMOS beside each other in one band, or a change of the device lengths, and the start-up has about 1,400 um2 left.
+
+**Bandgap OTA, tail mirror beside the load mirror.** To bring the OTA under 2,950 um2 the tail mirror was to share the PMOS band with XM4 and the load mirror. In one row those three are about 10 um wider than the input pair, because their gate lengths add up to 96 um, as much as the pair's, and the NWell ring needs 2.6 um beside them. The block would have grown wider by as much as it lost in height. The fix puts the tail mirror beside the NWell and gives XM4 a short row of its own in the well, with the columns over the P+ ring and one track shared between XM4's gate and the load mirror's PG drain. The block is now 105.0 by 27.9 um (2,928 um2).
+
+**Bandgap OTA, load mirror under the capacitor.** The capacitor over the pair reaches about 6 um into the upper band. With the load mirror in the well's first row the plates lay over the right end of XM9 and most of XM10, which would have shifted the mirror's balance. The script now stops when the capacitor lies over any gate but the pair's, and it did stop on that order. The fix puts XM4 in the well's first row, under the capacitor's top edge, with the load mirror above it, and lets the capacitor start on the bottom side of the P+ ring.
+
+**Bandgap OTA, no operating point at the fast corner.** With the pair's dummies tied straight down to the P+ ring on Metal1, their VSS track went away and LOAD had 8 fF to VSS instead of 27 fF. The loop testbench's power-up (a 200 us transient with no stepping) then stopped with "timestep too small" at the fast corner, while typical and slow passed and a plain 200 us transient from zero settled cleanly at VREF 0.598 V. Restoring that one capacitance in the extracted netlist brought the operating point back, so the dummies keep their VSS track beside LOAD (29 fF). The power-up was sensitive to small changes in the wiring at the fast corner: with every wiring capacitor of the OTA scaled by 0.92 or 0.9 it failed on the first drawing too, and on the present one at 0.92, 0.98 and 0.99 as well. Its steps were 0.2 us. The loop testbench now powers up in steps of 0.15 us, and with the OTA's wiring scaled by 0.98, 0.92 and 0.9 it reaches the operating point at fast every time.
+
+## Layout of the start-up
+
+**Contact off the gate of XEI.** The first start-up drawing failed Cnt.g in the kit's DRC, with a contact outside GatPoly at the gate of XEI. XEI is only 0.13 um long, and the row placer put a 0.16 um contact on the bare gate poly above the active. The placer now draws a 0.3 um poly pad at the contact of every gate under 0.3 um, and the converter's GDS is unchanged.
+
+**PG beside REL.** In the first drawing PG had 18 fF of wiring to REL and 14 fF to KICK, where their Metal2 tracks under the PMOS row and their Metal3 columns ran side by side. REL lags VDD on a supply edge and carries that lag into the core's gate, which is why XR1 was kept small. PG is now a quiet net with a free track and column beside it, and it has under 1 fF to REL. No row had failed on it, because the start-up's own configuration judges only the power-up settling.

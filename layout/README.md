@@ -1,14 +1,16 @@
 # Layout
 
-Three blocks are drawn: the bandgap core, the converter and the trim resistor. Each has its own short klayout.db script that reads its sizes from the block's schematic, and layout/kit.py holds the few steps that the scripts share (the kit's PCell library, the layer numbers, vias, tie rings and the row placer of the MOS blocks). `make gds` runs every script into build/gds/, which is never committed. The bandgap OTA and the start-up are still schematics.
+Every block is drawn: the bandgap core, the bandgap OTA, the start-up, the converter and the trim resistor. Each has its own short klayout.db script that reads its sizes from the block's schematic, and layout/kit.py holds the few steps that the scripts share (the kit's PCell library, the layer numbers, vias, tie rings and the row placer of the MOS blocks). `make gds` runs every script into build/gds/, which is never committed.
 
 | Block | Script | Size | Area (signoff) |
 |---|---|---|---|
 | bandgap core | layout/bandgap_core.py | 170.2 by 138.4 um | 23,543 um2 |
+| bandgap OTA | layout/bandgap_amplifier.py | 105.0 by 27.9 um | 2,928 um2 |
+| start-up | layout/startup.py | 54.8 by 35.2 um | 1,926 um2 |
 | converter | layout/converter.py | 129.9 by 55.1 um | 7,161 um2 |
 | trim resistor | layout/trim_resistor.py | 71.1 by 110.0 um | 7,818 um2 |
 
-The converter and the trim resistor take 14,979 um2 together, within the 20,000 um2 that the plan gives them.
+The converter and the trim resistor take 14,979 um2 together, within the 20,000 um2 that the plan gives them, and the bandgap OTA and the start-up take 4,854 um2, within its 5,000 um2.
 
 ## Bandgap core
 
@@ -224,3 +226,168 @@ Read from the schematic now: XP and XC 32/8 um, XN1 and XN2 8/2 um, XL1 and XL2 
 | `signoff run signoff/converter.toml` | also extraction, the loop's phase margin with the converter extracted at each corner and at both supply and temperature ends, and the planted fault |
 
 The planted fault tests/faults/fault_converter_layout.patch repeats the second device in the second half of the ABBA pattern, so each matched row is drawn as A B B B. LVS must fail on the GDS it makes.
+
+## Bandgap OTA
+
+layout/bandgap_amplifier.py places the devices of design/bandgap_amplifier.spice with klayout.db and writes build/gds/bandgap_amplifier.gds, which `make gds` builds with the other drawn blocks. At the sizes below the block is 105.0 by 27.9 um (2,928 um2 as signoff measures it).
+
+![bandgap OTA](../doc/bandgap_amplifier_layout.png)
+
+The block is built on the same row placer as the converter and has two bands inside a P+ ring on VSS. The input pair fills the lower band on its own. In the upper band the tail mirror stands on the left, and to its right an NWell with its own N+ ring on VDD holds XM4 and the load mirror. The balance capacitor lies over the input pair, and the Metal3 columns for the ports and the shared nets run over the left side of the P+ ring. From the bottom the rows are:
+
+| Row | Devices |
+|---|---|
+| 1 | dummy, XM7, XM8, XM8, XM7 (one PCell on a shared source), dummy |
+| 2, left of the NWell | dummy, XM5, XM6, dummy |
+| 2, in the NWell | XM4 |
+| 3, in the NWell | dummy, XM9, XM10, dummy |
+
+Every device is 12 to 30 um long, so the block is long and flat, and the four 24 um gates of the pair set its width. The tail mirror, XM4 and the load mirror in one row would be about 10 um wider than the pair, so the tail mirror stands beside the NWell and XM4 gets a short row of its own. The capacitor reaches about 6 um above the pair, into the NWell, and XM4 takes the row under its top edge so that the load mirror stands above the plates. Only Metal2 tracks and the bottom of the N+ ring lie under the capacitor there.
+
+The first drawing had the tail mirror in a band of its own under the pair and the NWell ring across the whole width. It was 111.7 by 32.1 um (3,585 um2).
+
+### Matching
+
+The offset of the pair reaches VREF about six times, so the pair gets the most care. XM7 and XM8 are each split into two fingers of 12/24 um and drawn as one four-gate PCell in the order XM7, XM8, XM8, XM7. The strips run LOAD, TAIL, PG, TAIL, LOAD, so each finger shares its drain with the other finger of its own device and its source with a finger of the other device. Both devices have a finger of each orientation and the same centroid. The script does not take that on trust. Once the rows are placed it takes each device's centroid from its placed gates (weighted by gate area) and stops with a message when the two differ by more than 1 nm or have different finger counts, so an odd PAIR_FINGERS or a broken pattern never reaches the GDS.
+
+The load mirror XM9 and XM10 and the tail mirror XM5 and XM6 each stand side by side, turned against each other, so every pair is mirror-symmetric. XM4 copies PG into the tail and matches nothing.
+
+Each matched group has a dummy at both ends. A dummy of a finger's full size would make the block about 40% wider, because every finger here is so long. The dummies keep the finger's width and the 0.7 um gap of the row, which is what the outer fingers see, but are only DUMMY_L long. Their gate, source and drain are on the supply, so LVS drops them.
+
+### Capacitor
+
+XCA is the kit's cmim PCell at 20 by 20 um, with VA on the top plate (TopMetal1) and VSS on the bottom plate (Metal5). It lies over the pair row, centred on the TAIL strip between the second XM8 finger and the second XM7 finger, with its Metal5 starting on the bottom side of the P+ ring. A metal plate over a gate can shift its threshold, so the plates cover the same 10 um of each of those two fingers (of 24 um), on the source side of both. The script stops when the capacitor is wider than two pair fingers, since it would then cover more of one device than of the other, and when its plates would lie over a gate of any device but the pair's. The bottom plate is reached through a Metal5 tab low on the right, which goes on Metal4 to the left side of the P+ ring and down to its corner. The top plate comes down from a TopMetal1 tab high on the right to a Metal5 island and goes on Metal4 to the VA column. Metal4 and Metal5 carry nothing else, so the capacitor sees only its own nets below it.
+
+### Ports
+
+The ports are labelled in the top cell, on their metal.
+
+| Port | Layer | Where |
+|---|---|---|
+| VDD | Metal1 | N+ ring, top left corner |
+| VSS | Metal1 | P+ ring, top left corner |
+| VB, VA, PG | Metal3 | top end of each column, over the top left corner of the P+ ring |
+
+LVS matches every net uniquely, so the extracted netlist keeps the internal names in lower case (bias, tail and load), and the drift testbench's nodesets on xdut.xamp.* find them. The devices come out as X0, X1 and so on, the pair as four 12 um fingers.
+
+### Ties and latch-up
+
+The pair lies 2.2 um above the bottom side of the P+ ring and the tail mirror 0.6 um from its left side (LU.b asks for some part of every N+ area within 20 um of a tie). The NWell ends 0.5 um from the tail mirror's active, where NW.d asks for 0.31 um, and every PMOS lies within 1.2 um of the N+ ring. All PMOS bodies are on VDD and all NMOS bodies on VSS in the schematic, which the script checks.
+
+XM4's VDD strip goes straight down to the N+ ring on Metal1, so its row needs no VDD track. The pair's dummies could be tied to the P+ ring in the same way, but they keep their VSS track, because that track runs beside LOAD. Without it LOAD had 8 fF to VSS instead of 29 fF, and at the fast corner the power-up of the loop testbench no longer reached an operating point.
+
+### Sizes
+
+The script reads every device of design/bandgap_amplifier.spice, with its nets and sizes, so the schematic is the one place for them. The layout's own choices are constants at the top of the script, and the row placer's spacings are those of the converter:
+
+| Constant | Now | Meaning |
+|---|---|---|
+| PAIR_FINGERS | 2 | fingers of each pair device, which must be even for the pattern to keep its centroid |
+| DUMMIES | 1 | dummies at each end of a matched group |
+| DUMMY_L | 0.5 um | length of every dummy, at the width of its group's fingers |
+| STRAPS | VDD | supplies whose strips in the first row of their ring go straight down to it |
+
+Read from the schematic now: XM7 and XM8 24/24 um (fingers of 12/24 um), XM9 and XM10 1.5/30 um, XM5 and XM6 3/12 um, XM4 1/12 um, and XCA 20 by 20 um. The script stops with a message when the schematic has a device that the rows do not place or the other way round, when a device has m other than 1, when two matched devices differ in kind or size, when the pair devices do not share a source, when fingers fall off the 10 nm grid, when the pair loses its common centroid, when the capacitor would cover the pair unevenly or cover another device, when a MOS body is not on the supply of its ring, or when the ports change.
+
+### Row placer options
+
+The row placer in layout/kit.py has these options for this block. The converter and the start-up use none of them, and their GDS is unchanged.
+
+| Option | What it does |
+|---|---|
+| dummy_l of fingers() | the finger group's dummies at a length of their own |
+| over, a function | the capacitors over the rows, centred where the script says once the rows are placed, from the bottom side of the P+ ring |
+| beside | NMOS rows left of the NWell, from the well's floor up. The N+ ring goes round the PMOS rows only, and the P+ ring follows the NMOS rows. |
+| straps | supplies whose strips in the first row of their ring go straight down to it on Metal1 instead of taking a track |
+| share | a net on the top gate track of one row that also runs below the next row in the same ring takes one track for both |
+| columns="ring" | the Metal3 columns over the left side of the P+ ring and the dummies beside it |
+
+The tracks of the rows beside the NWell take the lowest levels that keep a pitch from every track of another net in the band, because the PMOS tracks run across them to the columns. For every block the placer stops when two Metal2 tracks of different nets come within a pitch of each other, and with columns="ring" when a column would lie over a device. It also keeps a list of every unit as placed, with its active and gates, and the outline of each capacitor, for checks like the centroid and cover ones.
+
+### Build and check
+
+| Command | What it does |
+|---|---|
+| `make gds` | writes build/gds/bandgap_amplifier.gds with the other drawn blocks |
+| `make png` | redraws doc/bandgap_amplifier_layout.png with the other pictures, 2,200 pixels wide |
+| `signoff extract signoff/bandgap_amplifier.toml bandgap_amplifier` | LVS and the extracted netlist in seconds, while drawing |
+| `signoff run signoff/bandgap_amplifier.toml --only drc,lvs` | the kit's DRC and LVS |
+| `signoff run signoff/bandgap_amplifier.toml` | also extraction, the bandgap loop's phase margin with the OTA extracted at each corner, and the planted fault |
+
+With the OTA extracted the loop keeps 60.9 degrees of phase margin at typical, 58.6 at slow and 64.4 at fast (at least 45 is required), with 328 fF of wiring in the block.
+
+The planted fault tests/faults/fault_bandgap_amplifier_layout.patch starts the pair's strip chain on the source instead of the first finger's drain. The first XM7 finger then has its drain and source on TAIL, and XM7 keeps half its width. The gates do not move, so the centroid check passes and the GDS is written. LVS must fail on it.
+
+## Start-up
+
+layout/startup.py places the devices of design/startup.spice with klayout.db and writes build/gds/startup.gds, which `make gds` builds with the other drawn blocks. At the sizes below the block is 54.8 by 35.2 um (1,926 um2 as signoff measures it), and the 40 um detector pull-up sets its width.
+
+![start-up](../doc/startup_layout.png)
+
+The start-up is drawn on the converter's row placer (MosBlock in layout/kit.py). The transistors stand in four rows inside a P+ ring on VSS, with the Metal3 columns of the ports and of the nets that more than one row needs on the left. The two NMOS rows are at the bottom, the PMOS on VDD above them in an NWell with an N+ ring on VDD, and the detector pull-up XM11 stands alone at the top in a second NWell. From the bottom the rows are:
+
+| Row | Devices |
+|---|---|
+| 1 | XM20, then XM19 and XM18 as one PCell |
+| 2 | XM12, XM14, XM13, XR2, XR3, XEI, XEI2 |
+| 3 | XR1, then XM16 and XM17 as one PCell, XM15, XSW, XEP, XEP2 |
+| 4 | XM11, in its own well on ENV |
+
+Every gate stands upright and is contacted on poly above its active, sources and drains go down to Metal2 tracks under their row and gates go up to tracks over it, as in the converter. XEI is only 0.13 um long, too short for its gate to enclose a contact, so the placer gives every gate under 0.3 um a 0.3 um poly pad at the contact.
+
+PG takes the track nearest its rows and the column nearest the rings, with a free track and column between it and the rest. In the first drawing PG had 18 fF to REL and 14 fF to KICK, where their tracks under the PMOS row and their columns ran side by side. REL lags VDD on a supply edge, and that coupling carries the lag into the core's gate, which is why XR1 is kept small. PG now has under 1 fF to REL and about 17 fF in all, of which 7 fF goes to VDD.
+
+### Stacks and the kick mirror
+
+XM18 and XM19 form the diode side of the 1:8 kick mirror, and DIODE between them reaches no other device, so they are drawn as one PCell of two 4 by 4 um fingers side by side with DIODE as the unwired strip between the gates. XM16 and XM17 are one PCell in the same way, with HOLD inside. XM13 and XM14 cannot be stacked like this, because the keeper XM15 also reaches KICK between them. They stand as two single devices next to each other and KICK runs on a track. No other matching is needed in this block.
+
+### Detector well
+
+XM11 has its source and body on ENV, the supply that XSW switches, so it needs an NWell apart from the one on VDD. Its well has its own N+ ring, which is tied to ENV where the ENV track of XM11's source crosses the ring's left side. The well stands 2.0 um above the VDD well (NW.b1 asks for 1.8 um of PWell between NWells on different nets). The placer accepts a PMOS body other than VDD only for the nets that the script lists in WELLS, and it stops if such a well gets no tie or a VDD track leaves the VDD ring.
+
+### Capacitor
+
+XCR is the kit's cmim PCell at 22 by 22 um, with REL on the top plate (TopMetal1) and VSS on the bottom plate (Metal5). It lies over the right half of the three lower rows, with its top plate's tab at the P+ ring's right edge, since its plates lie above every layer that the rows use. The bottom plate goes on Metal4 under the plate to the P+ ring's left side and down to the ring's lower left corner, and the top plate goes on Metal4 to the REL column. These two lines are the only Metal4 in the block, and no other net uses Metal4 or Metal5 under the capacitor.
+
+### Ports
+
+The ports are labelled in the top cell, on their metal.
+
+| Port | Layer | Where |
+|---|---|---|
+| VDD | Metal1 | N+ ring of the VDD well, top left corner |
+| VSS | Metal1 | P+ ring, top left corner |
+| EN, VREF, PG, REL | Metal3 | top end of each column, at the block's top edge |
+
+LVS matches every net uniquely, so the extracted netlist keeps the schematic's net names, the internal ones in lower case (enb, eni, env, detect, mirror, diode, kick, hold).
+
+### Ties and latch-up
+
+The P+ ring on VSS surrounds every row, and every N+ area of the NMOS rows lies wholly within 12 um of it (LU.b). Every PMOS lies within 5 um of the N+ ring of its own well (LU.a). All NMOS bodies are on VSS and all PMOS bodies on VDD except that of XM11, which the script checks.
+
+### Sizes
+
+The script reads every device of design/startup.spice, with its nets and sizes, so the schematic is the one place for them. The layout's own choices are constants at the top of the script, and the placer's spacings are those of the converter:
+
+| Constant | Now | Meaning |
+|---|---|---|
+| QUIET | PG | nets kept a free track and column away from the rest |
+| WELLS | ENV | PMOS body nets that get an NWell of their own |
+| WELL_GAP | 2.0 um | between NWells on different nets (in layout/kit.py) |
+
+Read from the schematic now: XM11 0.15/40 um, XM12 0.15/20 um, XM20 0.15/32 um, XM18 and XM19 4/4 um, XM13, XM14, XM16 and XM17 0.5/4 um, XR1 0.25/16 um, XR2, XR3 and XSW 0.5/1 um, XM15, XEP, XEP2 and XEI2 0.15/1 um, XEI 0.15/0.13 um, and XCR 22 by 22 um. The script stops with a message in the same cases as the converter's, and also when a row mixes bodies, when the PMOS rows of one well are not together or those on VDD are not the lowest, or when a stack's inner net reaches a third device or a port.
+
+### Build and check
+
+| Command | What it does |
+|---|---|
+| `make gds` | writes build/gds/startup.gds with the other drawn blocks |
+| `make png` | redraws doc/startup_layout.png with the other pictures |
+| `signoff extract signoff/startup.toml startup` | LVS and the extracted netlist in seconds, while drawing |
+| `signoff run signoff/startup.toml --only drc,lvs` | the kit's DRC and LVS |
+| `signoff run signoff/startup.toml` | also extraction, the power-up settling with the start-up extracted at each corner, and the planted fault |
+
+With the start-up extracted, VREF settles within 1% in 38.9 us at typical, 65.5 us at slow and 28.0 us at fast (startup_extracted asks for at most 500 us). The schematic gives 38.5, 64.6 and 27.8 us.
+
+The planted fault tests/faults/fault_startup_layout.patch sets the gap between the two wells to zero, so the NWells touch and merge and ENV is shorted to VDD through them. LVS must fail on the GDS it makes.
+
