@@ -24,7 +24,7 @@ LIMITS = ROOT / "signoff" / "tsubiasref.limits.toml"
 OUT = Path("build") / "plots"
 DOC = ROOT / "doc"
 CORNERS = ("typ", "slow", "fast")
-BLOCKS = "core, converter and trim resistor extracted, OTA and start-up as schematics"
+BLOCKS = "every block extracted"
 SIZE_IN = (8, 4.8)
 DPI = 100
 COLORS = {"typ": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -86,10 +86,10 @@ def simulate(run):
     if result.returncode != 0 and (not verdicts or "not measured" in verdicts):
         return f"{run.text()} exited with {result.returncode}"
 
-    # The titles say the core is extracted, so a run on its schematic is an error.
-    listed = re.search(r"Schematic of (.*?); runs in", output)
-    if listed is None or "bandgap_core" in listed.group(1).split(", "):
-        return f"{run.text()} did not simulate the extracted bandgap core"
+    # The titles say every block is extracted, so a run on any schematic is an error. signoff
+    # says "Configured netlists" when it simulated no cell as its schematic.
+    if "Configured netlists; runs in" not in output:
+        return f"{run.text()} did not simulate every block extracted"
     return None
 
 
