@@ -46,9 +46,11 @@ Iprobe 0 XS dc 0 ac 0
 * within 1% by 88 us after the supply at slow, and a 150 us power-up gives the phase
 * margins of a 200 us one within 0.001 deg at every corner and end. Each ac analysis
 * powers up again, so the operating points are read after the first one instead of
-* after an op of their own, which saves a third of the run.
+* after an op of their own, which saves a third of the run. Its steps are 0.15 us, since
+* at 0.2 us the power-up stalled an npn13G2 of the schematic core at fast, 1.32 V, 70 C
+* once the OTA and the start-up had lost their wire estimates.
 option sparse
-optran 0 0 0 0.2u 150u 0
+optran 0 0 0 0.15u 150u 0
 set wr_singlescale
 set wr_vecnames
 set core_off = 0
