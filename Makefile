@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DESIGN := $(wildcard design/*.spice)
 PYTHON ?= python3
 
-.PHONY: all sim test unit-test model-test model-params generated check-generated signoff unit-steps mismatch-table crossings plots gds png clean
+.PHONY: all sim test unit-test unit-test-run model-test model-params generated check-generated signoff unit-steps mismatch-table crossings plots gds png clean
 
 all: sim
 
@@ -20,8 +20,11 @@ generated:
 check-generated:
 	$(PYTHON) design/units.py --check $(DESIGN)
 
-# the zero-state tests simulate the drawn core, so the GDS comes first
+# the zero-state tests simulate the drawn blocks, so the GDS comes first
 unit-test: gds
+	@$(MAKE) --no-print-directory unit-test-run
+
+unit-test-run:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
@@ -49,7 +52,9 @@ signoff: check-generated gds
 $(SIGNOFF_RUNS): signoff-%:
 	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
-test: unit-test signoff
+# the unit tests run beside the configurations, on the GDS drawn once before them all
+test: check-generated gds
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words unit-test-run $(SIGNOFF_RUNS)) unit-test-run $(SIGNOFF_RUNS)
 
 # design run outside CI: R3 and R4 stepped by whole units at typical
 unit-steps:

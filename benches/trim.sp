@@ -57,9 +57,10 @@ set core_off = 0
 set unsettled = 0
 save i(viref) i(vcore) v(x) v(sup) v(vref)
 
-* The default solver, because with KLU one power-up in 90 samples stopped with
-* 'timestep too small' in an npn13G2, which the default solver runs through.
-option sparse
+* KLU, which runs a power-up in about 60% of the default solver's time with the same
+* figures. With KLU one power-up in 90 samples once stopped with 'timestep too small' in
+* an npn13G2, which the default solver runs through, so a run that KLU leaves short is
+* run again with the default solver.
 
 * Steps longer than 0.25 us stall an npn13G2 of the 16:128 core as the start-up kick
 * releases (4 of 30 slow samples stopped at 43 to 48 us with 1 us steps). VPACE puts a
@@ -108,6 +109,13 @@ end
 alter @vcode[pwl] = [ $steps ]
 option temp = 27
 tran $&t_step $&t_end 0 1u uic
+let t_last = time[length(time) - 1]
+if t_last < t_end - 1e-9
+  echo "KLU stopped at $&t_last s, the word sweep runs again with the default solver"
+  option sparse
+  tran $&t_step $&t_end 0 1u uic
+  option klu
+end
 linearize
 let k_end = floor(t_end / t_step + 0.5)
 let core_min = vecmin(i(vcore)[k_up, k_end])
@@ -221,6 +229,13 @@ foreach celsius 0 70
   alter @vheld[pwl] = [ $holds ]
   option temp = $celsius
   tran $&t_step $&t_end 0 1u uic
+  let t_last = time[length(time) - 1]
+  if t_last < t_end - 1e-9
+    echo "KLU stopped at $&t_last s, the run at $celsius C runs again with the default solver"
+    option sparse
+    tran $&t_step $&t_end 0 1u uic
+    option klu
+  end
   linearize
   let k_end = floor(t_end / t_step + 0.5)
   let core_min = vecmin(i(vcore)[k_up, k_end])

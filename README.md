@@ -128,10 +128,10 @@ On a fresh machine these commands do all the set-up:
 |---|---|
 | `make sim` | the whole reference at typical, 1.2 V and 27 C, printing VREF (vref_mv), IREF (iref_na) and supply current (idd_ua) |
 | `make gds` | draws every block (bandgap core, bandgap OTA, start-up, converter, trim resistor) into build/gds/, which every configuration reads |
-| `make test` | the GDS, the unit tests (the model's self-checking testbench in Icarus Verilog and Verilator among them), then `signoff run` whole on each configuration in signoff/, side by side, each printed as it ends |
+| `make test` | the GDS, then the unit tests (the model's self-checking testbench in Icarus Verilog and Verilator among them) beside `signoff run` whole on each configuration in signoff/, all side by side, each printed as it ends |
 | `make model-test` | the model's tests alone (tests/test_model.py), its testbenches in both simulators |
 
-signoff/tsubiasref.toml holds every row of the specification for the whole circuit. signoff/bandgap_core.toml holds the drawn core's DRC, LVS, extraction and its drift row, signoff/converter.toml the converter's with its loop phase margin, and signoff/trim_resistor.toml the trim resistor's with the trimmed IREF.
+signoff/tsubiasref.toml holds every row of the specification for the whole circuit. signoff/bandgap_core.toml holds the drawn core's DRC, LVS, extraction and its drift row, signoff/bandgap_amplifier.toml the OTA's with the bandgap loop's phase margin, signoff/startup.toml the start-up's with the power-up settling, signoff/converter.toml the converter's with its loop phase margin, and signoff/trim_resistor.toml the trim resistor's with the trimmed IREF.
 
 These design runs stay outside CI, and each writes files that say they are generated:
 

@@ -74,6 +74,8 @@ A larger capacitor fixes the peak only by bringing the slow wake-up near its 100
 
 **CI over its CPU budget with the converter and trim resistor drawn.** With both blocks drawn and their configurations added, a clean-clone CI run took 31.6 minutes and 187 core-minutes of CPU (user plus sys), against 30 minutes and 180. A single run at typical took 65 s of CPU for the converter loop testbench, which runs 36 times (its row, the converter's own row and the compensation fault), 46 to 52 s for the trim testbench, which runs 102 times, and 37 s for the EN testbench. The loop testbench powered the circuit up nine times a run, once for each op and each ac analysis. It now reads the operating points after the first ac analysis of each word, which also powers up, and its power-ups last 150 us instead of 200 us. Its phase margins moved by at most 0.0003 degrees at every corner and end, and a run at typical takes about half the CPU time. The trim testbench's pacing window was cut from 150 to 100 us (see above). The four configurations run side by side.
 
+**CI over its budget with every block drawn.** With the bandgap OTA and the start-up drawn and their configurations added, and the mismatch row on VREF at 100 samples, a clean-clone CI run took 31.1 minutes and 186 core-minutes of CPU (user plus sys), against 30 minutes and 180. One trim run at slow with all five blocks extracted took 64 s of CPU against 60 s with the OTA and the start-up as schematics, and the trim testbench's 93 runs of the main configuration were about half of all CPU time. The trim testbench now runs on KLU, which took about 40 s for the same run with every figure within 1e-5 of a percent point, and a run that KLU leaves short runs again on the default solver. The unit tests, which took 344 s on one core before the configurations started, now run beside them.
+
 **Converter configuration without the core's mirror.** Once the loop testbench read the core current from the core's mirror devices, every run of signoff/converter.toml stopped: that configuration lists the converter alone, so signoff writes the other blocks' schematics into the deck itself and not into cells.spice, where benches/device_names.py looked. The main configuration had run clean. The script now takes several files and reads the first that holds the subcircuit (cells.spice, then run.sp), and both configurations were run again at fast, 1.32 V, 70 C before CI.
 
 **The main command failed on a fresh clone.** `make sim` simulates the extracted core, but it did not build the GDS that the configuration reads, so on a clean tree every row stopped with "there is no file build/gds/bandgap_core.gds". The sim target now depends on `make gds`, and a unit test runs `make sim` in a copy of the tracked files with no build folder.
