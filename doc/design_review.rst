@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported only faults they could show with a failing case. The plan was fixed as below, and each finding names the testbench or run that now covers it. A later reading of the plan against the specification added L1, and a reading of the landed circuit and its waveforms under mismatch added M1 to M4. A second review of the landed circuit, against the plan's second phase, added M5, M6, S1, L2 and N1, and a reading of its EN transients against the plan's power-down mode added W1 to W3. Drawing the converter and the trim resistor added D1 and D2, one line for the matching of each.
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. They reported only faults they could show with a failing case. The plan was fixed as below, and each finding names the testbench or run that now covers it. A later reading of the plan against the specification added L1, and a reading of the landed circuit and its waveforms under mismatch added M1 to M4. A second review of the landed circuit, against the plan's second phase, added M5, M6, S1, L2 and N1, and a reading of its EN transients against the plan's power-down mode added W1 to W3. Drawing the converter and the trim resistor added D1 and D2, one line for the matching of each, and drawing the bandgap OTA and the start-up added D3 and D4. The review of the third phase found T1 to T5, of which T1 and T3 are closed here with the blocks drawn, and a reading of the landed testbenches against it added F2 and C1.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,33 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - layout/trim_resistor.py puts all 79 rppd units in one row with two dummies at each end, every segment's units spread among the fixed string's, so the centroids of RS16 to RS2 lie within 0.01 unit pitch of the fixed string's (RS1, one unit, within 0.51 pitch). The reservoir and filter capacitors lie over the row. Every count is read from the schematic's unit lines. DRC shows no violation, LVS matches 106 devices and 8 ports, the extraction adds 913 fF of wiring, and the block takes 7,818 um2. With the trim resistor extracted the trimmed IREF error is at most 1.53% (fast).
      - signoff/trim_resistor.toml: DRC, LVS, extraction, the row iref_trimmed_extracted at every corner, and the planted fault fault_trim_layout (every switch's drain on its segment's top line), which LVS catches. signoff/tsubiasref.toml simulates the extracted trim resistor in every testbench, and fault_trim_segment_weight redraws the trim resistor from the patched schematic.
+   * - D3
+     - The bandgap OTA as a schematic. Its offset reaches VREF about six times, and its share of VREF's spread under mismatch is 1.9 of about 5.0 mV one sigma. No simulation sees a gradient across the pair, so a drawn pair with split centroids would pass every row.
+     - medium
+     - layout/bandgap_amplifier.py draws XM7 and XM8 as one four-gate device in the order XM7, XM8, XM8, XM7 on a shared source, with a short dummy at each end, and stops unless both devices have as many fingers and one centroid taken from the placed gates. The load and tail mirrors stand side by side with dummies, the tail mirror beside the NWell, and XCA lies over the pair covering the same length of one finger of each device. Every size and net is read from the schematic. In the clean-clone CI run of commit 4ab7b1b DRC shows no violation, LVS matches 8 devices and 5 ports, the extraction adds 328 fF of wiring, and the block takes 2,928 um2. With the OTA extracted the bandgap loop's phase margin is at least 60.4 degrees (slow), and with every block extracted at least 59.0 degrees (fast, 1.14 V, 0 C).
+     - signoff/bandgap_amplifier.toml: DRC, LVS, extraction, the row bandgap_phase_margin_extracted at every corner, and the planted fault fault_bandgap_amplifier_layout (the pair's strip chain started on the source, so one XM7 finger has drain and source on TAIL), which LVS catches. signoff/tsubiasref.toml simulates the extracted OTA in every testbench.
+   * - D4
+     - The start-up as a schematic. The detector's pull-up XM11 has its body on ENV, the supply that EN switches, so it cannot share the VDD well, and PG, the core's gate, runs beside nets that lag VDD on a supply edge.
+     - medium
+     - layout/startup.py draws the start-up in four rows, with XM11 alone in an NWell of its own tied to ENV, 2.0 um above the VDD well, and XCR over the rows. PG keeps a free track and column from every other net, which brought its coupling to REL from 18 fF in the first drawing to under 1 fF. In the clean-clone CI run of commit 4ab7b1b DRC shows no violation, LVS matches 19 devices and 6 ports, the extraction adds 287 fF of wiring, and the block takes 1,926 um2. With the start-up extracted VREF settles within 1% in at most 65.5 us (slow), and with every block extracted the wake-up takes at most 93.4 us (slow, 1.14 V, 0 C), against 87.2 us before.
+     - signoff/startup.toml: DRC, LVS, extraction, the row startup_extracted at every corner, and the planted fault fault_startup_layout (the gap between the two NWells set to zero, which shorts ENV to VDD), which LVS catches. signoff/tsubiasref.toml simulates the extracted start-up in every testbench.
+   * - T1
+     - Row vref_mismatch over its 30 samples at typical gave 585.40 to 617.81 mV against 582 to 618 mV, 0.19 mV from the upper limit. Extracting the OTA renumbers its devices and so redraws its mismatch in every sample, and from its share the upper bound moves by about 1.4 mV one sigma, so about one correct layout in four would have failed the row.
+     - high
+     - The row takes 100 samples, read by the vref testbench at the operating point after a 200 us power-up. It gives each sample the same VREF as the power-up testbench (591.07 and 605.44 mV for samples 1 and 2 in both) in about half the CPU time. With the OTA and the start-up as schematics the 100 samples gave 584.70 to 614.86 mV (the first 30 of them 585.40 to 617.81 mV), in 798 s of CPU on 4 cores, against about 510 s for 30 samples of the power-up testbench. In the clean-clone CI run of commit 4ab7b1b, with all five blocks extracted, the row gave 585.61 to 614.69 mV, 3.6 mV and 3.3 mV from the limits, and the whole CI took 159 core-minutes of CPU.
+     - vref over 100 samples at typical in CI (own row vref_mismatch), and the zero-state unit test of the vref testbench.
+   * - T3
+     - The plan gave the OTA and the start-up 0.003 mm2, while the OTA alone holds about 1,330 um2 of gate and the start-up's 40 um devices need a strip about 45 um tall.
+     - medium
+     - The budget is 0.005 mm2 for both. The OTA's first drawing took 3,585 um2, and with the tail mirror beside the NWell it takes 2,928 um2. The start-up takes 1,926 um2, so both take 4,854 um2.
+     - the area that signoff/bandgap_amplifier.toml and signoff/startup.toml report in CI.
+   * - F2
+     - Once a block's layout is named in a configuration, a fault patched into its schematic reaches the simulation only through a GDS redrawn from that schematic. A fault whose build did not redraw the block, or a script that kept a size of its own, would leave the extracted netlist unchanged and the fault uncaught.
+     - medium
+     - Every circuit fault of signoff/tsubiasref.toml builds with ``make generated gds``, which types out the units and redraws every block from the patched schematics, and every block's script reads its sizes, counts and nets from its schematic, as the configuration says above the faults. In the clean-clone CI run of commit 4ab7b1b, with all five blocks extracted, fault_converter_compensation failed converter_phase_margin in all 36 of its runs (2.4 to 14.3 degrees), fault_trim_segment_weight failed model_agreement at every corner (14.6%), and fault_converter_release failed wake_iref_peak in all 12 of its runs (1,351 to 1,912%).
+     - the three circuit faults of signoff/tsubiasref.toml in CI, with all five blocks extracted.
+   * - C1
+     - ``make crossings`` stopped at once with "KeyError: 'deck'", since the model's command bench, which has no deck, had joined the configuration, and the crossings table still showed the converter before its new compensation.
+     - medium
+     - The script takes decks only from the benches that have one, stops with a message when a bench that it runs has none, and names in the table's header the blocks that the configuration extracts. tests/test_crossings.py reads the committed configuration and a few written for the test. The table was regenerated with all five blocks extracted. Every row held at every crossing, the least converter phase margin being 54.7 degrees at ff, 1.14 V, 70 C, the least bandgap phase margin 59.0 degrees at ff, 1.14 V, 0 C, and the longest wake-up 77.3 us at ss, 1.32 V, 70 C.
+     - the unit test in CI, and ``make crossings`` outside CI (the crossings table).

@@ -35,48 +35,52 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 
 ## Results
 
-The figures come from one `signoff run` of each configuration, the four running side by side in CI. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. signoff/converter.toml ends in SIGNOFF PASS: no DRC error, LVS matches (26 devices and 9 ports), 431 fF of wiring, 7,161 um2, and its planted layout fault is caught. signoff/trim_resistor.toml ends in SIGNOFF PASS: no DRC error, LVS matches (106 devices and 8 ports), 913 fF of wiring, 7,818 um2, and its planted layout fault is caught. signoff/tsubiasref.toml ends in SIGNOFF PASS: its 26 gating rows are met with every mismatch sample run, and so are its two stretch rows. Its three planted faults are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (2.4 to 14.3 degrees), fault_trim_segment_weight fails model_agreement at every corner (14.6%), and fault_converter_release fails wake_iref_peak in all 12 of its runs (1,440 to 2,050%). Each circuit fault reaches the simulation through the redrawn GDS of its block, since every testbench of signoff/tsubiasref.toml simulates the bandgap core, the converter and the trim resistor extracted from their layouts, and the bandgap OTA and the start-up as schematics with estimated wire loads. The blocks that are not drawn yet stay listed in signoff/pending. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+The figures come from the clean-clone CI run of commit 4ab7b1b, in which `make test` ran the six configurations side by side. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. signoff/bandgap_amplifier.toml ends in SIGNOFF PASS: no DRC error, LVS matches (8 devices and 5 ports), 328 fF of wiring, 2,928 um2, and its planted layout fault is caught. signoff/startup.toml ends in SIGNOFF PASS: no DRC error, LVS matches (19 devices and 6 ports), 287 fF of wiring, 1,926 um2, and its planted layout fault is caught. signoff/converter.toml ends in SIGNOFF PASS: no DRC error, LVS matches (26 devices and 9 ports), 431 fF of wiring, 7,161 um2, and its planted layout fault is caught. signoff/trim_resistor.toml ends in SIGNOFF PASS: no DRC error, LVS matches (106 devices and 8 ports), 913 fF of wiring, 7,818 um2, and its planted layout fault is caught. signoff/tsubiasref.toml ends in SIGNOFF PASS: its 26 gating rows are met with every mismatch sample run, and so are its two stretch rows. Its three planted faults are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (2.4 to 14.3 degrees), fault_trim_segment_weight fails model_agreement at every corner (14.6%), and fault_converter_release fails wake_iref_peak in all 12 of its runs (1,351 to 1,912%). Each circuit fault reaches the simulation through the redrawn GDS of its block, since every testbench of signoff/tsubiasref.toml simulates all five blocks extracted from their layouts, with only the top level's wiring estimated. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| VREF at typical, 1.2 V, 27 C | 588 to 612 mV | 599.3 mV | function, typ |
+| VREF at typical, 1.2 V, 27 C | 588 to 612 mV | 599.2 mV | function, typ |
 | IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 249.4 nA | function, typ |
 | Supply current with IREF, typical | at most 5 uA | 2.50 uA | function, typ |
-| VREF at every corner and end | 582 to 618 mV | 597.5 mV | function, fast at 1.14 V and 70 C |
-| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 60.7 us | function, slow at 1.14 V and 0 C |
-| VREF drift, box method, untrimmed | at most 60 ppm/C | 33.8 ppm/C | drift, fast at 1.14 V |
+| VREF at every corner and end | 582 to 618 mV | 597.4 mV | function, fast at 1.14 V and 70 C |
+| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 62.5 us | function, slow at 1.14 V and 0 C |
+| VREF drift, box method, untrimmed | at most 60 ppm/C | 34.9 ppm/C | drift, fast at 1.14 V |
 | VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 34.0 ppm/C | drift, fast at 1.14 V |
 | Converter phase margin with the converter extracted (converter configuration) | at least 45 deg | 54.6 deg | converter_loop, fast at 1.32 V and 70 C |
+| Bandgap phase margin with the OTA extracted (bandgap_amplifier configuration) | at least 45 deg | 60.4 deg | bandgap_loop, slow |
+| Start-up with the start-up extracted (startup configuration) | at most 500 us | 65.5 us | function, slow |
 | IREF error after trim with the trim resistor extracted (trim_resistor configuration) | at most 5% | 1.53% | trim, fast |
-| IREF error after trim, both loads | at most 5% | 1.52% | trim, fast |
+| IREF error after trim, both loads | at most 5% | 1.55% | trim, fast |
 | Trim span each way from 10000 | at least 20% | 24.1% | trim, fast |
 | Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 54.5 deg | converter_loop, fast at 1.32 V and 70 C, word 00000 |
-| Bandgap phase margin | at least 45 deg | 61.6 deg | bandgap_loop, fast at 1.32 V and 0 C |
+| Bandgap phase margin | at least 45 deg | 59.0 deg | bandgap_loop, fast at 1.14 V and 0 C |
 | Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.47 us | trim_step, slow at 1.32 V and 70 C |
 | Trim step peak deviation | under 5% | 2.90% | trim_step, fast at 1.32 V and 0 C |
-| Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.063% | model, fast |
-| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 53.8 dB | psrr, fast |
-| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 86.2 ppm/C | drift, typ, 30 seeded samples |
+| Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.064% | model, fast |
+| VREF PSRR at 100 Hz (stretch) | at least 40 dB | 53.4 dB | psrr, fast |
+| VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 84.7 ppm/C | drift, typ, 30 seeded samples |
 
 The project adds thirteen rows of its own to the same configuration:
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 1.96% | function, typ at 1.32 V and 0 C |
-| VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 585.4 to 617.8 mV | function, typ, 30 seeded samples |
-| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.79% | trim, every corner, 30 seeded samples each, fast sample 26 |
-| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 4.29% | supply_step, fast at 70 C |
-| IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 7.88 us | supply_step, slow at 0 C |
-| IREF peak above its final value after the supply ramp (powerup_iref_peak) | at most 10% | 0.31% | function, fast at 1.14 V and 0 C |
-| Wake-up, EN rising until IREF and VREF stay within 1%, after EN low for 1 ms and for 2 us (wake_time) | at most 100 us | 87.2 us | enable, slow at 1.14 V and 0 C, 2 us low |
-| IREF peak above its final value on wake-up (wake_iref_peak) | at most 10% | 0.60% | enable, fast at 1.14 V and 0 C |
-| VREF peak above its final value on wake-up (wake_vref_peak) | at most 10% | 1.65% | enable, typ at 1.32 V and 0 C |
-| Supply current with EN low, words 10000 and 01111 (off_supply_current) | at most 100 nA | 44.5 nA | enable, fast at 1.32 V and 70 C |
-| The same at typical, 1.2 V, 27 C (off_supply_current_typical) | at most 10 nA | 2.87 nA | enable, typ |
-| Static current into EN, high and low (en_current) | at most 1 nA | 0.20 nA | enable, fast at 1.32 V and 70 C |
+| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 3.10% | function, typ at 1.32 V and 0 C |
+| VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 585.6 to 614.7 mV | vref, typ, 100 seeded samples |
+| IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.73% | trim, every corner, 30 seeded samples each, fast sample 24 |
+| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 3.66% | supply_step, fast at 70 C |
+| IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 8.53 us | supply_step, slow at 70 C |
+| IREF peak above its final value after the supply ramp (powerup_iref_peak) | at most 10% | 0.34% | function, fast at 1.14 V and 0 C |
+| Wake-up, EN rising until IREF and VREF stay within 1%, after EN low for 1 ms and for 2 us (wake_time) | at most 100 us | 93.4 us | enable, slow at 1.14 V and 0 C, 2 us low |
+| IREF peak above its final value on wake-up (wake_iref_peak) | at most 10% | 0.39% | enable, fast at 1.14 V and 0 C |
+| VREF peak above its final value on wake-up (wake_vref_peak) | at most 10% | 3.87% | enable, typ at 1.32 V and 0 C |
+| Supply current with EN low, words 10000 and 01111 (off_supply_current) | at most 100 nA | 44.3 nA | enable, fast at 1.32 V and 70 C |
+| The same at typical, 1.2 V, 27 C (off_supply_current_typical) | at most 10 nA | 2.85 nA | enable, typ |
+| Static current into EN, high and low (en_current) | at most 1 nA | 0.19 nA | enable, fast at 1.32 V and 70 C |
 | IREF with EN low, while the word changes (off_iref) | at most 1 nA | 0.13 nA | enable, fast at 1.32 V and 0 C |
 
-VREF under mismatch leaves the least margin: 0.19 mV at the upper limit over the row's 30 samples. A 100-sample run of the same testbench gives 584.7 to 614.9 mV (doc/mismatch.md, which also has the share of each device group). signoff/pending holds only the blocks not drawn yet, each with its reason: the bandgap OTA and the start-up, and the whole IP as one macro (third phase). doc/failures.md records the attempts that led here.
+The wake-up leaves the least margin: 93.4 us against 100 us at the slow corner, 1.14 V and 0 C, after EN low for 2 us (87.2 us before the bandgap OTA and the start-up were drawn). VREF under mismatch is read over 100 samples and keeps 3.6 mV from the lower limit and 3.3 mV from the upper one, where over the first 30 of the same samples it had kept only 0.19 mV at the top (doc/mismatch.md has the share of each device group). signoff/pending holds only the whole IP as one macro (third phase), with its reason. doc/failures.md records the attempts that led here.
+
+A clean-clone run of .ci/run at commit 4ab7b1b took 22.5 minutes on 8 cores and 159 core-minutes of CPU (user plus sys). Counted from the number of runs and the CPU time of single runs, about 40% of it goes to the trim testbench's 93 runs in signoff/tsubiasref.toml (90 of them mismatch samples, about 40 s each on KLU), and the rest mostly to the converter loop (36 runs for its row and 36 for the compensation fault, plus 36 in the converter's own configuration), the 100 VREF mismatch samples (about 8 s each), the EN and power-up testbenches at every corner and end, and the unit tests (458 s on one core, beside the configurations).
 
 ## Blocks
 

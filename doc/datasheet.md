@@ -48,62 +48,62 @@ A 1 on a trim pin shorts its segment of the trim resistor, so a higher word give
 
 ## Electrical characteristics
 
-Every figure below comes from ngspice with the bandgap core, the converter and the trim resistor extracted from their layouts and the bandgap OTA and the start-up as schematics with estimated wire loads, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is one `signoff run signoff/tsubiasref.toml` of the committed sources, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots`.
+Every figure below comes from ngspice with all five blocks extracted from their layouts and only the top level's wiring estimated, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is the `signoff run signoff/tsubiasref.toml` of a clean-clone CI run of commit 4ab7b1b, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots`.
 
 ### Voltage reference
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| VREF | untrimmed, ends | 597.5 | 599.3 | 602.0 | mV | signoff run, function |
-| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 1.8 | 4.7 | 33.8 | ppm/C | signoff run, drift |
-| VREF under mismatch | typical, mean minus and plus 3 sigma, 30 samples | 585.4 | | 617.8 | mV | signoff run, function |
-| VREF drift under mismatch | typical, mean plus 3 sigma, 30 samples | | | 86.2 | ppm/C | signoff run, drift |
-| VREF PSRR at 100 Hz | each corner | 53.8 | 58.0 | 65.6 | dB | signoff run, psrr |
-| VREF PSRR, least from 10 Hz to 10 MHz | each corner, near 100 kHz | 18.7 | 19.6 | 21.0 | dB | sim, psrr |
-| VREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, each corner at its own temperature | 1.79 | 2.03 | 2.21 | % | sim, supply_step |
-| VREF settling to 1% after a supply edge | same | 3.22 | 3.91 | 4.54 | us | sim, supply_step |
-| VREF noise density at 100 Hz | each corner | 2.36 | 2.36 | 3.40 | uV/sqrt(Hz) | sim, noise |
-| VREF noise density at 10 kHz | each corner | 1.11 | 1.11 | 1.59 | uV/sqrt(Hz) | sim, noise |
-| VREF noise, 0.1 to 10 Hz | each corner | 45.1 | 45.1 | 65.0 | uV rms | sim, noise |
-| Bandgap loop phase margin | ends | 61.6 | | 70.4 | deg | signoff run, bandgap_loop |
+| VREF | untrimmed, ends | 597.4 | 599.2 | 601.9 | mV | signoff run, function |
+| VREF drift, box method | 0 to 70 C, each corner at 1.14, 1.2 and 1.32 V | 2.3 | 5.4 | 34.9 | ppm/C | signoff run, drift |
+| VREF under mismatch | typical, mean minus and plus 3 sigma, 100 samples | 585.6 | | 614.7 | mV | signoff run, vref |
+| VREF drift under mismatch | typical, mean plus 3 sigma, 30 samples | | | 84.7 | ppm/C | signoff run, drift |
+| VREF PSRR at 100 Hz | each corner | 53.4 | 56.2 | 63.0 | dB | signoff run, psrr |
+| VREF PSRR, least from 10 Hz to 10 MHz | each corner, near 100 kHz | 17.7 | 18.5 | 19.9 | dB | sim, psrr |
+| VREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, each corner at its own temperature | 2.01 | 2.23 | 2.37 | % | sim, supply_step |
+| VREF settling to 1% after a supply edge | same | 2.76 | 3.39 | 3.94 | us | sim, supply_step |
+| VREF noise density at 100 Hz | each corner | 2.73 | 3.12 | 3.42 | uV/sqrt(Hz) | sim, noise |
+| VREF noise density at 10 kHz | each corner | 1.22 | 1.45 | 1.60 | uV/sqrt(Hz) | sim, noise |
+| VREF noise, 0.1 to 10 Hz | each corner | 52.6 | 59.5 | 65.2 | uV rms | sim, noise |
+| Bandgap loop phase margin | ends | 59.0 | | 68.5 | deg | signoff run, bandgap_loop |
 
-The typical corner's noise is the lowest of the three since the release ramp's source changed to w=0.25u l=16u. With the earlier w=0.15u l=8u the same testbench at typical gave 3.02 uV/sqrt(Hz) at 100 Hz and 57.5 uV rms, between the fast and slow corners as before. The fast and slow corners were not rerun with it, and the cause was not found.
+With every block extracted the typical corner's noise lies between the fast and slow corners' again. The run before the bandgap OTA and the start-up were drawn, with the release ramp's source at w=0.25u l=16u and those two blocks as schematics, gave 2.36 uV/sqrt(Hz) at 100 Hz and 45.1 uV rms at typical, the lowest of the three, and the cause was not found.
 
 ### Current reference
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | IREF at word 10000, untrimmed | ends | 225.9 | 249.4 | 278.1 | nA | signoff run, function |
-| IREF error from 250 nA after trim | one word a corner chosen at 27 C and 1.2 V, ends, into the mirror and at VDD - 0.3 V | | | 1.52 | % | signoff run, trim |
-| IREF error after trim under mismatch | 30 samples at each corner, same conditions | | | 1.79 | % | signoff run, trim |
+| IREF error from 250 nA after trim | one word a corner chosen at 27 C and 1.2 V, ends, into the mirror and at VDD - 0.3 V | | | 1.55 | % | signoff run, trim |
+| IREF error after trim under mismatch | 30 samples at each corner, same conditions | | | 1.73 | % | signoff run, trim |
 | Trim range each way from word 10000 | each corner | 24.1 | | 25.8 | % | signoff run, trim |
 | Trim step 10000 to 01111, settling to 1% | 1 ns edges, ends | 1.03 | | 1.47 | us | signoff run, trim_step |
 | Trim step peak deviation | 1 ns edges, ends | 2.45 | | 2.90 | % | signoff run, trim_step |
-| Converter loop phase margin | words 00000, 10000, 11111, ends | 54.5 | | 78.3 | deg | signoff run, converter_loop |
+| Converter loop phase margin | words 00000, 10000, 11111, ends | 54.5 | | 78.4 | deg | signoff run, converter_loop |
 | Converter loop unity-gain frequency | words 00000, 10000, 11111, ends | 71 | | 179 | kHz | signoff run, converter_loop |
-| IREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, word 10000, each corner at 0 and 70 C | 1.26 | | 4.29 | % | signoff run, supply_step |
-| IREF settling to 1% after a supply edge | same | 1.40 | | 7.88 | us | signoff run, supply_step |
-| IREF noise density at 100 Hz | each corner | 1.75 | 1.75 | 1.93 | pA/sqrt(Hz) | sim, noise |
-| IREF noise density at 10 kHz | each corner | 0.72 | 0.72 | 0.81 | pA/sqrt(Hz) | sim, noise |
-| IREF change per volt on VDD at 100 Hz | each corner | 0.18 | 0.27 | 0.31 | %/V | sim, psrr |
-| IREF change per volt on VDD at 100 kHz | each corner | 4.5 | 5.9 | 12.2 | %/V | sim, psrr |
+| IREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, word 10000, each corner at 0 and 70 C | 1.31 | | 3.66 | % | signoff run, supply_step |
+| IREF settling to 1% after a supply edge | same | 3.72 | | 8.53 | us | signoff run, supply_step |
+| IREF noise density at 100 Hz | each corner | 1.92 | 1.94 | 1.94 | pA/sqrt(Hz) | sim, noise |
+| IREF noise density at 10 kHz | each corner | 0.80 | 0.82 | 0.82 | pA/sqrt(Hz) | sim, noise |
+| IREF change per volt on VDD at 100 Hz | each corner | 0.21 | 0.32 | 0.32 | %/V | sim, psrr |
+| IREF change per volt on VDD at 100 kHz | each corner | 7.5 | 10.7 | 17.1 | %/V | sim, psrr |
 
 ### Supply and timing
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Supply current, EN high, IREF included | ends | 1.94 | 2.50 | 3.58 | uA | signoff run, function |
-| Supply current, EN low | words 10000 and 01111, ends | 0.41 | 2.87 | 44.5 | nA | signoff run, enable |
-| Current into EN | EN high and EN low, ends | | 0.049 | 0.20 | nA | signoff run, enable |
-| IREF with EN low | while the word changes, ends | | 0.074 | 0.13 | nA | signoff run, enable |
-| Start-up, VREF within 1% after a 10 us supply ramp | EN tied high, ends | 25.2 | 36.5 | 60.7 | us | signoff run, function |
-| VREF overshoot after the supply ramp | ends | 0.13 | 0.44 | 1.96 | % | signoff run, function |
-| IREF overshoot after the supply ramp | ends | 0.11 | 0.18 | 0.31 | % | signoff run, function |
-| Wake-up, EN rising until VREF and IREF stay within 1% | after EN low for 1 ms, ends | 30.1 | 49.0 | 84.1 | us | signoff run, enable |
-| Wake-up, the same | after EN low for 2 us, ends | 31.0 | 50.4 | 87.2 | us | signoff run, enable |
-| VREF peak above its final value on wake-up | both wake-ups, ends | 0.11 | 0.41 | 1.65 | % | signoff run, enable |
-| IREF peak above its final value on wake-up | both wake-ups, ends | 0.11 | 0.18 | 0.60 | % | signoff run, enable |
-| Stop time, EN falling until VREF and IREF stay under 1% | ends | 5.1 | 7.2 | 9.5 | us | signoff run, enable |
+| Supply current, EN low | words 10000 and 01111, ends | 0.41 | 2.85 | 44.3 | nA | signoff run, enable |
+| Current into EN | EN high and EN low, ends | | 0.049 | 0.19 | nA | signoff run, enable |
+| IREF with EN low | while the word changes, ends | | 0.075 | 0.13 | nA | signoff run, enable |
+| Start-up, VREF within 1% after a 10 us supply ramp | EN tied high, ends | 26.5 | 37.2 | 62.5 | us | signoff run, function |
+| VREF overshoot after the supply ramp | ends | 0.52 | 0.90 | 3.10 | % | signoff run, function |
+| IREF overshoot after the supply ramp | ends | 0.13 | 0.19 | 0.34 | % | signoff run, function |
+| Wake-up, EN rising until VREF and IREF stay within 1% | after EN low for 1 ms, ends | 32.5 | 52.5 | 89.7 | us | signoff run, enable |
+| Wake-up, the same | after EN low for 2 us, ends | 33.5 | 54.2 | 93.4 | us | signoff run, enable |
+| VREF peak above its final value on wake-up | both wake-ups, ends | 0.48 | 0.91 | 3.87 | % | signoff run, enable |
+| IREF peak above its final value on wake-up | both wake-ups, ends | 0.13 | 0.19 | 0.39 | % | signoff run, enable |
+| Stop time, EN falling until VREF and IREF stay under 1% | ends | 4.9 | 7.1 | 9.3 | us | signoff run, enable |
 
 The supply current with EN high includes what the EN driver delivers, and with EN low it is the current into VDD and EN together. With EN low it is lowest at the slow corner, 1.14 V and 0 C, and highest at the fast corner, 1.32 V and 70 C, where gate and junction leakage grow. The wake-up is longest at the slow corner, 1.14 V and 0 C, and about as long after 2 us low as after 1 ms, since PG is back at VDD within the 2 us and the core starts again from the start-up's kick.
 
@@ -111,7 +111,7 @@ The supply current with EN high includes what the EN driver delivers, and with E
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Model IREF against the transistors | all 32 words, 27 C, 1.2 V, Icarus Verilog and Verilator | 0.024 | 0.037 | 0.063 | % | signoff run, model |
+| Model IREF against the transistors | all 32 words, 27 C, 1.2 V, Icarus Verilog and Verilator | 0.024 | 0.037 | 0.064 | % | signoff run, model |
 
 ## Power-down and wake-up
 
@@ -133,7 +133,7 @@ Trim once, at 27 C and 1.2 V, with IREF sunk into its real load:
 2. Compute w = 78 - 62 * IREF(16) / 250 nA, and try the two whole words around it.
 3. Keep the word whose IREF lies nearer 250 nA.
 
-For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench measures all 32 words on one die and keeps the one nearest 250 nA, and the error then stays under 1.52% at every corner and end.
+For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench measures all 32 words on one die and keeps the one nearest 250 nA, and the error then stays under 1.55% at every corner and end.
 
 ## Using the model
 
@@ -165,7 +165,7 @@ The parameters come from a file given by the plusarg `+tsubiasref_params=PATH`. 
 
 The model testbench (`model`, benches/model.py) makes every parameter from block simulations at the same corner, at 27 C and 1.2 V. VREF and its temperature and supply terms come from the bandgap alone, swept over 0 to 70 C and 1.14 to 1.32 V. The unit resistance and its temperature terms come from the trim resistor's fixed string alone, and each switch resistance from the voltage across its closed switch. The copy ratio and offset come from the converter at word 10000 with a probe between the pass device and the trim resistor. The start and stop times come from the EN testbench (benches/enable.sp) at the same corner's models, 27 C and 1.2 V: start_us is the longer of its two wake-up times, until VREF and IREF both stay within 1%. The segment weights are the design's and are never fitted. The testbench then compares the model's IREF at all 32 words with the whole circuit on transistors, read from the trim testbench's word sweep (benches/trim.sp) at the same corner.
 
-Note that the model holds no noise, supply rejection, loop dynamics, trim-step glitch or mismatch. It is compared with the transistors at 27 C and 1.2 V only, and away from there it follows the block simulations' temperature and supply terms. IREF does not depend on its terminal voltage in the model. On transistors the trim testbench holds IREF both into the mirror and at VDD - 0.3 V, and the trimmed error stays under 1.52% in both cases.
+Note that the model holds no noise, supply rejection, loop dynamics, trim-step glitch or mismatch. It is compared with the transistors at 27 C and 1.2 V only, and away from there it follows the block simulations' temperature and supply terms. IREF does not depend on its terminal voltage in the model. On transistors the trim testbench holds IREF both into the mirror and at VDD - 0.3 V, and the trimmed error stays under 1.55% in both cases.
 
 ## Curves
 

@@ -74,7 +74,7 @@ A larger capacitor fixes the peak only by bringing the slow wake-up near its 100
 
 **CI over its CPU budget with the converter and trim resistor drawn.** With both blocks drawn and their configurations added, a clean-clone CI run took 31.6 minutes and 187 core-minutes of CPU (user plus sys), against 30 minutes and 180. A single run at typical took 65 s of CPU for the converter loop testbench, which runs 36 times (its row, the converter's own row and the compensation fault), 46 to 52 s for the trim testbench, which runs 102 times, and 37 s for the EN testbench. The loop testbench powered the circuit up nine times a run, once for each op and each ac analysis. It now reads the operating points after the first ac analysis of each word, which also powers up, and its power-ups last 150 us instead of 200 us. Its phase margins moved by at most 0.0003 degrees at every corner and end, and a run at typical takes about half the CPU time. The trim testbench's pacing window was cut from 150 to 100 us (see above). The four configurations run side by side.
 
-**CI over its budget with every block drawn.** With the bandgap OTA and the start-up drawn and their configurations added, and the mismatch row on VREF at 100 samples, a clean-clone CI run took 31.1 minutes and 186 core-minutes of CPU (user plus sys), against 30 minutes and 180. One trim run at slow with all five blocks extracted took 64 s of CPU against 60 s with the OTA and the start-up as schematics, and the trim testbench's 93 runs of the main configuration were about half of all CPU time. The trim testbench now runs on KLU, which took about 40 s for the same run with every figure within 1e-5 of a percent point, and a run that KLU leaves short runs again on the default solver. The unit tests, which took 344 s on one core before the configurations started, now run beside them.
+**CI over its budget with every block drawn.** With the bandgap OTA and the start-up drawn and their configurations added, and the mismatch row on VREF at 100 samples, a clean-clone CI run took 31.1 minutes and 186 core-minutes of CPU (user plus sys), against 30 minutes and 180. One trim run at slow with all five blocks extracted took 64 s of CPU against 60 s with the OTA and the start-up as schematics, and the trim testbench's 93 runs of the main configuration were about half of all CPU time. The trim testbench now runs on KLU, which took about 40 s for the same run with every figure within 1e-5 of a percent point, and a run that KLU leaves short runs again on the default solver. The unit tests, which took 344 s on one core before the configurations started, now run beside them. The next clean-clone run took 22.5 minutes and 159 core-minutes.
 
 **Converter configuration without the core's mirror.** Once the loop testbench read the core current from the core's mirror devices, every run of signoff/converter.toml stopped: that configuration lists the converter alone, so signoff writes the other blocks' schematics into the deck itself and not into cells.spice, where benches/device_names.py looked. The main configuration had run clean. The script now takes several files and reads the first that holds the subcircuit (cells.spice, then run.sp), and both configurations were run again at fast, 1.32 V, 70 C before CI.
 
@@ -138,6 +138,8 @@ The contribution table by device group is kept in the mismatch table (generated 
 
 VREF under mismatch missed in attempts 2, 3 and 4 and in the final design (580.6 to 624.0 mV against 582 to 618 on the core's schematic, 579.0 to 624.7 mV with the core extracted in `signoff run signoff/tsubiasref.toml`). The npn pair alone gives 8.7 mV one sigma at 4:32 instances, because each instance's area is drawn on its own with a 10% sigma and the error enters VREF through the PTAT term, about 14 mV over the square root of the Q1 count. With the mean centred, the row needs sigma under 6 mV, so only more npn instances or a larger ratio than 1:8 would close it, and the row stays in the pending list.
 
+**No margin in the mismatch row on VREF.** Over its 30 samples the row gave 585.40 to 617.81 mV against 582 to 618 mV, 0.19 mV from the upper limit. Extracting a block renumbers its devices and gives every sample new draws, and from the OTA's share of the spread the upper bound moves by about 1.4 mV one sigma, so a correct OTA layout could have failed the row. The row now takes 100 samples, read at the operating point after a 200 us power-up (the vref testbench), which gives each sample the same VREF as the power-up testbench in about half its CPU time. Before the OTA was drawn the 100 samples gave 584.70 to 614.86 mV, and with all five blocks extracted 585.61 to 614.69 mV.
+
 ### The core at 16:128
 
 The npn pair's share falls only with its number of instances, so Q1:Q2 went from 4:32 to 16:128 instances, and the OTA pair to four times its area (w=24u l=24u). The final core has R1 of 9, R2 = R3 of 79 and R4 of 46 units of a w=1u l=20u rhigh unit, an OTA tail of about 0.12 uA, w=1.5u l=30u loads, a w=3u l=12u tail mirror and 0.6 pF of cap_cmim on VA. Failures on the way, at typical with the core's schematic unless noted:
@@ -194,7 +196,9 @@ The npn pair's share falls only with its number of instances, so Q1:Q2 went from
 
 **Bandgap OTA, load mirror under the capacitor.** The capacitor over the pair reaches about 6 um into the upper band. With the load mirror in the well's first row the plates lay over the right end of XM9 and most of XM10, which would have shifted the mirror's balance. The script now stops when the capacitor lies over any gate but the pair's, and it did stop on that order. The fix puts XM4 in the well's first row, under the capacitor's top edge, with the load mirror above it, and lets the capacitor start on the bottom side of the P+ ring.
 
-**Bandgap OTA, no operating point at the fast corner.** With the pair's dummies tied straight down to the P+ ring on Metal1, their VSS track went away and LOAD had 8 fF to VSS instead of 27 fF. The loop testbench's power-up (a 200 us transient with no stepping) then stopped with "timestep too small" at the fast corner, while typical and slow passed and a plain 200 us transient from zero settled cleanly at VREF 0.598 V. Restoring that one capacitance in the extracted netlist brought the operating point back, so the dummies keep their VSS track beside LOAD (29 fF). The power-up was sensitive to small changes in the wiring at the fast corner: with every wiring capacitor of the OTA scaled by 0.92 or 0.9 it failed on the first drawing too, and on the present one at 0.92, 0.98 and 0.99 as well. Its steps were 0.2 us. The loop testbench now powers up in steps of 0.15 us, and with the OTA's wiring scaled by 0.98, 0.92 and 0.9 it reaches the operating point at fast every time.
+**Bandgap OTA, no operating point at the fast corner.** With the pair's dummies tied straight down to the P+ ring on Metal1, their VSS track went away and LOAD had 8 fF to VSS instead of 27 fF. The loop testbench's power-up (a 200 us transient with no stepping) then stopped with "timestep too small" at the fast corner, while typical and slow passed and a plain 200 us transient from zero settled cleanly at VREF 0.598 V. Restoring that one capacitance in the extracted netlist brought the operating point back, so the dummies keep their VSS track beside LOAD (29 fF). The power-up was sensitive to small changes in the wiring at the fast corner: with every wiring capacitor of the OTA scaled by 0.92 or 0.9 it failed on the first drawing too, and on the present one at 0.92, 0.98 and 0.99 as well. Its steps were 0.2 us. The loop testbench now powers up in steps of 0.15 us, and with the OTA's wiring scaled by 0.98, 0.92 and 0.9 it reaches the operating point at fast every time. The phase margin itself moved with the power-up's step, from 58.6 to 60.4 degrees at slow between 0.2 and 0.15 us, so some node of the operating point settles slowly after the power-up. Both are far from the 45 degrees, and the node was not found.
+
+**Converter loop without an operating point in the converter's configuration.** Once the OTA and the start-up had lost their wire estimates, the converter loop testbench's power-up at 0.2 us steps stalled an npn13G2 of the schematic core at fast, 1.32 V, 70 C ('timestep too small'), in the converter's own configuration, where the core is a schematic. At 0.15 us the same run reaches its operating point, and so does every run at fast, with the phase margin at least 54.6 degrees. The testbench now powers up at 0.15 us steps.
 
 ## Layout of the start-up
 
