@@ -25,21 +25,9 @@ block = MosBlock("bandgap_amplifier", PORTS, os.path.join(ROOT, "design", "bandg
 DEVICES = block.devices
 
 
-def same_size(first, second):
-    sizes = [DEVICES[name][2] for name in (first, second)]
-    if sizes[0]["w"] != sizes[1]["w"] or sizes[0]["l"] != sizes[1]["l"] or block.kind(first) != block.kind(second):
-        block.stop(f"{first} and {second} are matched, so they must be of one kind and size")
-    return sizes[0]["w"], sizes[0]["l"]
-
-
-def dummy(name, w):
-    supply = "VDD" if block.kind(name) == "pmos" else "VSS"
-    return dict(block.unit([name], w, DUMMY_L, [supply, supply], [supply]), devices=[])
-
-
 def side_by_side(first, second):
     """The two devices next to each other, turned against each other, with short dummies at the ends."""
-    w, l = same_size(first, second)
+    w, l = block.matched_size(first, second)
     return block.fingers([first, second], w, l, DUMMIES, DUMMY_L)
 
 
@@ -49,7 +37,7 @@ def pair(first, second):
     Each finger shares its drain with the next finger of the same device and its source
     with the next of the other, so the strips run drain, source, drain, source and so on.
     """
-    w, l = same_size(first, second)
+    w, l = block.matched_size(first, second)
     source = DEVICES[first][1][2]
     if DEVICES[second][1][2] != source:
         block.stop(f"{first} and {second} share their source strips, so they must have one source")
@@ -60,10 +48,9 @@ def pair(first, second):
     for k, name in enumerate(order):
         strips.append(source if k % 2 == 0 else DEVICES[name][1][0])
     gates = [DEVICES[name][1][1] for name in order]
-    finger = w / PAIR_FINGERS
-    if abs(finger * 100 - round(finger * 100)) > 1e-6 or finger < 0.3:
-        block.stop(f"{first} in fingers of w={finger:g}u is off the 10 nm grid or under 0.3 um")
-    return [dummy(first, finger)] * DUMMIES + [block.unit(order, finger, l, strips, gates)] + [dummy(first, finger)] * DUMMIES
+    finger = block.finger_width(first, w, PAIR_FINGERS)
+    dummy = block.dummy(first, finger, DUMMY_L)
+    return [dummy] * DUMMIES + [block.unit(order, finger, l, strips, gates)] + [dummy] * DUMMIES
 
 
 # rows from the bottom: the input pair, then XM4 and the load mirror in the NWell

@@ -20,18 +20,16 @@ QUIET = ("GATE", "MIRROR", "CASP")
 
 block = MosBlock("converter", PORTS, os.path.join(ROOT, "design", "converter.spice"), quiet=QUIET)
 DEVICES = block.devices
-single, stack, kind = block.single, block.stack, block.kind
+single, stack = block.single, block.stack
 
 
 def matched(first, second):
     """The two devices in equal fingers, ABBA with dummies at the ends, each device with one finger of each orientation."""
-    sizes = [DEVICES[name][2] for name in (first, second)]
-    if sizes[0]["w"] != sizes[1]["w"] or sizes[0]["l"] != sizes[1]["l"] or kind(first) != kind(second):
-        raise SystemExit(f"converter.py: {first} and {second} share one row of fingers, so they must be of one kind and size")
+    w, l = block.matched_size(first, second)
     order = []
     for k in range(MATCHED_FINGERS):
         order += [first, second] if k % 2 == 0 else [second, first]
-    return block.fingers(order, sizes[0]["w"] / MATCHED_FINGERS, sizes[0]["l"], DUMMIES)
+    return block.fingers(order, w / MATCHED_FINGERS, l, DUMMIES)
 
 
 # rows from the bottom, the NMOS rows first and the PMOS rows above them in one NWell

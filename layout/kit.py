@@ -208,15 +208,32 @@ class MosBlock(Canvas):
         drain, gate, source, _ = self.devices[name][1]
         return [self.unit([name], self.devices[name][2]["w"], self.devices[name][2]["l"], [source, drain], [gate])]
 
+    def matched_size(self, first, second):
+        """The W and L that two matched devices share, after checking that they are of one kind and size."""
+        sizes = [self.devices[name][2] for name in (first, second)]
+        if sizes[0]["w"] != sizes[1]["w"] or sizes[0]["l"] != sizes[1]["l"] or self.kind(first) != self.kind(second):
+            self.stop(f"{first} and {second} are matched, so they must be of one kind and size")
+        return sizes[0]["w"], sizes[0]["l"]
+
+    def finger_width(self, name, w, count):
+        """The width of each of count fingers of w, which the kit's PCell draws whole only on the 10 nm grid and from 0.3 um."""
+        finger = w / count
+        if abs(finger * 100 - round(finger * 100)) > 1e-6 or finger < 0.3:
+            self.stop(f"{name} in fingers of w={finger:g}u is off the 10 nm grid or under 0.3 um")
+        return finger
+
+    def dummy(self, name, w, l):
+        """A dummy beside the fingers of name, with gate, source and drain on its ring's supply, which LVS drops."""
+        supply = "VDD" if self.kind(name) == "pmos" else "VSS"
+        return dict(self.unit([name], w, l, [supply, supply], [supply]), devices=[])
+
     def fingers(self, order, w, l, dummies, dummy_l=None):
         """One finger of w for each name in order, each turned against the one before, with dummies at both ends.
 
         The dummies are the size of a finger unless dummy_l gives them a length of their own.
         """
-        if abs(w * 100 - round(w * 100)) > 1e-6 or w < 0.3:
-            self.stop(f"{order[0]} in fingers of w={w:g}u is off the 10 nm grid or under 0.3 um")
-        supply = "VDD" if self.kind(order[0]) == "pmos" else "VSS"
-        dummy = dict(self.unit([order[0]], w, dummy_l or l, [supply, supply], [supply]), devices=[])
+        self.finger_width(order[0], w, 1)
+        dummy = self.dummy(order[0], w, dummy_l or l)
         fingers = []
         for k, name in enumerate(order):
             drain, gate, source, _ = self.devices[name][1]
