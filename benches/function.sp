@@ -20,6 +20,10 @@ Rt2 0 TRIM2 2k
 Rt1 0 TRIM1 2k
 Rt0 0 TRIM0 2k
 
+* step pacing through the power-up, set in the control section
+Vpace PACE 0 0
+Rpace PACE 0 1meg
+
 * loads
 Cvref VREF 0 1p
 Viref IREF SINKIN 0
@@ -32,9 +36,20 @@ Vcore VDD VDDC 0
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(vsup) i(ven) i(viref) i(vcore)
-* Steps are held to 0.25 us: at 0.5 to 1 us the extracted core lost convergence in 1 to 9
-* of 30 mismatch samples as the start-up kick released, with 'timestep too small'.
-tran 0.5u 1m 0 0.25u uic
+* Steps were held to 0.25 us through the whole millisecond: at 0.5 to 1 us the extracted
+* core lost convergence in 1 to 9 of 30 mismatch samples as the start-up kick released,
+* with 'timestep too small'. VPACE now puts a breakpoint every 0.5 us through the first
+* 100 us, as in the trim testbench's power-ups, which holds the steps there to 0.25 us or
+* less while the core starts (within 60 us at the slow end), and the rest of the run
+* takes steps of up to 1 us.
+let pace_time = 0
+set pace = ( 0 0 )
+while pace_time < 100e-6
+  let pace_time = pace_time + 0.5e-6
+  set pace = ( $pace "$&pace_time" 0 )
+end
+alter @vpace[pwl] = [ $pace ]
+tran 0.5u 1m 0 1u uic
 let core = i(vcore)
 
 * A failed meas keeps the value set before it, and a window past the end of the run

@@ -174,15 +174,20 @@ class Bench:
             raise MeasureError(f"{name}: exit {result.returncode}, see {log_path}")
         return text
 
-    def spice(self, name, plain=False, **tokens):
+    def spice(self, name, plain=False, edits=(), **tokens):
         """Runs benches/model/NAME.sp with its $TOKENS filled in, in the run folder.
 
         A plain testbench (benches/NAME.sp) gets the header and the cells in place
-        of its own .include lines of the design, as signoff gives them to a deck.
+        of its own .include lines of the design, as signoff gives them to a deck, and
+        each (old, new) of EDITS, whose old line it must hold once.
         """
         values = dict(self.tokens, **tokens)
         if plain:
             template = plain_to_template((self.root / "benches" / f"{name}.sp").read_text())
+            for old, new in edits:
+                if template.count(old) != 1:
+                    raise MeasureError(f"{name}.sp: the line {old.strip()!r} is not there once")
+                template = template.replace(old, new)
         else:
             template = (self.root / "benches" / "model" / f"{name}.sp").read_text()
         unknown = sorted(set(TOKEN.findall(template)) - set(values))
@@ -257,7 +262,8 @@ class Bench:
         if not (math.isclose(self.temp, 27.0) and math.isclose(self.vdd, 1.2)):
             raise MeasureError(f"the trim testbench sweeps the words at 27 C and 1.2 V, not at"
                                f" {self.temp:g} C and {self.vdd:g} V")
-        self.spice("trim", plain=True)
+        # the testbench searches the word unless it is told to sweep all 32
+        self.spice("trim", plain=True, edits=[("set word_sweep = 0\n", "set word_sweep = 1\n")])
         rows = self.table("words.txt", 4)
         if [round(row[0]) for row in rows] != list(range(WORDS)):
             raise MeasureError("the word sweep did not reach every word")

@@ -94,87 +94,229 @@ let k_up = floor(t_up / t_step + 0.5)
 let k_check = floor(t_check / t_step + 0.5)
 
 * word search at 27 C and 1.2 V into the sink
-* One run steps VCODE through all 32 words and reads IREF at the end of each word.
-* The model testbench compares its model with the same readings (words.txt).
-let t_end = t_up + 32 * t_word
-set steps = ( 0 0 )
-let word = 0
-while word < 31
-  let t_change = t_up + (word + 1) * t_word
-  let t_next = t_change + 0.1e-6
-  let next = word + 1
-  set steps = ( $steps "$&t_change" "$&word" "$&t_next" "$&next" )
-  let word = word + 1
-end
-alter @vcode[pwl] = [ $steps ]
-option temp = 27
-tran $&t_step $&t_end 0 1u uic
-let t_last = time[length(time) - 1]
-if t_last < t_end - 1e-9
-  echo "KLU stopped at $&t_last s, the word sweep runs again with the default solver"
-  option sparse
+* CI's runs search the word as a tester trims a die, by successive approximation. The
+* model testbench instead sets word_sweep to 1, and one run steps VCODE through all 32
+* words and reads IREF at the end of each word: it compares its model with the same
+* readings (words.txt), and it sees a wrong segment weight as a figure.
+set word_sweep = 0
+if $word_sweep = 1
+  let t_end = t_up + 32 * t_word
+  set steps = ( 0 0 )
+  let word = 0
+  while word < 31
+    let t_change = t_up + (word + 1) * t_word
+    let t_next = t_change + 0.1e-6
+    let next = word + 1
+    set steps = ( $steps "$&t_change" "$&word" "$&t_next" "$&next" )
+    let word = word + 1
+  end
+  alter @vcode[pwl] = [ $steps ]
+  option temp = 27
   tran $&t_step $&t_end 0 1u uic
-  option klu
-end
-linearize
-let k_end = floor(t_end / t_step + 0.5)
-let core_min = vecmin(i(vcore)[k_up, k_end])
-if core_min < 0.9e-6
-  set core_off = 1
-end
-if length(time) < k_end + 1
-  set core_off = 1
-end
-set run = "$curplot"
-let iref_words = vector(32)
-let core_words = vector(32)
-let vref_words = vector(32)
-let best = 0
-let best_error = 1
-let word = 0
-while word < 32
-  let k = floor((t_up + (word + 1) * t_word - 0.5e-6) / t_step + 0.5)
-  let k_early = k - k_check
-  let iref_word = i(viref)[k]
-  let iref_words[word] = iref_word
-  let core_words[word] = i(vcore)[k]
-  let vref_words[word] = v(vref)[k]
-  if abs(iref_word - i(viref)[k_early]) > 1e-4 * $target
-    set unsettled = 1
-    echo "word $&word has not settled"
+  let t_last = time[length(time) - 1]
+  if t_last < t_end - 1e-9
+    echo "KLU stopped at $&t_last s, the word sweep runs again with the default solver"
+    option sparse
+    tran $&t_step $&t_end 0 1u uic
+    option klu
   end
-  let error = abs(iref_word - $target) / $target
-  if error < best_error
-    let best = word
-    let best_error = error
+  linearize
+  let k_end = floor(t_end / t_step + 0.5)
+  let core_min = vecmin(i(vcore)[k_up, k_end])
+  if core_min < 0.9e-6
+    set core_off = 1
   end
-  * span from the resistance at words 00000, 10000 and 11111
-  * The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
-  if word = 0
-    let rx_low = v(x)[k] / iref_word
+  if length(time) < k_end + 1
+    set core_off = 1
   end
-  if word = 16
-    let rx_mid = v(x)[k] / iref_word
+  set run = "$curplot"
+  let iref_words = vector(32)
+  let core_words = vector(32)
+  let vref_words = vector(32)
+  let best = 0
+  let best_error = 1
+  let word = 0
+  while word < 32
+    let k = floor((t_up + (word + 1) * t_word - 0.5e-6) / t_step + 0.5)
+    let k_early = k - k_check
+    let iref_word = i(viref)[k]
+    let iref_words[word] = iref_word
+    let core_words[word] = i(vcore)[k]
+    let vref_words[word] = v(vref)[k]
+    if abs(iref_word - i(viref)[k_early]) > 1e-4 * $target
+      set unsettled = 1
+      echo "word $&word has not settled"
+    end
+    let error = abs(iref_word - $target) / $target
+    if error < best_error
+      let best = word
+      let best_error = error
+    end
+    * span from the resistance at words 00000, 10000 and 11111
+    * The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
+    if word = 0
+      let rx_low = v(x)[k] / iref_word
+    end
+    if word = 16
+      let rx_mid = v(x)[k] / iref_word
+    end
+    if word = 31
+      let rx_high = v(x)[k] / iref_word
+    end
+    let word = word + 1
   end
-  if word = 31
-    let rx_high = v(x)[k] / iref_word
-  end
-  let word = word + 1
-end
-set code = "$&best"
+  set code = "$&best"
 
-* the 32 words as a table for the model testbench, only when every word has settled
-if $unsettled = 0
-  setplot new
-  let word = vector(32)
-  let iref = {$run}.iref_words
-  let core = {$run}.core_words
-  let vref = {$run}.vref_words
-  setscale word
-  set wr_singlescale
-  set wr_vecnames
-  wrdata words.txt iref core vref
-  setplot $run
+  * the 32 words as a table for the model testbench, only when every word has settled
+  if $unsettled = 0
+    setplot new
+    let word = vector(32)
+    let iref = {$run}.iref_words
+    let core = {$run}.core_words
+    let vref = {$run}.vref_words
+    setscale word
+    set wr_singlescale
+    set wr_vecnames
+    wrdata words.txt iref core vref
+    setplot $run
+  end
+else
+  * IREF rises with the word (in the 93 word sweeps of a whole CI run each step of one
+  * word raised it by 1.26% or more), so the search keeps a trial bit where IREF is at
+  * most the target. Hold 0 is the power-up at word 00000, read at its end (t_up);
+  * hold 1 is word 10000 (bit 4); holds 2 to 5 try bits 3 to 0 on the word kept
+  * (LOW); hold 6 is word 11111 for the span; hold 7 reads LOW + 1 where no hold has
+  * read it. The word chosen is the one nearest the target among those read, which is
+  * LOW or LOW + 1. That is 360 us or 390 us of simulated time in place of 1110 us.
+  * The run stops at the end of each hold and 5 us before it; at the end the next
+  * word is set and the run resumes. A stop that the run does not reach (KLU
+  * stopped) runs the whole search again with the default solver.
+  let attempt = 0
+  let searched = 0
+  while attempt < 2
+    delete all
+    let hold = 0
+    while hold < 8
+      let t_read = t_up + hold * t_word
+      let t_early = t_read - t_check
+      stop when time = $&t_early
+      stop when time = $&t_read
+      let hold = hold + 1
+    end
+    let t_end = t_up + 8 * t_word
+    let iref_read = vector(32) * 0 - 1
+    let low = 0
+    let bit = 16
+    let word = 0
+    let hold = 0
+    let failed = 0
+    alter vcode dc = 0
+    option temp = 27
+    tran $&t_step $&t_end 0 1u uic
+    while hold < 8
+      let t_read = t_up + hold * t_word
+      let n = length(time) - 1
+      if abs(time[n] - t_read + t_check) > 1e-10
+        let failed = 1
+        break
+      end
+      let iref_early = i(viref)[n]
+      resume
+      let n = length(time) - 1
+      if abs(time[n] - t_read) > 1e-10
+        let failed = 1
+        break
+      end
+      let iref_word = i(viref)[n]
+      let iref_read[word] = iref_word
+      echo "search: word $&word, IREF $&iref_word A"
+      if abs(iref_word - iref_early) > 1e-4 * $target
+        set unsettled = 1
+        echo "word $&word has not settled"
+      end
+      * span from the resistance at words 00000, 10000 and 11111
+      * The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
+      if word = 0
+        let rx_low = v(x)[n] / iref_word
+        let n_up = n
+      end
+      if word = 16
+        let rx_mid = v(x)[n] / iref_word
+      end
+      if word = 31
+        let rx_high = v(x)[n] / iref_word
+      end
+      if hold > 0 & hold < 6
+        if iref_word <= $target
+          let low = word
+        end
+      end
+      let next = -1
+      if hold < 5
+        let next = low + bit
+        let bit = bit / 2
+      end
+      if hold = 5
+        let next = 31
+      end
+      if hold = 6
+        if low < 31
+          let above = low + 1
+          if iref_read[above] < 0
+            let next = above
+          end
+        end
+      end
+      if next < 0
+        let searched = 1
+        break
+      end
+      let word = next
+      alter vcode dc = $&word
+      resume
+      let hold = hold + 1
+    end
+    if searched = 1
+      break
+    end
+    if attempt = 0
+      let t_last = time[length(time) - 1]
+      echo "KLU stopped at $&t_last s, the word search runs again with the default solver"
+      option sparse
+    end
+    let attempt = attempt + 1
+  end
+  delete all
+  option klu
+  if searched = 0
+    set core_off = 1
+    let core_min = 0
+    let best = 0
+    let best_error = 1
+    let rx_low = 1
+    let rx_mid = 1
+    let rx_high = 1
+  else
+    let n_last = length(time) - 1
+    let core_min = vecmin(i(vcore)[n_up, n_last])
+    if core_min < 0.9e-6
+      set core_off = 1
+    end
+    let best = 0
+    let best_error = 1
+    let word = 0
+    while word < 32
+      if iref_read[word] >= 0
+        let error = abs(iref_read[word] - $target) / $target
+        if error < best_error
+          let best = word
+          let best_error = error
+        end
+      end
+      let word = word + 1
+    end
+  end
+  set code = "$&best"
 end
 let best_pct = best_error * 100
 echo "chosen word $code: error $&best_pct %, core min $&core_min A"
@@ -193,6 +335,7 @@ set supplies = ( 1.14 1.32 )
 if $corner_vdd > 1.15 & $corner_vdd < 1.31
   set supplies = ( 1.14 $corner_vdd 1.32 )
 end
+alter vcode dc = $code
 alter @vcode[pwl] = [ 0 $code ]
 set errors = ( )
 foreach celsius 0 70
