@@ -40,7 +40,7 @@ Vprobe XS X dc 0 ac 1
 Iprobe 0 XS dc 0 ac 0
 
 .control
-* The default solver, and an operating point from a 200 us power-up from zero
+* KLU, and an operating point from a 200 us power-up from zero
 * (a transient operating point with no Newton, gmin or source stepping). Gmin
 * stepping on this netlist stalls on branches that end, or takes minutes. IREF settles
 * within 1% by 88 us after the supply at slow, and a 150 us power-up gives the phase
@@ -49,7 +49,8 @@ Iprobe 0 XS dc 0 ac 0
 * after an op of their own, which saves a third of the run. Its steps are 0.15 us, since
 * at 0.2 us the power-up stalled an npn13G2 of the schematic core at fast, 1.32 V, 70 C
 * once the OTA and the start-up had lost their wire estimates.
-option sparse
+* On KLU, the configurations' solver, a run at typical, 1.14 V, 0 C took 60 s of CPU
+* against 81 s on the default solver, and its phase margins moved by at most 0.04 deg.
 optran 0 0 0 0.15u 150u 0
 set wr_singlescale
 set wr_vecnames

@@ -23,9 +23,16 @@ Rt2 T3S TRIM2 2k
 Rt1 T3S TRIM1 2k
 Rt0 T3S TRIM0 2k
 
-* step pacing after each EN edge and word change, set in the control section
-Vpace PACE 0 0
-Rpace PACE 0 1meg
+* step pacing after each EN edge
+* Two 1 nF capacitors follow a sine and a cosine of 2.7e6 rad/s through the EN fall and
+* the stop (10 to 40 us), from the first rise through both wake-ups (1010 to 1150 us, where
+* the slowest wake-up ends by 1110 us), and from just before the second fall to 150 us
+* after the second rise (1205 to 1362 us). Their truncation error holds every step there to
+* at most 0.24 us (0.22 us on average), and elsewhere they hold still.
+Bpa PACEA 0 V = 1 + 0.1 * ((time >= 10u) * (time < 40u) + (time >= 1010u) * (time < 1150u) + (time >= 1205u) * (time < 1362u)) * sin(2.7e6 * time)
+Cpa PACEA 0 1n
+Bpb PACEB 0 V = 1 + 0.1 * ((time >= 10u) * (time < 40u) + (time >= 1010u) * (time < 1150u) + (time >= 1205u) * (time < 1362u)) * cos(2.7e6 * time)
+Cpb PACEB 0 1n
 
 * loads
 Cvref VREF 0 1p
@@ -36,34 +43,20 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasr
 Vcore VDD VDDC 0
 
 .control
-* The default solver, and an operating point from a 200 us power-up from zero
-* (a transient operating point with no Newton, gmin or source stepping), with EN high.
-option sparse
+* KLU, and an operating point from a 200 us power-up from zero (a transient operating
+* point with no Newton, gmin or source stepping), with EN high. KLU took 45 s where the
+* default solver took 66 s at typical, and every figure moved by less than 0.01 us or
+* 0.001 percent point.
 optran 0 0 0 0.2u 200u 0
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(viref) i(vsup) i(ven) i(vcore)
 * Steps were held to 0.25 us through the whole run: at 0.5 us an npn13G2 of the core
 * stopped with 'timestep too small' 25 us after the second rise, with the trim fault
-* planted. VPACE now puts a breakpoint every 0.5 us through each window where the
-* circuit moves: the EN fall and the stop (10 to 40 us), both word changes with EN
-* low (300 and 600 us, 10 us each), and from the first rise through both wake-ups
-* (1010 to 1150 us, where the slowest wake-up ends by 1110 us) and from just before
-* the second fall to 150 us after the second rise (1205 to 1362 us). That holds the
-* steps there to about 0.2 us, and the rest of the run, with EN low or settled,
-* takes steps of up to 1 us.
-set pace = ( 0 0 )
-set spans = ( 30e-6 10e-6 10e-6 140e-6 157e-6 )
-foreach from 10e-6 300e-6 600e-6 1010e-6 1205e-6
-  let pace_time = $from
-  let pace_end = $from + $spans[1]
-  while pace_time < pace_end
-    let pace_time = pace_time + 0.5e-6
-    set pace = ( $pace "$&pace_time" 0 )
-  end
-  shift spans
-end
-alter @vpace[pwl] = [ $pace ]
+* planted. The pacing capacitors now hold them to 0.24 us where the circuit moves, and
+* the rest of the run, with EN low or the outputs settled, takes steps of up to 1 us.
+* Each word change with EN low puts a breakpoint at its 1 ns edges, which starts the
+* steps after it small.
 tran 0.5u 1412u 0 1u
 
 * The core must run before each fall and at the end. A zero-state run writes no

@@ -20,9 +20,14 @@ Rt2 0 TRIM2 2k
 Rt1 0 TRIM1 2k
 Rt0 0 TRIM0 2k
 
-* step pacing through the power-up, set in the control section
-Vpace PACE 0 0
-Rpace PACE 0 1meg
+* step pacing through the first 100 us
+* Two 1 nF capacitors follow a sine and a cosine of 2.7e6 rad/s. Their truncation error
+* holds every step to at most 0.24 us (0.22 us on average) while they move, and after
+* 100 us they hold still and the steps may grow to the run's 1 us.
+Bpa PACEA 0 V = 1 + 0.1 * (time < 100u) * sin(2.7e6 * time)
+Cpa PACEA 0 1n
+Bpb PACEB 0 V = 1 + 0.1 * (time < 100u) * cos(2.7e6 * time)
+Cpb PACEB 0 1n
 
 * loads
 Cvref VREF 0 1p
@@ -36,19 +41,10 @@ Vcore VDD VDDC 0
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(vsup) i(ven) i(viref) i(vcore)
-* Steps were held to 0.25 us through the whole millisecond: at 0.5 to 1 us the extracted
-* core lost convergence in 1 to 9 of 30 mismatch samples as the start-up kick released,
-* with 'timestep too small'. VPACE now puts a breakpoint every 0.5 us through the first
-* 100 us, as in the trim testbench's power-ups, which holds the steps there to 0.25 us or
-* less while the core starts (within 60 us at the slow end), and the rest of the run
-* takes steps of up to 1 us.
-let pace_time = 0
-set pace = ( 0 0 )
-while pace_time < 100e-6
-  let pace_time = pace_time + 0.5e-6
-  set pace = ( $pace "$&pace_time" 0 )
-end
-alter @vpace[pwl] = [ $pace ]
+* Steps longer than 0.25 us lose the extracted core as the start-up kick releases (at 0.5
+* to 1 us, 1 to 9 of 30 mismatch samples stopped with 'timestep too small'). The pacing
+* capacitors hold them to 0.24 us through the first 100 us, while the core starts (within
+* 60 us at the slow end), and the rest of the run takes steps of up to 1 us.
 tran 0.5u 1m 0 1u uic
 let core = i(vcore)
 

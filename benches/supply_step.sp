@@ -30,12 +30,13 @@ Xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IREF PG PG PG X X VDDC tsubiasr
 Vcore VDD VDDC 0
 
 .control
-* The default solver, and an operating point from a 200 us power-up from zero
+* KLU, and an operating point from a 200 us power-up from zero
 * (a transient operating point with no Newton, gmin or source stepping). Gmin
 * stepping on this netlist stalls on branches that end, or takes minutes. In the
 * converter loop testbench the power-up gave the same point within 0.003 deg of loop
 * phase.
-option sparse
+* On KLU, the configurations' solver, a run at typical, 0 C took 27.5 s of CPU against
+* 33.6 s on the default solver, and every figure moved by less than 1e-4 us or percent point.
 optran 0 0 0 0.2u 200u 0
 set wr_singlescale
 set wr_vecnames

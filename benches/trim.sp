@@ -18,9 +18,14 @@ Vlevel LEVEL 0 1.2
 Bsup SUP 0 V = v(ramp) * v(level)
 Rsup SUP VDD 10
 Ben ENS 0 V = v(sup)
-* step pacing through each power-up, set in the control section
-Vpace PACE 0 0
-Rpace PACE 0 1meg
+* step pacing through the first 100 us of each power-up
+* Two 1 nF capacitors follow a sine and a cosine of 2.7e6 rad/s. Their truncation error
+* holds every step to at most 0.24 us (0.22 us on average) while they move, and after
+* 100 us they hold still and the steps may grow to the run's 1 us.
+Bpa PACEA 0 V = 1 + 0.1 * (time < 100u) * sin(2.7e6 * time)
+Cpa PACEA 0 1n
+Bpb PACEB 0 V = 1 + 0.1 * (time < 100u) * cos(2.7e6 * time)
+Cpb PACEB 0 1n
 Vcode CODE 0 0
 Bt4 T4S 0 V = v(sup) * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
 Bt3 T3S 0 V = v(sup) * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
@@ -63,19 +68,12 @@ save i(viref) i(vcore) v(x) v(sup) v(vref)
 * run again with the default solver.
 
 * Steps longer than 0.25 us stall an npn13G2 of the 16:128 core as the start-up kick
-* releases (4 of 30 slow samples stopped at 43 to 48 us with 1 us steps). VPACE puts a
-* breakpoint every 0.5 us through the first 100 us of each power-up, which holds the
-* steps there to 0.2 us while the core starts (within 60 us at the slow end), and the
-* rest of each run takes steps of up to 1 us. On slow sample 8 the word sweep then took
-* 26 s instead of 43 s (with a 150 us window), and every figure moved by less than 1e-4
-* of a percent point. The 100 us window takes another 10% off a whole run at slow.
-let pace_time = 0
-set pace = ( 0 0 )
-while pace_time < 100e-6
-  let pace_time = pace_time + 0.5e-6
-  set pace = ( $pace "$&pace_time" 0 )
-end
-alter @vpace[pwl] = [ $pace ]
+* releases (4 of 30 slow samples stopped at 43 to 48 us with 1 us steps). The pacing
+* capacitors hold the steps to 0.24 us through the first 100 us of each power-up, while
+* the core starts (within 60 us at the slow end), and the rest of each run takes steps of
+* up to 1 us. A breakpoint every 0.5 us (a PWL source) held them there before, but
+* ngspice starts again from a tenth of the step after each breakpoint, which gave 970
+* time points in the first 100 us where the capacitors give about 460.
 
 * timing
 * The core starts within 60 us at the slow end, so 150 us after the supply starts
@@ -335,8 +333,14 @@ set supplies = ( 1.14 1.32 )
 if $corner_vdd > 1.15 & $corner_vdd < 1.31
   set supplies = ( 1.14 $corner_vdd 1.32 )
 end
-alter vcode dc = $code
-alter @vcode[pwl] = [ 0 $code ]
+* The search leaves VCODE a plain DC source. A PWL of one point, as the sweep's is
+* replaced by, holds every step to t_step (0.2 us) for the rest of a run, which made
+* each run below take about 40% longer.
+if $word_sweep = 1
+  alter @vcode[pwl] = [ 0 $code ]
+else
+  alter vcode dc = $code
+end
 set errors = ( )
 foreach celsius 0 70
   set levels = ( )

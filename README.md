@@ -101,14 +101,14 @@ Resistor strings are instanced unit by unit. Each string is written as one `* un
 
 ## Testbenches
 
-Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from a transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench measures in power-up transients (its word sweep also gives the model testbench the 32 words on transistors), the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a 200 us power-up from zero (ngspice's transient operating point with every kind of stepping switched off).
+Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from a transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench measures in power-up transients (run by the model testbench, it sweeps all 32 words and so gives the model the words on transistors), the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a 200 us power-up from zero (ngspice's transient operating point with every kind of stepping switched off).
 
 | Testbench | Analysis | Figures |
 |---|---|---|
 | function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct iref_peak_pct |
 | vref | operating point after a 200 us power-up from zero, word 10000, for the mismatch row (each sample gives the VREF of the function testbench in half its time) | vref_mv iref_na |
 | drift | power-up transient for the operating point at 27 C, then DC temperature sweeps from there to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
-| trim | power-up transients on one die: at 27 C and 1.2 V through all 32 words (each held 30 us and checked as settled, and written to words.txt), then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
+| trim | power-up transients on one die: at 27 C and 1.2 V a search of the word by successive approximation, as a tester trims (words 00000, 10000 and 11111, bits 3 to 0 tried on the word kept, then the next word up where no hold has read it, each held 30 us and checked as settled; the model testbench instead sweeps all 32 words and writes them to words.txt), then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
 | converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111, from 0.1 Hz | pm_deg, with gm2, C1, gmc and the unity-gain frequency |
 | bandgap_loop | loop gain by double injection at PG | pm_deg |
 | trim_step | transient, 10000 to 01111 with 1 ns edges | settle_us peak_pct, with the signed peak |

@@ -133,7 +133,7 @@ Trim once, at 27 C and 1.2 V, with IREF sunk into its real load:
 2. Compute w = 78 - 62 * IREF(16) / 250 nA, and try the two whole words around it.
 3. Keep the word whose IREF lies nearer 250 nA.
 
-For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench measures all 32 words on one die and keeps the one nearest 250 nA, and the error then stays under 1.55% at every corner and end.
+For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench searches the word on one die by successive approximation, reads the next word up, and keeps the one nearest 250 nA; IREF rises with the word, so that is the nearest of all 32 (on 14 runs at slow and fast the model testbench's sweep of all 32 words on the same testbench chose the same word). The error then stays under 1.55% at every corner and end (the clean-clone CI run of commit 4ab7b1b, which still swept all 32 words).
 
 ## Using the model
 
