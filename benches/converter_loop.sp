@@ -40,18 +40,20 @@ Vprobe XS X dc 0 ac 1
 Iprobe 0 XS dc 0 ac 0
 
 .control
-* KLU, and an operating point from a 200 us power-up from zero
+* KLU, and an operating point from a power-up from zero
 * (a transient operating point with no Newton, gmin or source stepping). Gmin
 * stepping on this netlist stalls on branches that end, or takes minutes. IREF settles
 * within 1% by 88 us after the supply at slow, and a 150 us power-up gives the phase
-* margins of a 200 us one within 0.001 deg at every corner and end. Each ac analysis
+* margins of a 200 us one within 0.001 deg at every corner and end. A 100 us power-up
+* gives those of a 150 us one within 0.05 deg at every corner and end, in this
+* configuration and the converter's own, so the power-up lasts 100 us. Each ac analysis
 * powers up again, so the operating points are read after the first one instead of
 * after an op of their own, which saves a third of the run. Its steps are 0.15 us, since
 * at 0.2 us the power-up stalled an npn13G2 of the schematic core at fast, 1.32 V, 70 C
 * once the OTA and the start-up had lost their wire estimates.
 * On KLU, the configurations' solver, a run at typical, 1.14 V, 0 C took 60 s of CPU
 * against 81 s on the default solver, and its phase margins moved by at most 0.04 deg.
-optran 0 0 0 0.15u 150u 0
+optran 0 0 0 0.15u 100u 0
 set wr_singlescale
 set wr_vecnames
 set core_off = 0

@@ -21,6 +21,15 @@ Rt2 0 TRIM2 2k
 Rt1 0 TRIM1 2k
 Rt0 0 TRIM0 2k
 
+* step pacing through the first 100 us of the power-up
+* Two 1 nF capacitors follow a sine and a cosine of 2.7e6 rad/s. Their truncation error
+* holds every step to at most 0.24 us (0.22 us on average) while they move, and after
+* 100 us they hold still and the steps may grow to the run's 1 us.
+Bpa PACEA 0 V = 1 + 0.1 * (time < 100u) * sin(2.7e6 * time)
+Cpa PACEA 0 1n
+Bpb PACEB 0 V = 1 + 0.1 * (time < 100u) * cos(2.7e6 * time)
+Cpb PACEB 0 1n
+
 * loads
 Cvref VREF 0 1p
 Viref IREF SINKIN 0
@@ -97,9 +106,11 @@ set guesses = ( vref g_vref x g_x pg g_pg xdut.va g_va xdut.vb g_vb iref g_iref
 + xdut.xcore.vc g_vc )
 option temp = 27
 option sparse
-* Steps are held to 0.25 us, because longer ones stall an npn13G2 as the start-up
-* kick releases, as in the function testbench.
-tran 0.5u 200u 0 0.25u uic
+* Steps longer than 0.25 us stall an npn13G2 as the start-up kick releases, as in the
+* function testbench. The pacing capacitors hold them to 0.24 us through the first
+* 100 us, while the core starts (within 60 us at the slow end), and the rest of the
+* power-up takes steps of up to 1 us.
+tran 0.5u 200u 0 1u uic
 let last = length(time) - 1
 set pending = 0
 foreach word $guesses

@@ -45,9 +45,11 @@ Vcore VDD VDDC 0
 .control
 * KLU, and an operating point from a 200 us power-up from zero (a transient operating
 * point with no Newton, gmin or source stepping), with EN high. KLU took 45 s where the
-* default solver took 66 s at typical, and every figure moved by less than 0.01 us or
-* 0.001 percent point.
-optran 0 0 0 0.2u 200u 0
+* default solver took 66 s at typical, and every figure moved by less than 0.01 us,
+* 0.001 percent point or 0.001 nA.
+* The power-up takes steps of up to 1 us. Against 0.2 us steps every figure moved by
+* at most 0.002 us, 0.002 percent point or 0.001 nA at every corner and end.
+optran 0 0 0 1u 200u 0
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(viref) i(vsup) i(ven) i(vcore)

@@ -37,7 +37,9 @@ Vcore VDD VDDC 0
 * phase.
 * On KLU, the configurations' solver, a run at typical, 0 C took 27.5 s of CPU against
 * 33.6 s on the default solver, and every figure moved by less than 1e-4 us or percent point.
-optran 0 0 0 0.2u 200u 0
+* The power-up takes steps of up to 1 us. Against 0.2 us steps every figure moved by
+* at most 1e-4 us or percent point at slow and fast at every end.
+optran 0 0 0 1u 200u 0
 set wr_singlescale
 set wr_vecnames
 save i(viref) v(vref) i(vcore)

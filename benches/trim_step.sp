@@ -39,7 +39,9 @@ Vcore VDD VDDC 0
 * phase.
 * On KLU, the configurations' solver, a run at typical, 1.14 V, 0 C took 20 s of CPU
 * against 23.5 s on the default solver, with the same settling time and peak to five digits.
-optran 0 0 0 0.2u 200u 0
+* The power-up takes steps of up to 1 us. Against 0.2 us steps every figure moved by
+* less than 1e-4 us or percent point at slow and fast at every end.
+optran 0 0 0 1u 200u 0
 set wr_singlescale
 set wr_vecnames
 save i(viref) i(vcore)

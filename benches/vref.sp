@@ -33,7 +33,10 @@ Vcore VDD VDDC 0
 * rejection testbench.
 * On KLU, the configurations' solver, sample 1 at typical took 8 s of CPU against 14 s
 * on the default solver, with the same VREF and IREF to six digits.
-optran 0 0 0 0.2u 200u 0
+* The power-up takes steps of up to 1 us. Against 0.2 us steps the 100 samples of the
+* mismatch row gave the same bounds (585.61 to 614.69 mV) at typical, and a sample takes
+* about a third less CPU time.
+optran 0 0 0 1u 200u 0
 op
 let core_ua = i(vcore) * 1e6
 echo "core_ua = $&core_ua"

@@ -76,6 +76,18 @@ A larger capacitor fixes the peak only by bringing the slow wake-up near its 100
 
 **CI over its budget with every block drawn.** With the bandgap OTA and the start-up drawn and their configurations added, and the mismatch row on VREF at 100 samples, a clean-clone CI run took 31.1 minutes and 186 core-minutes of CPU (user plus sys), against 30 minutes and 180. One trim run at slow with all five blocks extracted took 64 s of CPU against 60 s with the OTA and the start-up as schematics, and the trim testbench's 93 runs of the main configuration were about half of all CPU time. The trim testbench now runs on KLU, which took about 40 s for the same run with every figure within 1e-5 of a percent point, and a run that KLU leaves short runs again on the default solver. The unit tests, which took 344 s on one core before the configurations started, now run beside them. The next clean-clone run took 22.5 minutes and 159 core-minutes.
 
+**CI over its budget on a slower machine.** The clean-clone CI run of commit 7be1da7, with the same circuit and testbenches as 4ab7b1b, passed every configuration but took 33.5 minutes and 241 core-minutes of CPU (user plus sys), against 30 minutes and 180, where 4ab7b1b had taken 22.5 minutes and 159. It ran on a slower machine. Counted from the CPU time of single runs at typical and the number of runs, the trim testbench took about a third of it (96 runs), the converter loop testbench a fifth (36 runs at 6 power-ups each), and the VREF, EN and drift testbenches most of the rest. Five causes were found, each below, and mended: the trim testbench swept all 32 words where a search needs seven; breakpoints every 0.5 us gave steps of 0.1 us; a PWL of one point held the trim testbench's runs at the ends to 0.2 us steps; the EN and power-up testbenches held 0.25 us steps through the whole run; and seven testbenches ran on the default solver, which took 25% to 45% more CPU than KLU for the same figures.
+
+**Trim testbench sweeping all 32 words.** One trim run stepped through 32 words of 30 us each, 1,110 us after the power-up began. The word is now searched as a tester trims a die: word 00000 at the end of the power-up, 10000, then bits 3 to 0 on the word kept while IREF is at most 250 nA, 11111 for the span, and the next word up where no hold read it. The run stops at the end of each hold and 5 us before it (ngspice's `stop when time`), the control section sets the next word, and the run resumes. IREF rises with the word: in the 14 sweeps compared below each step raised it by 1.27% or more. On 14 runs at slow and fast (the corner and samples 1 to 6 of each) the search chose the same word as a sweep of all 32 words on the same run folder. The model testbench still sweeps all 32 words, since it compares the model at every word. Where a stop is not reached, the search runs again on the default solver. ngspice then warns that each new stop lies in the past of the stopped run, but the new run still stops at each one, as a copy with a stop forced to fail showed.
+
+**Breakpoints as step pacing.** The trim testbench held its steps through the first 100 us of each power-up with a breakpoint every 0.5 us (a PWL source), taken to give 0.2 us steps. ngspice starts again from a tenth of the step after each breakpoint, and the power-up took 969 time points in those 100 us, 0.1 us on average. The same pacing in the EN and power-up testbenches let steps grow to about 0.5 us between breakpoints, and in the clean-clone CI run of commit 4262eb9 the start-up's configuration lost its run at fast: an npn13G2 of the schematic core stopped with 'timestep too small' at 21.5 us, with NaN in its self-heating. Every one of those testbenches now paces with two 1 nF capacitors that follow a sine and a cosine of 2.7e6 rad/s while the circuit moves: their truncation error holds every step to at most 0.24 us (0.22 us on average), and they hold still elsewhere. The trim search's power-up then took 544 time points in its first 100 us, and the start-up's configuration at fast (signoff sim) settled in 28.0 us as in the run of 4ab7b1b. In the EN testbench the breakpoint list, set through one `alter` of 694 points, also stopped pacing at 1263 us for a reason not found.
+
+**A PWL of one point held every step to 0.2 us.** After the word sweep the trim testbench set VCODE to a PWL of one point at the chosen word, and the runs at 0 C and 70 C then took every step at the transient's print step (0.2 us): 300 time points for each 60 us case. With VCODE a plain DC source the same runs took 8.0 and 6.7 s instead of 11.0 and 11.7 s with the same figures to six digits.
+
+**Seven testbenches on the default solver.** The loop, VREF, trim step, supply step, supply rejection and EN testbenches took their operating points from a power-up on the default solver. On KLU, single runs at typical took 25% to 45% less CPU (the converter loop 60 s against 81 s, VREF 8 s against 14 s, EN 45 s against 66 s), and every figure moved by at most 0.04 degrees of phase margin (word 11111), 0.01 us, 0.001 percent point or 0.001 nA. They run on KLU now. The drift testbench keeps the default solver for its power-up, which its notes say KLU can stall on (it now paces that power-up with the capacitors and 1 us steps after 100 us, which moved its drift by at most 0.007 ppm/C), and the noise testbench keeps it because KLU breaks .noise.
+
+**Power-ups of the operating-point testbenches at 0.2 us steps.** The testbenches that take their operating point from ngspice's transient operating point (optran) held its steps to 0.15 or 0.2 us for 150 or 200 us. That transient keeps its own time, so the pacing capacitors do not act in it, and its step is its only limit. With steps of up to 1 us the VREF testbench gave the same bounds over the 100 samples of the mismatch row (585.61 to 614.69 mV) in about a third less CPU time, and the trim step, supply step and EN testbenches moved by at most 1e-4 us or percent point (EN: 0.002 us, 0.002 percent point, 0.001 nA) at every corner and end; those four now take 1 us steps. Three did not: the bandgap loop's phase margin moved by up to 5.5 degrees (slow, 1.14 V, 70 C), so some node of its operating point is still moving at the end of the power-up, as noted for the OTA above; the supply rejection moved by 0.43 dB at slow; and in the converter's own configuration 2 of 12 converter loop runs stopped with 'timestep too small'. Those keep their steps. The converter loop's power-up now lasts 100 us instead of 150 us, which moved its phase margins by at most 0.05 degrees in both configurations at every corner and end. A second power-up that starts from the first one's operating point (optran with noopiter and 1 us steps) stopped in all 12 runs of the converter's configuration, so each ac analysis still powers up from zero. The trim testbench, run by the model testbench to sweep the words, no longer runs its ends there, which the model does not read.
+
 **Converter configuration without the core's mirror.** Once the loop testbench read the core current from the core's mirror devices, every run of signoff/converter.toml stopped: that configuration lists the converter alone, so signoff writes the other blocks' schematics into the deck itself and not into cells.spice, where benches/device_names.py looked. The main configuration had run clean. The script now takes several files and reads the first that holds the subcircuit (cells.spice, then run.sp), and both configurations were run again at fast, 1.32 V, 70 C before CI.
 
 **The main command failed on a fresh clone.** `make sim` simulates the extracted core, but it did not build the GDS that the configuration reads, so on a clean tree every row stopped with "there is no file build/gds/bandgap_core.gds". The sim target now depends on `make gds`, and a unit test runs `make sim` in a copy of the tracked files with no build folder.
