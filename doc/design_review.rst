@@ -125,13 +125,18 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - T1
      - Row vref_mismatch over its 30 samples at typical gave 585.40 to 617.81 mV against 582 to 618 mV, 0.19 mV from the upper limit. Extracting the OTA renumbers its devices and so redraws its mismatch in every sample, and from its share the upper bound moves by about 1.4 mV one sigma, so about one correct layout in four would have failed the row.
      - high
-     - The row takes 100 samples, read by the vref testbench at the operating point after a 200 us power-up. It gives each sample the same VREF as the power-up testbench (591.07 and 605.44 mV for samples 1 and 2 in both) in about half the CPU time. With the OTA and the start-up as schematics the 100 samples gave 584.70 to 614.86 mV (the first 30 of them 585.40 to 617.81 mV), in 798 s of CPU on 4 cores, against about 510 s for 30 samples of the power-up testbench. In the clean-clone CI run of commit 4ab7b1b, with all five blocks extracted, the row gave 585.61 to 614.69 mV, 3.6 mV and 3.3 mV from the limits, and the whole CI took 159 core-minutes of CPU.
+     - The row takes 100 samples, read by the vref testbench at the operating point after a 200 us power-up. It gives each sample the same VREF as the power-up testbench (591.07 and 605.44 mV for samples 1 and 2 in both) in about half the CPU time. With the OTA and the start-up as schematics the 100 samples gave 584.70 to 614.86 mV (the first 30 of them 585.40 to 617.81 mV), in 798 s of CPU on 4 cores, against about 510 s for 30 samples of the power-up testbench. In the clean-clone CI run of commit 4ab7b1b, with all five blocks extracted, the row gave 585.61 to 614.69 mV, 3.6 mV and 3.3 mV from the limits, and the whole CI took 159 core-minutes of CPU. In the clean-clone CI run of commit d9cd565, with the VREF testbench on KLU and its power-up in steps of up to 1 us, the row gave the same 585.61 to 614.69 mV, and the whole CI took 155 core-minutes.
      - vref over 100 samples at typical in CI (own row vref_mismatch), and the zero-state unit test of the vref testbench.
    * - T3
      - The plan gave the OTA and the start-up 0.003 mm2, while the OTA alone holds about 1,330 um2 of gate and the start-up's 40 um devices need a strip about 45 um tall.
      - medium
      - The budget is 0.005 mm2 for both. The OTA's first drawing took 3,585 um2, and with the tail mirror beside the NWell it takes 2,928 um2. The start-up takes 1,926 um2, so both take 4,854 um2.
      - the area that signoff/bandgap_amplifier.toml and signoff/startup.toml report in CI.
+   * - T4
+     - Seven configurations run one after another would pass 30 minutes, and extracting more blocks slows the main configuration's testbenches.
+     - medium
+     - The block configurations run side by side with the main one and the unit tests (``make test``). One trim run at typical with all five blocks extracted, run by hand from its run folder, took 47 s of CPU with the word swept through all 32 words (the deck of commit 7be1da7), and 32 s with the word searched by successive approximation, its power-ups paced by two capacitors that follow a sine and a cosine, and its end runs with the word a DC source (the deck of commit d9cd565), choosing the same word. On this machine the clean-clone CI run of commit 7be1da7 took 33.5 minutes and 241 core-minutes; after the testbench changes recorded in doc/failures.md the run of commit d9cd565 took 22.3 minutes and 155 core-minutes (9,134 s user and 148 s sys), with every configuration ending as before. Counted from single runs, the trim testbench, the converter loop, the drift, EN and VREF testbenches, the model testbench, the DRC of each block and the unit tests take most of it.
+     - a clean-clone run of .ci/run, with its time.
    * - F2
      - Once a block's layout is named in a configuration, a fault patched into its schematic reaches the simulation only through a GDS redrawn from that schematic. A fault whose build did not redraw the block, or a script that kept a size of its own, would leave the extracted netlist unchanged and the fault uncaught.
      - medium

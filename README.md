@@ -35,7 +35,7 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 4ab7b1b, in which `make test` ran the six configurations side by side. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. signoff/bandgap_amplifier.toml ends in SIGNOFF PASS: no DRC error, LVS matches (8 devices and 5 ports), 328 fF of wiring, 2,928 um2, and its planted layout fault is caught. signoff/startup.toml ends in SIGNOFF PASS: no DRC error, LVS matches (19 devices and 6 ports), 287 fF of wiring, 1,926 um2, and its planted layout fault is caught. signoff/converter.toml ends in SIGNOFF PASS: no DRC error, LVS matches (26 devices and 9 ports), 431 fF of wiring, 7,161 um2, and its planted layout fault is caught. signoff/trim_resistor.toml ends in SIGNOFF PASS: no DRC error, LVS matches (106 devices and 8 ports), 913 fF of wiring, 7,818 um2, and its planted layout fault is caught. signoff/tsubiasref.toml ends in SIGNOFF PASS: its 26 gating rows are met with every mismatch sample run, and so are its two stretch rows. Its three planted faults are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (2.4 to 14.3 degrees), fault_trim_segment_weight fails model_agreement at every corner (14.6%), and fault_converter_release fails wake_iref_peak in all 12 of its runs (1,351 to 1,912%). Each circuit fault reaches the simulation through the redrawn GDS of its block, since every testbench of signoff/tsubiasref.toml simulates all five blocks extracted from their layouts, with only the top level's wiring estimated. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
+The figures come from the clean-clone CI run of commit d9cd565, in which `make test` ran the six configurations side by side. signoff/bandgap_core.toml ends in SIGNOFF PASS: the drawn core has no DRC error, LVS matches (363 devices and 6 ports), the extraction gives 1485 fF of wiring, the core takes 23,543 um2, and its planted fault is caught. signoff/bandgap_amplifier.toml ends in SIGNOFF PASS: no DRC error, LVS matches (8 devices and 5 ports), 328 fF of wiring, 2,928 um2, and its planted layout fault is caught. signoff/startup.toml ends in SIGNOFF PASS: no DRC error, LVS matches (19 devices and 6 ports), 287 fF of wiring, 1,926 um2, and its planted layout fault is caught. signoff/converter.toml ends in SIGNOFF PASS: no DRC error, LVS matches (26 devices and 9 ports), 431 fF of wiring, 7,161 um2, and its planted layout fault is caught. signoff/trim_resistor.toml ends in SIGNOFF PASS: no DRC error, LVS matches (106 devices and 8 ports), 913 fF of wiring, 7,818 um2, and its planted layout fault is caught. signoff/tsubiasref.toml ends in SIGNOFF PASS: its 26 gating rows are met with every mismatch sample run, and so are its two stretch rows. Its three planted faults are caught: fault_converter_compensation fails converter_phase_margin in all 36 of its runs (2.4 to 14.3 degrees), fault_trim_segment_weight fails model_agreement at every corner (14.6%), and fault_converter_release fails wake_iref_peak in all 12 of its runs (1,351 to 1,912%). Each circuit fault reaches the simulation through the redrawn GDS of its block, since every testbench of signoff/tsubiasref.toml simulates all five blocks extracted from their layouts, with only the top level's wiring estimated. Rows run at the typical, slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners, each also at both supply and temperature ends where the row asks for them. The worst value over those runs is given, with the run that made it.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The figures come from the clean-clone CI run of commit 4ab7b1b, in which `make t
 | IREF at 10000, untrimmed, typical | 242.5 to 257.5 nA | 249.4 nA | function, typ |
 | Supply current with IREF, typical | at most 5 uA | 2.50 uA | function, typ |
 | VREF at every corner and end | 582 to 618 mV | 597.4 mV | function, fast at 1.14 V and 70 C |
-| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 62.5 us | function, slow at 1.14 V and 0 C |
+| Start-up, VREF within 1% after a 10 us ramp | at most 500 us | 62.4 us | function, slow at 1.14 V and 0 C |
 | VREF drift, box method, untrimmed | at most 60 ppm/C | 34.9 ppm/C | drift, fast at 1.14 V |
 | VREF drift with the core extracted (bandgap_core configuration) | at most 60 ppm/C | 34.0 ppm/C | drift, fast at 1.14 V |
 | Converter phase margin with the converter extracted (converter configuration) | at least 45 deg | 54.6 deg | converter_loop, fast at 1.32 V and 70 C |
@@ -64,7 +64,7 @@ The project adds thirteen rows of its own to the same configuration:
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 3.10% | function, typ at 1.32 V and 0 C |
+| VREF overshoot after the supply ramp (startup_peak) | at most 10% | 3.07% | function, typ at 1.32 V and 0 C |
 | VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 585.6 to 614.7 mV | vref, typ, 100 seeded samples |
 | IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.73% | trim, every corner, 30 seeded samples each, fast sample 24 |
 | IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 3.66% | supply_step, fast at 70 C |
@@ -72,7 +72,7 @@ The project adds thirteen rows of its own to the same configuration:
 | IREF peak above its final value after the supply ramp (powerup_iref_peak) | at most 10% | 0.34% | function, fast at 1.14 V and 0 C |
 | Wake-up, EN rising until IREF and VREF stay within 1%, after EN low for 1 ms and for 2 us (wake_time) | at most 100 us | 93.4 us | enable, slow at 1.14 V and 0 C, 2 us low |
 | IREF peak above its final value on wake-up (wake_iref_peak) | at most 10% | 0.39% | enable, fast at 1.14 V and 0 C |
-| VREF peak above its final value on wake-up (wake_vref_peak) | at most 10% | 3.87% | enable, typ at 1.32 V and 0 C |
+| VREF peak above its final value on wake-up (wake_vref_peak) | at most 10% | 3.84% | enable, typ at 1.32 V and 0 C |
 | Supply current with EN low, words 10000 and 01111 (off_supply_current) | at most 100 nA | 44.3 nA | enable, fast at 1.32 V and 70 C |
 | The same at typical, 1.2 V, 27 C (off_supply_current_typical) | at most 10 nA | 2.85 nA | enable, typ |
 | Static current into EN, high and low (en_current) | at most 1 nA | 0.19 nA | enable, fast at 1.32 V and 70 C |
@@ -80,7 +80,7 @@ The project adds thirteen rows of its own to the same configuration:
 
 The wake-up leaves the least margin: 93.4 us against 100 us at the slow corner, 1.14 V and 0 C, after EN low for 2 us (87.2 us before the bandgap OTA and the start-up were drawn). VREF under mismatch is read over 100 samples and keeps 3.6 mV from the lower limit and 3.3 mV from the upper one, where over the first 30 of the same samples it had kept only 0.19 mV at the top (doc/mismatch.md has the share of each device group). signoff/pending holds only the whole IP as one macro (third phase), with its reason. doc/failures.md records the attempts that led here.
 
-A clean-clone run of .ci/run at commit 4ab7b1b took 22.5 minutes on 8 cores and 159 core-minutes of CPU (user plus sys). Counted from the number of runs and the CPU time of single runs, about 40% of it goes to the trim testbench's 93 runs in signoff/tsubiasref.toml (90 of them mismatch samples, about 40 s each on KLU), and the rest mostly to the converter loop (36 runs for its row and 36 for the compensation fault, plus 36 in the converter's own configuration), the 100 VREF mismatch samples (about 8 s each), the EN and power-up testbenches at every corner and end, and the unit tests (458 s on one core, beside the configurations).
+A clean-clone run of .ci/run at commit d9cd565 took 22.3 minutes on 8 cores and 155 core-minutes of CPU (9,134 s user and 148 s sys). On the same machine the run of commit 7be1da7, with the same circuit, had taken 33.5 minutes and 241 core-minutes (the run of 4ab7b1b on an earlier machine took 22.5 minutes and 159). The testbenches now search the trim word by successive approximation instead of sweeping all 32 words, hold their steps to 0.24 us only where the circuit moves (two capacitors that follow a sine and a cosine) instead of everywhere, power up for the operating point in steps of up to 1 us where that leaves the figures unchanged, and run on KLU where the default solver was not needed; doc/failures.md gives each change with what it moved. Counted from the CPU time of single runs at typical and the number of runs, the largest shares now go to the trim testbench (96 runs of about 32 s, against 47 s with all 32 words swept), the converter loop (36 runs of about 45 s: its row, the compensation fault and the converter's own configuration), the drift testbench (48 runs of about 20 s), the EN testbench (25 runs), the 100 VREF mismatch samples (about 5 s each), the model testbench (6 runs of about 90 s), the DRC of the five blocks (about 80 s each on one thread) and the unit tests (489 s beside the configurations).
 
 ## Blocks
 

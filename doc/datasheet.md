@@ -48,7 +48,7 @@ A 1 on a trim pin shorts its segment of the trim resistor, so a higher word give
 
 ## Electrical characteristics
 
-Every figure below comes from ngspice with all five blocks extracted from their layouts and only the top level's wiring estimated, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is the `signoff run signoff/tsubiasref.toml` of a clean-clone CI run of commit 4ab7b1b, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots`.
+Every figure below comes from ngspice with all five blocks extracted from their layouts and only the top level's wiring estimated, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is the `signoff run signoff/tsubiasref.toml` of the clean-clone CI run of commit d9cd565, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots` at commit dd8144b. Since then the noise testbench is unchanged, and the supply rejection testbench moved to KLU, on which it gave the same rejection at 100 Hz to six digits at typical; its curves were not drawn again.
 
 ### Voltage reference
 
@@ -96,12 +96,12 @@ With every block extracted the typical corner's noise lies between the fast and 
 | Supply current, EN low | words 10000 and 01111, ends | 0.41 | 2.85 | 44.3 | nA | signoff run, enable |
 | Current into EN | EN high and EN low, ends | | 0.049 | 0.19 | nA | signoff run, enable |
 | IREF with EN low | while the word changes, ends | | 0.075 | 0.13 | nA | signoff run, enable |
-| Start-up, VREF within 1% after a 10 us supply ramp | EN tied high, ends | 26.5 | 37.2 | 62.5 | us | signoff run, function |
-| VREF overshoot after the supply ramp | ends | 0.52 | 0.90 | 3.10 | % | signoff run, function |
+| Start-up, VREF within 1% after a 10 us supply ramp | EN tied high, ends | 26.5 | 37.2 | 62.4 | us | signoff run, function |
+| VREF overshoot after the supply ramp | ends | 0.52 | 0.89 | 3.07 | % | signoff run, function |
 | IREF overshoot after the supply ramp | ends | 0.13 | 0.19 | 0.34 | % | signoff run, function |
 | Wake-up, EN rising until VREF and IREF stay within 1% | after EN low for 1 ms, ends | 32.5 | 52.5 | 89.7 | us | signoff run, enable |
 | Wake-up, the same | after EN low for 2 us, ends | 33.5 | 54.2 | 93.4 | us | signoff run, enable |
-| VREF peak above its final value on wake-up | both wake-ups, ends | 0.48 | 0.91 | 3.87 | % | signoff run, enable |
+| VREF peak above its final value on wake-up | both wake-ups, ends | 0.48 | 0.90 | 3.84 | % | signoff run, enable |
 | IREF peak above its final value on wake-up | both wake-ups, ends | 0.13 | 0.19 | 0.39 | % | signoff run, enable |
 | Stop time, EN falling until VREF and IREF stay under 1% | ends | 4.9 | 7.1 | 9.3 | us | signoff run, enable |
 
@@ -133,7 +133,7 @@ Trim once, at 27 C and 1.2 V, with IREF sunk into its real load:
 2. Compute w = 78 - 62 * IREF(16) / 250 nA, and try the two whole words around it.
 3. Keep the word whose IREF lies nearer 250 nA.
 
-For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench searches the word on one die by successive approximation, reads the next word up, and keeps the one nearest 250 nA; IREF rises with the word, so that is the nearest of all 32 (on 14 runs at slow and fast the model testbench's sweep of all 32 words on the same testbench chose the same word). The error then stays under 1.55% at every corner and end (the clean-clone CI run of commit 4ab7b1b, which still swept all 32 words).
+For example, 240 nA at 10000 gives w = 18.5, so words 18 (10010) and 19 (10011) are measured. The trim testbench searches the word on one die by successive approximation, reads the next word up, and keeps the one nearest 250 nA; IREF rises with the word, so that is the nearest of all 32 (on 14 runs at slow and fast the model testbench's sweep of all 32 words on the same testbench chose the same word). The error then stays under 1.55% at every corner and end (the clean-clone CI run of commit d9cd565).
 
 ## Using the model
 

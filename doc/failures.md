@@ -76,7 +76,7 @@ A larger capacitor fixes the peak only by bringing the slow wake-up near its 100
 
 **CI over its budget with every block drawn.** With the bandgap OTA and the start-up drawn and their configurations added, and the mismatch row on VREF at 100 samples, a clean-clone CI run took 31.1 minutes and 186 core-minutes of CPU (user plus sys), against 30 minutes and 180. One trim run at slow with all five blocks extracted took 64 s of CPU against 60 s with the OTA and the start-up as schematics, and the trim testbench's 93 runs of the main configuration were about half of all CPU time. The trim testbench now runs on KLU, which took about 40 s for the same run with every figure within 1e-5 of a percent point, and a run that KLU leaves short runs again on the default solver. The unit tests, which took 344 s on one core before the configurations started, now run beside them. The next clean-clone run took 22.5 minutes and 159 core-minutes.
 
-**CI over its budget on a slower machine.** The clean-clone CI run of commit 7be1da7, with the same circuit and testbenches as 4ab7b1b, passed every configuration but took 33.5 minutes and 241 core-minutes of CPU (user plus sys), against 30 minutes and 180, where 4ab7b1b had taken 22.5 minutes and 159. It ran on a slower machine. Counted from the CPU time of single runs at typical and the number of runs, the trim testbench took about a third of it (96 runs), the converter loop testbench a fifth (36 runs at 6 power-ups each), and the VREF, EN and drift testbenches most of the rest. Five causes were found, each below, and mended: the trim testbench swept all 32 words where a search needs seven; breakpoints every 0.5 us gave steps of 0.1 us; a PWL of one point held the trim testbench's runs at the ends to 0.2 us steps; the EN and power-up testbenches held 0.25 us steps through the whole run; and seven testbenches ran on the default solver, which took 25% to 45% more CPU than KLU for the same figures.
+**CI over its budget on a slower machine.** The clean-clone CI run of commit 7be1da7, with the same circuit and testbenches as 4ab7b1b, passed every configuration but took 33.5 minutes and 241 core-minutes of CPU (user plus sys), against 30 minutes and 180, where 4ab7b1b had taken 22.5 minutes and 159. It ran on a slower machine. Counted from the CPU time of single runs at typical and the number of runs, the trim testbench took about a third of it (96 runs), the converter loop testbench a fifth (36 runs at 6 power-ups each), and the VREF, EN and drift testbenches most of the rest. Five causes were found, each below, and mended: the trim testbench swept all 32 words where a search needs seven; breakpoints every 0.5 us gave steps of 0.1 us; a PWL of one point held the trim testbench's runs at the ends to 0.2 us steps; the EN and power-up testbenches held 0.25 us steps through the whole run; and seven testbenches ran on the default solver, which took 25% to 45% more CPU than KLU for the same figures. The clean-clone run of commit 4262eb9 (the word search and breakpoint pacing) took 35.2 minutes and 242 core-minutes, and the start-up's configuration failed (below). The run of bfc3676 (capacitor pacing, the DC word, KLU) passed in 31.1 minutes and 215 core-minutes. The run of d9cd565 (1 us power-up steps where they changed no figure, the converter loop's 100 us power-up, the drift testbench's pacing and the model's sweep without its end runs) passed in 22.3 minutes and 155 core-minutes (9,134 s user and 148 s sys).
 
 **Trim testbench sweeping all 32 words.** One trim run stepped through 32 words of 30 us each, 1,110 us after the power-up began. The word is now searched as a tester trims a die: word 00000 at the end of the power-up, 10000, then bits 3 to 0 on the word kept while IREF is at most 250 nA, 11111 for the span, and the next word up where no hold read it. The run stops at the end of each hold and 5 us before it (ngspice's `stop when time`), the control section sets the next word, and the run resumes. IREF rises with the word: in the 14 sweeps compared below each step raised it by 1.27% or more. On 14 runs at slow and fast (the corner and samples 1 to 6 of each) the search chose the same word as a sweep of all 32 words on the same run folder. The model testbench still sweeps all 32 words, since it compares the model at every word. Where a stop is not reached, the search runs again on the default solver. ngspice then warns that each new stop lies in the past of the stopped run, but the new run still stops at each one, as a copy with a stop forced to fail showed.
 

@@ -314,7 +314,7 @@ The tracks of the rows beside the NWell take the lowest levels that keep a pitch
 | `signoff run signoff/bandgap_amplifier.toml --only drc,lvs` | the kit's DRC and LVS |
 | `signoff run signoff/bandgap_amplifier.toml` | also extraction, the bandgap loop's phase margin with the OTA extracted at each corner, and the planted fault |
 
-In the clean-clone CI run of commit 4ab7b1b, with the OTA extracted, the loop kept 64.0 degrees of phase margin at typical, 60.4 at slow and 65.5 at fast (at least 45 is required), with 328 fF of wiring in the block.
+In the clean-clone CI run of commit d9cd565, with the OTA extracted, the loop kept 64.0 degrees of phase margin at typical, 60.4 at slow and 65.5 at fast (at least 45 is required), with 328 fF of wiring in the block.
 
 The planted fault tests/faults/fault_bandgap_amplifier_layout.patch starts the pair's strip chain on the source instead of the first finger's drain. The first XM7 finger then has its drain and source on TAIL, and XM7 keeps half its width. The gates do not move, so the centroid check passes and the GDS is written. LVS must fail on it.
 
@@ -387,7 +387,7 @@ Read from the schematic now: XM11 0.15/40 um, XM12 0.15/20 um, XM20 0.15/32 um, 
 | `signoff run signoff/startup.toml --only drc,lvs` | the kit's DRC and LVS |
 | `signoff run signoff/startup.toml` | also extraction, the power-up settling with the start-up extracted at each corner, and the planted fault |
 
-In the clean-clone CI run of commit 4ab7b1b, with the start-up extracted, VREF settled within 1% in 38.9 us at typical, 65.5 us at slow and 28.0 us at fast (startup_extracted asks for at most 500 us), with 287 fF of wiring in the block.
+In the clean-clone CI run of commit d9cd565, with the start-up extracted, VREF settled within 1% in 38.9 us at typical, 65.5 us at slow and 28.0 us at fast (startup_extracted asks for at most 500 us), with 287 fF of wiring in the block.
 
 The planted fault tests/faults/fault_startup_layout.patch sets the gap between the two wells to zero, so the NWells touch and merge and ENV is shorted to VDD through them. LVS must fail on the GDS it makes.
 
