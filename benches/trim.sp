@@ -73,7 +73,7 @@ save i(viref) i(vcore) v(x) v(sup) v(vref)
 * the core starts (within 60 us at the slow end), and the rest of each run takes steps of
 * up to 1 us. A breakpoint every 0.5 us (a PWL source) held them there before, but
 * ngspice starts again from a tenth of the step after each breakpoint, which gave 970
-* time points in the first 100 us where the capacitors give about 460.
+* time points in the first 100 us where the capacitors give about 540.
 
 * timing
 * The core starts within 60 us at the slow end, so 150 us after the supply starts

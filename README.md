@@ -80,7 +80,7 @@ The project adds thirteen rows of its own to the same configuration:
 
 The wake-up leaves the least margin: 93.4 us against 100 us at the slow corner, 1.14 V and 0 C, after EN low for 2 us (87.2 us before the bandgap OTA and the start-up were drawn). VREF under mismatch is read over 100 samples and keeps 3.6 mV from the lower limit and 3.3 mV from the upper one, where over the first 30 of the same samples it had kept only 0.19 mV at the top (doc/mismatch.md has the share of each device group). signoff/pending holds only the whole IP as one macro (third phase), with its reason. doc/failures.md records the attempts that led here.
 
-A clean-clone run of .ci/run at commit d9cd565 took 22.3 minutes on 8 cores and 155 core-minutes of CPU (9,134 s user and 148 s sys). On the same machine the run of commit 7be1da7, with the same circuit, had taken 33.5 minutes and 241 core-minutes (the run of 4ab7b1b on an earlier machine took 22.5 minutes and 159). The testbenches now search the trim word by successive approximation instead of sweeping all 32 words, hold their steps to 0.24 us only where the circuit moves (two capacitors that follow a sine and a cosine) instead of everywhere, power up for the operating point in steps of up to 1 us where that leaves the figures unchanged, and run on KLU where the default solver was not needed; doc/failures.md gives each change with what it moved. Counted from the CPU time of single runs at typical and the number of runs, the largest shares now go to the trim testbench (96 runs of about 32 s, against 47 s with all 32 words swept), the converter loop (36 runs of about 45 s: its row, the compensation fault and the converter's own configuration), the drift testbench (48 runs of about 20 s), the EN testbench (25 runs), the 100 VREF mismatch samples (about 5 s each), the model testbench (6 runs of about 90 s), the DRC of the five blocks (about 80 s each on one thread) and the unit tests (489 s beside the configurations).
+A clean-clone run of .ci/run at commit d9cd565 took 22.3 minutes on 8 cores and 155 core-minutes of CPU (9,134 s user and 148 s sys). The next run, of commit 42bebf0, which changed only documents, took 23.3 minutes and 165 core-minutes (9,759 s user and 154 s sys) on the same machine, so a run's CPU time varies by several percent from one run to the next. On the same machine the run of commit 7be1da7, with the same circuit, had taken 33.5 minutes and 241 core-minutes (the run of 4ab7b1b on an earlier machine took 22.5 minutes and 159). The testbenches now search the trim word by successive approximation instead of sweeping all 32 words, hold their steps to 0.24 us only where the circuit moves (two capacitors that follow a sine and a cosine) instead of everywhere, power up for the operating point in steps of up to 1 us where that leaves the figures unchanged, and run on KLU where the default solver was not needed; doc/failures.md gives each change with what it moved. Counted from the CPU time of single runs at typical and the number of runs, the largest shares now go to the trim testbench (96 runs of about 32 s, against 47 s with all 32 words swept), the converter loop (36 runs of about 45 s: its row, the compensation fault and the converter's own configuration), the drift testbench (48 runs of about 20 s), the EN testbench (25 runs), the 100 VREF mismatch samples (about 5 s each), the model testbench (6 runs of about 90 s), the DRC of the five blocks (about 80 s each on one thread) and the unit tests (489 s beside the configurations).
 
 ## Blocks
 
@@ -101,12 +101,12 @@ Resistor strings are instanced unit by unit. Each string is written as one `* un
 
 ## Testbenches
 
-Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from a transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench measures in power-up transients (run by the model testbench, it sweeps all 32 words and so gives the model the words on transistors), the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a 200 us power-up from zero (ngspice's transient operating point with every kind of stepping switched off).
+Every testbench holds the whole circuit. VDD comes through 10 Ohm, EN and TRIM through 2 kOhm with real edges (1 ns for the trim step), VREF carries 1 pF, and IREF sinks into a cascoded sg13_lv NMOS mirror (benches/sink.spice). Each testbench prints the core current beside its figures (the current into the core's supply pin, about 1.35 uA) and prints no figure when it is under 0.9 uA, so a zero-state run fails its row. Supply current comes from a transient and includes the current drawn from EN. A failed operating point stops the run at once, because the configurations turn off ngspice's transient fallback. ngspice's gmin stepping does not find every fresh operating point of this netlist, so no testbench relies on it. The trim testbench measures in power-up transients (run by the model testbench, it sweeps all 32 words and so gives the model the words on transistors), the drift testbench takes its operating point from a power-up and sweeps from there, and the AC, noise and transient testbenches take theirs from a power-up from zero of 100 to 200 us (ngspice's transient operating point with every kind of stepping switched off). The transients hold their steps to 0.24 us while the circuit starts or wakes, with two capacitors that follow a sine and a cosine, and let them grow to 1 us elsewhere.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
 | function | 10 us supply ramp, transient to 1 ms, word 10000 | vref_mv iref_na idd_ua settle_us vref_peak_pct iref_peak_pct |
-| vref | operating point after a 200 us power-up from zero, word 10000, for the mismatch row (each sample gives the VREF of the function testbench in half its time) | vref_mv iref_na |
+| vref | operating point after a 200 us power-up from zero, word 10000, for the mismatch row (each sample gives the VREF of the function testbench in about a third of its CPU time) | vref_mv iref_na |
 | drift | power-up transient for the operating point at 27 C, then DC temperature sweeps from there to 0 C and to 70 C, box method, word 10000 | tc_ppm, and the start-up's current into PG at 70 C |
 | trim | power-up transients on one die: at 27 C and 1.2 V a search of the word by successive approximation, as a tester trims (words 00000, 10000 and 11111, bits 3 to 0 tried on the word kept, then the next word up where no hold has read it, each held 30 us and checked as settled; the model testbench instead sweeps all 32 words and writes them to words.txt), then at 0 C and at 70 C with the chosen word at each supply end (and the corner's own supply), into the sink and with IREF held at VDD - 0.3 V | iref_error_pct span_pct |
 | converter_loop | loop gain by double injection between X and XS at words 00000, 10000, 11111, from 0.1 Hz | pm_deg, with gm2, C1, gmc and the unity-gain frequency |
