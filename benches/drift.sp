@@ -1,6 +1,7 @@
 * tsubiasref VREF drift over 0 to 70 C, box method, word 10000
 .include benches/probed.spice
 .include benches/sink.spice
+.include benches/pacing.spice
 .include design/bandgap_core.spice
 .include design/bandgap_amplifier.spice
 .include design/startup.spice
@@ -21,14 +22,8 @@ Rt2 0 TRIM2 2k
 Rt1 0 TRIM1 2k
 Rt0 0 TRIM0 2k
 
-* step pacing through the first 100 us of the power-up
-* Two 1 nF capacitors follow a sine and a cosine of 2.7e6 rad/s. Their truncation error
-* holds every step to at most 0.24 us (0.22 us on average) while they move, and after
-* 100 us they hold still and the steps may grow to the run's 1 us.
-Bpa PACEA 0 V = 1 + 0.1 * (time < 100u) * sin(2.7e6 * time)
-Cpa PACEA 0 1n
-Bpb PACEB 0 V = 1 + 0.1 * (time < 100u) * cos(2.7e6 * time)
-Cpb PACEB 0 1n
+* step pacing through the first 100 us of the power-up (benches/pacing.spice)
+Xpace 0 pacing t_on=0 t_off=100u
 
 * loads
 Cvref VREF 0 1p

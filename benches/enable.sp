@@ -1,6 +1,7 @@
 * tsubiasref EN low for 1 ms and for 2 us at word 10000: wake-up, stop, currents with EN low
 .include benches/probed.spice
 .include benches/sink.spice
+.include benches/pacing.spice
 .include design/bandgap_core.spice
 .include design/bandgap_amplifier.spice
 .include design/startup.spice
@@ -23,16 +24,13 @@ Rt2 T3S TRIM2 2k
 Rt1 T3S TRIM1 2k
 Rt0 T3S TRIM0 2k
 
-* step pacing after each EN edge
-* Two 1 nF capacitors follow a sine and a cosine of 2.7e6 rad/s through the EN fall and
-* the stop (10 to 40 us), from the first rise through both wake-ups (1010 to 1150 us, where
-* the slowest wake-up ends by 1110 us), and from just before the second fall to 150 us
-* after the second rise (1205 to 1362 us). Their truncation error holds every step there to
-* at most 0.24 us (0.22 us on average), and elsewhere they hold still.
-Bpa PACEA 0 V = 1 + 0.1 * ((time >= 10u) * (time < 40u) + (time >= 1010u) * (time < 1150u) + (time >= 1205u) * (time < 1362u)) * sin(2.7e6 * time)
-Cpa PACEA 0 1n
-Bpb PACEB 0 V = 1 + 0.1 * ((time >= 10u) * (time < 40u) + (time >= 1010u) * (time < 1150u) + (time >= 1205u) * (time < 1362u)) * cos(2.7e6 * time)
-Cpb PACEB 0 1n
+* step pacing after each EN edge (benches/pacing.spice): through the EN fall and the stop
+* (10 to 40 us), from the first rise through both wake-ups (1010 to 1150 us, where the
+* slowest wake-up ends by 1110 us), and from just before the second fall to 150 us after
+* the second rise (1205 to 1362 us)
+Xpace1 0 pacing t_on=10u t_off=40u
+Xpace2 0 pacing t_on=1010u t_off=1150u
+Xpace3 0 pacing t_on=1205u t_off=1362u
 
 * loads
 Cvref VREF 0 1p
@@ -44,9 +42,9 @@ Vcore VDD VDDC 0
 
 .control
 * KLU, and an operating point from a 200 us power-up from zero (a transient operating
-* point with no Newton, gmin or source stepping), with EN high. KLU took 45 s where the
-* default solver took 66 s at typical, and every figure moved by less than 0.01 us,
-* 0.001 percent point or 0.001 nA.
+* point with no Newton, gmin or source stepping), with EN high. With the deck of commit
+* 4262eb9, KLU took 45 s where the default solver took 66 s at typical, and every figure
+* moved by less than 0.01 us, 0.001 percent point or 0.001 nA.
 * The power-up takes steps of up to 1 us. Against 0.2 us steps every figure moved by
 * at most 0.002 us, 0.002 percent point or 0.001 nA at every corner and end.
 optran 0 0 0 1u 200u 0

@@ -1,6 +1,7 @@
 * tsubiasref trim: word chosen at 27 C and 1.2 V, then IREF error at the supply and temperature ends
 .include benches/probed.spice
 .include benches/sink.spice
+.include benches/pacing.spice
 .include design/bandgap_core.spice
 .include design/bandgap_amplifier.spice
 .include design/startup.spice
@@ -18,14 +19,8 @@ Vlevel LEVEL 0 1.2
 Bsup SUP 0 V = v(ramp) * v(level)
 Rsup SUP VDD 10
 Ben ENS 0 V = v(sup)
-* step pacing through the first 100 us of each power-up
-* Two 1 nF capacitors follow a sine and a cosine of 2.7e6 rad/s. Their truncation error
-* holds every step to at most 0.24 us (0.22 us on average) while they move, and after
-* 100 us they hold still and the steps may grow to the run's 1 us.
-Bpa PACEA 0 V = 1 + 0.1 * (time < 100u) * sin(2.7e6 * time)
-Cpa PACEA 0 1n
-Bpb PACEB 0 V = 1 + 0.1 * (time < 100u) * cos(2.7e6 * time)
-Cpb PACEB 0 1n
+* step pacing through the first 100 us of each power-up (benches/pacing.spice)
+Xpace 0 pacing t_on=0 t_off=100u
 Vcode CODE 0 0
 Bt4 T4S 0 V = v(sup) * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
 Bt3 T3S 0 V = v(sup) * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
@@ -128,48 +123,30 @@ if $word_sweep = 1
     set core_off = 1
   end
   set run = "$curplot"
-  let iref_words = vector(32)
+  let iref_read = vector(32)
+  let x_read = vector(32)
   let core_words = vector(32)
   let vref_words = vector(32)
-  let best = 0
-  let best_error = 1
   let word = 0
   while word < 32
     let k = floor((t_up + (word + 1) * t_word - 0.5e-6) / t_step + 0.5)
     let k_early = k - k_check
-    let iref_word = i(viref)[k]
-    let iref_words[word] = iref_word
+    let iref_read[word] = i(viref)[k]
+    let x_read[word] = v(x)[k]
     let core_words[word] = i(vcore)[k]
     let vref_words[word] = v(vref)[k]
-    if abs(iref_word - i(viref)[k_early]) > 1e-4 * $target
+    if abs(i(viref)[k] - i(viref)[k_early]) > 1e-4 * $target
       set unsettled = 1
       echo "word $&word has not settled"
     end
-    let error = abs(iref_word - $target) / $target
-    if error < best_error
-      let best = word
-      let best_error = error
-    end
-    * span from the resistance at words 00000, 10000 and 11111
-    * The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
-    if word = 0
-      let rx_low = v(x)[k] / iref_word
-    end
-    if word = 16
-      let rx_mid = v(x)[k] / iref_word
-    end
-    if word = 31
-      let rx_high = v(x)[k] / iref_word
-    end
     let word = word + 1
   end
-  set code = "$&best"
 
   * the 32 words as a table for the model testbench, only when every word has settled
   if $unsettled = 0
     setplot new
     let word = vector(32)
-    let iref = {$run}.iref_words
+    let iref = {$run}.iref_read
     let core = {$run}.core_words
     let vref = {$run}.vref_words
     setscale word
@@ -203,6 +180,7 @@ else
     end
     let t_end = t_up + 8 * t_word
     let iref_read = vector(32) * 0 - 1
+    let x_read = vector(32) * 0
     let low = 0
     let bit = 16
     let word = 0
@@ -227,22 +205,14 @@ else
       end
       let iref_word = i(viref)[n]
       let iref_read[word] = iref_word
+      let x_read[word] = v(x)[n]
       echo "search: word $&word, IREF $&iref_word A"
       if abs(iref_word - iref_early) > 1e-4 * $target
         set unsettled = 1
         echo "word $&word has not settled"
       end
-      * span from the resistance at words 00000, 10000 and 11111
-      * The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
       if word = 0
-        let rx_low = v(x)[n] / iref_word
         let n_up = n
-      end
-      if word = 16
-        let rx_mid = v(x)[n] / iref_word
-      end
-      if word = 31
-        let rx_high = v(x)[n] / iref_word
       end
       if hold > 0 & hold < 6
         if iref_word <= $target
@@ -289,33 +259,36 @@ else
   if searched = 0
     set core_off = 1
     let core_min = 0
-    let best = 0
-    let best_error = 1
-    let rx_low = 1
-    let rx_mid = 1
-    let rx_high = 1
   else
     let n_last = length(time) - 1
     let core_min = vecmin(i(vcore)[n_up, n_last])
     if core_min < 0.9e-6
       set core_off = 1
     end
-    let best = 0
-    let best_error = 1
-    let word = 0
-    while word < 32
-      if iref_read[word] >= 0
-        let error = abs(iref_read[word] - $target) / $target
-        if error < best_error
-          let best = word
-          let best_error = error
-        end
-      end
-      let word = word + 1
+  end
+end
+
+* the word nearest the target among those read (all 32 in the sweep)
+let best = 0
+let best_error = 1
+let word = 0
+while word < 32
+  if iref_read[word] >= 0
+    let error = abs(iref_read[word] - $target) / $target
+    if error < best_error
+      let best = word
+      let best_error = error
     end
   end
-  set code = "$&best"
+  let word = word + 1
 end
+set code = "$&best"
+
+* span from the resistance at words 00000, 10000 and 11111, which both ways read
+* The trim resistance is taken as V(X) over IREF, the 1:1 copy of the current in it.
+let rx_low = x_read[0] / iref_read[0]
+let rx_mid = x_read[16] / iref_read[16]
+let rx_high = x_read[31] / iref_read[31]
 let best_pct = best_error * 100
 echo "chosen word $code: error $&best_pct %, core min $&core_min A"
 let span_up = (rx_low / rx_mid - 1) * 100
@@ -333,14 +306,10 @@ set supplies = ( 1.14 1.32 )
 if $corner_vdd > 1.15 & $corner_vdd < 1.31
   set supplies = ( 1.14 $corner_vdd 1.32 )
 end
-* The search leaves VCODE a plain DC source. A PWL of one point, as the sweep's is
-* replaced by, holds every step to t_step (0.2 us) for the rest of a run, which made
-* each run below take about 40% longer.
-if $word_sweep = 1
-  alter @vcode[pwl] = [ 0 $code ]
-else
-  alter vcode dc = $code
-end
+* VCODE stays a plain DC source (the sweep, which sets its PWL, leaves these runs out).
+* A PWL of one point, as the sweep's was once replaced by, holds every step to t_step
+* (0.2 us) for the rest of a run, which made each run below take about 40% longer.
+alter vcode dc = $code
 set errors = ( )
 * The model testbench reads only the sweep, so with word_sweep set these runs are left out.
 set ends = ( 0 70 )
