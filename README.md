@@ -2,7 +2,7 @@
 
 tsubiasref is a 600 mV bandgap voltage reference and a trimmed 250 nA current reference on IHP SG13G2, for the bias network of a wearable biopotential chip. It runs from a 1.14 to 1.32 V rail over 0 to 70 C and draws under 5 uA with IREF included. A current-mode (Banba) bandgap with a 1:8 npn13G2 pair and rhigh resistors makes VREF. A converter forces VREF across a 2.4 MOhm rppd resistor with a 5-bit binary trim and copies the resulting current out through a PMOS. Its amplifier is a two-stage OTA whose second stage is the pass PMOS, so the unity-gain frequency does not follow the trim resistance. The compensation capacitor runs from X to the source of a cascode in the first stage (indirect compensation), so it leaves the pass gate free to follow VDD on a supply edge and puts no right-half-plane zero in the loop. The pass device and the IREF copy are cascoded at the same drain voltage.
 
-EN low powers the reference down. PG and the pass gate are held at VDD, VREF and IREF are zero, and only leakage flows. On wake-up the start-up kicks the core while the converter's loop charges X and its compensation capacitor with the copy's current sent to VSS, because that charge would otherwise reach IREF. Once VREF has passed the start-up's detector and the core current flows, a slow ramp (REL) moves the copy's current over to the IREF pin, so IREF rises to its final value without overshoot.
+EN low powers the reference down. PG and the pass gate are held at VDD, VREF and IREF are zero, and only leakage flows. On wake-up the start-up kicks the core while the converter's loop charges X and its compensation capacitor with the copy's current sent to VSS, because that charge would otherwise reach IREF. Once VREF has passed the start-up's detector and the core current flows, a slow ramp (REL) moves the copy's current over to the IREF pin. With EN rising as a logic edge, IREF rises to its final value without overshoot. An EN ramp of a few hundred microseconds fails this: IREF then overshoots its final value on wake-up.
 
 Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_cmim. The IP holds no logic. Trim and enable are pins that drive transistor inverters and switches, so there is no synthesis and no OpenROAD flow. A real-number SystemVerilog model of VREF and IREF (model/) serves the chip's top-level runs, and doc/datasheet.md describes the IP for the designer who integrates it.
 
@@ -28,9 +28,9 @@ Every block is hand-written SPICE on sg13_lv MOS, npn13G2, rhigh, rppd and cap_c
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V, 0 to 70 C |
-| EN | input | high runs the reference, low powers it down (PG and the pass gate held at VDD, VREF and IREF at zero); a CMOS input whose only loads are two small gates |
-| TRIM4 to TRIM0 | input | trim word, binary weighted, nominal 10000; a 1 shorts its segment of the trim resistor |
-| VREF | output | 600 mV, about 1.3 MOhm source resistance, for gate loads only |
+| EN | input, driven as a logic edge (not a ramp) or tied to VDD | high runs the reference, low powers it down (PG and the pass gate held at VDD, VREF and IREF at zero); a CMOS input whose only loads are two small gates |
+| TRIM4 to TRIM0 | input, the five pins changing together on 1 ns edges | trim word, binary weighted, nominal 10000; a 1 shorts its segment of the trim resistor |
+| VREF | output | 600 mV, about 1.3 MOhm source resistance, for gates and a capacitor to VSS only, 1 pF in all, as in every testbench (with VREF unloaded the IREF supply-step peak exceeds 10%) |
 | IREF | output | 250 nA sourced into the user's NMOS mirror, with its terminal from about 0.3 V up to VDD - 0.3 V |
 
 ## Results
@@ -55,7 +55,7 @@ The figures come from the clean-clone CI run of commit d9cd565, in which `make t
 | Converter phase margin, words 00000, 10000, 11111 | at least 45 deg | 54.5 deg | converter_loop, fast at 1.32 V and 70 C, word 00000 |
 | Bandgap phase margin | at least 45 deg | 59.0 deg | bandgap_loop, fast at 1.14 V and 0 C |
 | Trim step 10000 to 01111, settling to 1% | at most 100 us | 1.47 us | trim_step, slow at 1.32 V and 70 C |
-| Trim step peak deviation | under 5% | 2.90% | trim_step, fast at 1.32 V and 0 C |
+| Trim step peak deviation, the five pins together on 1 ns edges | under 5% | 2.90% | trim_step, fast at 1.32 V and 0 C |
 | Model IREF against the transistors, all 32 words, 27 C, 1.2 V | at most 1.5% | 0.064% | model, fast |
 | VREF PSRR at 100 Hz (stretch) | at least 40 dB | 53.4 dB | psrr, fast |
 | VREF drift under mismatch, mean plus 3 sigma (stretch) | at most 100 ppm/C | 84.7 ppm/C | drift, typ, 30 seeded samples |
@@ -67,7 +67,7 @@ The project adds thirteen rows of its own to the same configuration:
 | VREF overshoot after the supply ramp (startup_peak) | at most 10% | 3.07% | function, typ at 1.32 V and 0 C |
 | VREF under mismatch, mean minus and plus 3 sigma (vref_mismatch) | 582 to 618 mV | 585.6 to 614.7 mV | vref, typ, 100 seeded samples |
 | IREF after trim under mismatch, every sample (iref_trimmed_mismatch) | at most 5% | 1.73% | trim, every corner, 30 seeded samples each, fast sample 24 |
-| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V (iref_supply_step_peak) | at most 10% | 3.66% | supply_step, fast at 70 C |
+| IREF peak deviation after each 1 us supply edge between 1.14 and 1.32 V, VREF with 1 pF (iref_supply_step_peak) | at most 10% | 3.66% | supply_step, fast at 70 C |
 | IREF back within 1% after each supply edge (iref_supply_step_settling) | at most 20 us | 8.53 us | supply_step, slow at 70 C |
 | IREF peak above its final value after the supply ramp (powerup_iref_peak) | at most 10% | 0.34% | function, fast at 1.14 V and 0 C |
 | Wake-up, EN rising until IREF and VREF stay within 1%, after EN low for 1 ms and for 2 us (wake_time) | at most 100 us | 93.4 us | enable, slow at 1.14 V and 0 C, 2 us low |

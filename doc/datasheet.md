@@ -31,7 +31,7 @@ The IP holds no logic. EN and TRIM4 to TRIM0 drive transistor inverters and swit
 | VSS | supply | ground |
 | EN | input, CMOS at VDD | high runs the reference, low powers it down |
 | TRIM4 to TRIM0 | input, CMOS at VDD | trim word, TRIM4 the most significant bit, nominal 10000 |
-| VREF | output | 600 mV, about 1.3 MOhm source resistance, for gate loads only |
+| VREF | output | 600 mV, about 1.3 MOhm source resistance, for gates and a capacitor to VSS only, 1 pF in all |
 | IREF | output | 250 nA sourced into an NMOS mirror |
 
 A 1 on a trim pin shorts its segment of the trim resistor, so a higher word gives more current. EN and the trim pins drive gates only.
@@ -43,12 +43,15 @@ A 1 on a trim pin shorts its segment of the trim resistor, so a higher word give
 | Supply VDD | 1.14 | 1.32 | V |
 | Temperature | 0 | 70 | C |
 | IREF terminal voltage | a cascoded NMOS mirror's input (0.33 V at typical) | VDD - 0.3 | V |
-| VREF load | | 1 | pF, gates only |
-| EN and TRIM edges | 1 | | ns |
+| VREF load | 1 | 1 | pF to VSS, gates and capacitors only |
+| EN edges | 1 | 1 | ns, a logic edge, not a ramp (or EN tied to VDD as the supply ramps) |
+| TRIM edges | 1 | 1 | ns, the five pins changing together |
+
+Every testbench carries exactly 1 pF on VREF. The user's gates on VREF count towards it, and a capacitor to VSS makes up the rest. With less than 1 pF on VREF, VREF and IREF move further on a supply edge; with VREF unloaded the IREF supply-step peak exceeds 10%. A slower EN edge, or trim edges that are slower or skewed, can make IREF overshoot, as the Power-down and wake-up and the Trimming sections say.
 
 ## Electrical characteristics
 
-Every figure below comes from ngspice with all five blocks extracted from their layouts and only the top level's wiring estimated, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is the `signoff run signoff/tsubiasref.toml` of the clean-clone CI run of commit d9cd565, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots` at commit dd8144b. Since then the noise testbench is unchanged, and the supply rejection testbench moved to KLU, on which it gave the same rejection at 100 Hz to six digits at typical; its curves were not drawn again.
+Every figure below comes from ngspice with all five blocks extracted from their layouts and only the top level's wiring estimated, except the model's own figures. IREF sinks into a cascoded sg13_lv NMOS mirror and VREF carries 1 pF in every testbench. Min and max are taken over the typical (tt), slow (ss, wcs, 1.14 V, 0 C) and fast (ff, bcs, 1.32 V, 70 C) corners and, where the Conditions column says "ends", over 1.14 and 1.32 V at 0 and 70 C at each corner. Typ is the typical corner at 1.2 V and 27 C unless stated. The Run column names the run. "signoff run" is the `signoff run signoff/tsubiasref.toml` of the clean-clone CI run of commit d9cd565, and "sim" is `signoff sim signoff/tsubiasref.toml BENCH --corner C --samples 0` at each corner, made by `make plots` at commit dd8144b. Since then the noise testbench is unchanged, and the supply rejection testbench moved to KLU, on which it gave the same rejection at 100 Hz to six digits at typical; its curves were not drawn again.
 
 ### Voltage reference
 
@@ -77,8 +80,8 @@ With every block extracted the typical corner's noise lies between the fast and 
 | IREF error from 250 nA after trim | one word a corner chosen at 27 C and 1.2 V, ends, into the mirror and at VDD - 0.3 V | | | 1.55 | % | signoff run, trim |
 | IREF error after trim under mismatch | 30 samples at each corner, same conditions | | | 1.73 | % | signoff run, trim |
 | Trim range each way from word 10000 | each corner | 24.1 | | 25.8 | % | signoff run, trim |
-| Trim step 10000 to 01111, settling to 1% | 1 ns edges, ends | 1.03 | | 1.47 | us | signoff run, trim_step |
-| Trim step peak deviation | 1 ns edges, ends | 2.45 | | 2.90 | % | signoff run, trim_step |
+| Trim step 10000 to 01111, settling to 1% | the five pins together, 1 ns edges, ends | 1.03 | | 1.47 | us | signoff run, trim_step |
+| Trim step peak deviation | the five pins together, 1 ns edges, ends | 2.45 | | 2.90 | % | signoff run, trim_step |
 | Converter loop phase margin | words 00000, 10000, 11111, ends | 54.5 | | 78.4 | deg | signoff run, converter_loop |
 | Converter loop unity-gain frequency | words 00000, 10000, 11111, ends | 71 | | 179 | kHz | signoff run, converter_loop |
 | IREF peak deviation after a supply edge | 1.14 to 1.32 V and back, 1 us edges, word 10000, each corner at 0 and 70 C | 1.31 | | 3.66 | % | signoff run, supply_step |
@@ -86,7 +89,7 @@ With every block extracted the typical corner's noise lies between the fast and 
 | IREF noise density at 100 Hz | each corner | 1.92 | 1.94 | 1.94 | pA/sqrt(Hz) | sim, noise |
 | IREF noise density at 10 kHz | each corner | 0.80 | 0.82 | 0.82 | pA/sqrt(Hz) | sim, noise |
 | IREF change per volt on VDD at 100 Hz | each corner | 0.21 | 0.32 | 0.32 | %/V | sim, psrr |
-| IREF change per volt on VDD at 100 kHz | each corner | 7.5 | 10.7 | 17.1 | %/V | sim, psrr |
+| IREF change per volt on VDD at 100 kHz, approximate | each corner, EN and TRIM driven from a quiet source, not from VDD; the figure depends on the operating point, and a DC operating point gives more | 7.5 | 10.7 | 17.1 | %/V | sim, psrr |
 
 ### Supply and timing
 
@@ -117,7 +120,7 @@ The supply current with EN high includes what the EN driver delivers, and with E
 
 With EN low, PG and the converter's pass gate are held at VDD. The core, the OTA, the converter and the start-up then carry no current, VREF and IREF fall to zero within the stop time, and the supply current is leakage. The trim pins may change while EN is low and the outputs stay at zero.
 
-When EN rises, the start-up pulls PG down until VREF passes its detector, near 0.38 V. The converter's loop runs as soon as the core current flows, but the copy's current goes to VSS while the loop charges X and its 4 pF compensation capacitor, because that charge is several times IREF for the first microseconds. Once the detector has fallen, a copy of the core current charges a 0.7 pF ramp (REL), and as REL passes the copy cascode's bias the current moves over to the IREF pin, which reaches half its final value 11 to 38 us after the detector falls. IREF therefore rises to its final value without overshoot, and the wake-up time counts until both outputs stay within 1% of their final values. The same order holds when EN is tied to VDD and the supply ramps up. When EN falls, the copy's current goes to the dump again within nanoseconds and the pass gate rises over about 1 us, so IREF falls with at most a 12% bump of about 10 ns (slow corner, 7% at typical). The wake-up is slowest at the slow corner, 1.14 V and 0 C, where the core alone takes about half of it.
+When EN rises, the start-up pulls PG down until VREF passes its detector, near 0.38 V. The converter's loop runs as soon as the core current flows, but the copy's current goes to VSS while the loop charges X and its 4 pF compensation capacitor, because that charge is several times IREF for the first microseconds. Once the detector has fallen, a copy of the core current charges a 0.7 pF ramp (REL), and as REL passes the copy cascode's bias the current moves over to the IREF pin, which reaches half its final value 11 to 38 us after the detector falls. With EN rising as a logic edge, IREF therefore rises to its final value without overshoot, and the wake-up time counts until both outputs stay within 1% of their final values. The same order holds when EN is tied to VDD and the supply ramps up. An EN ramp of a few hundred microseconds fails this: IREF then overshoots its final value on wake-up. The start-up releases REL once the core runs, while the converter's pull-up on the pass gate, gated by EN itself, is still partly on, so the loop is still charging X and Cc when REL hands the copy's current to the pin. When EN falls, the copy's current goes to the dump again within nanoseconds and the pass gate rises over about 1 us, so IREF falls with at most a 12% bump of about 10 ns (slow corner, 7% at typical). The wake-up is slowest at the slow corner, 1.14 V and 0 C, where the core alone takes about half of it.
 
 ## Trimming
 
@@ -126,6 +129,8 @@ IREF follows the trim resistance, which is 47 fixed rppd units plus each open se
     IREF(w) = IREF(16) * 62 / (78 - w)
 
 to within 0.2% at typical (the model testbench's 32 words on transistors), where the switch resistance makes the difference. One step moves IREF by 1.3% from word 00000 and by 2.1% into word 11111.
+
+The trim-step figures hold with the five pins changing together on 1 ns edges. A change in which rising bits lead falling bits, or slower edges, passes through a higher word, and IREF can then peak past 5% (TRIM4 falling 1 ns after the others rise fails so at the fast corner). A word that passes through 11111 closes every switch, which discharges the 3 pF reservoir at the top of the trim section, and the loop hands its recharge to IREF.
 
 Trim once, at 27 C and 1.2 V, with IREF sunk into its real load:
 
@@ -191,7 +196,7 @@ IREF and VREF through the supply step, 1.14 to 1.32 V and back with 1 us edges t
 
 ![Supply step](supply_step.png)
 
-VREF supply rejection and IREF's change per volt on VDD from 10 Hz to 10 MHz, each corner at its own supply and temperature (psrr testbench, AC):
+VREF supply rejection and IREF's change per volt on VDD from 10 Hz to 10 MHz, each corner at its own supply and temperature (psrr testbench, AC). IREF's curve near 100 kHz is approximate, as its row in the table says:
 
 ![Supply rejection](supply_rejection.png)
 

@@ -32,6 +32,10 @@ Each entry is a failure met while the design was brought up at typical, checked 
 
 **Converter loop below its sweep.** The cascoded first stage raised the loop gain to about 76 dB with its dominant pole near 10 Hz, at the converter loop testbench's lowest frequency, and the slow corner at 0 C read "loop phase -45.8 deg at the lowest frequency". The sweep now starts at 0.1 Hz.
 
+**IREF supply-step peak past 10% with VREF unloaded.** Every testbench carries 1 pF on VREF, which the operating conditions gave only as a maximum. Runs of the whole IP with every block extracted, outside the testbenches and not kept, put the same supply edges on an unloaded VREF, and IREF peaked past the iref_supply_step_peak limit. VREF's source resistance is R4, about 1.3 MOhm, and the 1 pF is the only filter between the mirror's supply-coupled current and the converter's input. Not fixed in the circuit: the operating conditions make 1 pF on VREF a minimum as well as a maximum.
+
+**Trim-step peak past 5% with skewed or slow pin edges.** The trim_step testbench switches the five pins together on 1 ns edges. In runs outside the testbenches, not kept, TRIM4 falling 1 ns after TRIM3 to TRIM0 rise, or every pin on slower edges, took the word through 11111 on the way from 10000 to 01111, and the peak passed 5% at the fast corner. Every switch closes in 11111, the 3 pF reservoir at T16 discharges, and the loop hands its recharge to IREF. Not fixed in the circuit: the operating conditions ask for the five pins to change together on 1 ns edges.
+
 ## Power-down and wake-up
 
 **IREF overshoot of 51 to 101% on wake-up.** With EN low for 100 us and then high, IREF peaked 68% above its final value at typical, 51% at slow and 101% at fast. The converter ran as soon as PG fell, and while its loop slewed X up, the pass current carried the charge of Cc and X, which IREF copies. A release of the pass gate alone cannot help, because charging 4.4 pF by 0.6 V with at most 25 nA above the final current takes 106 us. The copy's current now goes to VSS through a dump PMOS on the copy cascode's source until REL, a slow ramp that starts once the detector has fallen and the core current flows, passes the cascode bias. With the dump's gate on EN instead of REL (the planted fault), IREF still peaks by up to 120%.
@@ -61,6 +65,8 @@ A larger capacitor fixes the peak only by bringing the slow wake-up near its 100
 **Operating points lost once the start-up had its EN buffer.** The drift testbench at slow, 1.2 V and the model testbench's bandgap sweep at slow lost the fresh operating point that starts their DC sweeps (gmin and source stepping failed), since the new nodes ENB, ENI, ENV and REL had no guess. Both testbenches now set those nodes with the others, from the power-up in the drift testbench and at the rails in the bandgap sweep.
 
 **EN testbench stopped with the trim fault planted.** At 0.5 us steps an npn13G2 of the core stopped with 'timestep too small' 25 us after the second EN rise, in the model testbench's run at typical with the trim segment fault. The nominal runs had all passed. The EN testbench now holds its steps to 0.25 us, as the function testbench does.
+
+**IREF overshoot on a slow EN ramp.** The EN testbench drives EN with 1 ns edges only. In runs outside the testbenches, not kept, EN rising as a ramp of a few hundred microseconds made IREF peak past the wake_iref_peak limit. The start-up's EN buffer releases REL once the core runs, while the converter's pull-up XEN, gated by EN itself, is still partly on, so the loop is still charging X and Cc when REL hands the copy's current to the pin. Not fixed in the circuit: the operating conditions ask for EN as a logic edge, or tied to VDD.
 
 ## Simulation
 
