@@ -47,7 +47,7 @@ A 1 on a trim pin shorts its segment of the trim resistor, so a higher word give
 | EN edges | 1 | 1 | ns, a logic edge, not a ramp (or EN tied to VDD as the supply ramps) |
 | TRIM edges | 1 | 1 | ns, the five pins changing together |
 
-Every testbench carries exactly 1 pF on VREF. The user's gates on VREF count towards it, and a capacitor to VSS makes up the rest. With less than 1 pF on VREF, VREF and IREF move further on a supply edge; with VREF unloaded the IREF supply-step peak exceeds 10%. A slower EN edge, or trim edges that are slower or skewed, can make IREF overshoot, as the Power-down and wake-up and the Trimming sections say.
+The user's gates on VREF count towards its 1 pF, and a capacitor to VSS makes up the rest. With less than 1 pF on VREF, VREF and IREF move further on a supply edge; with VREF unloaded the IREF supply-step peak exceeds 10%.
 
 ## Electrical characteristics
 
@@ -130,7 +130,7 @@ IREF follows the trim resistance, which is 47 fixed rppd units plus each open se
 
 to within 0.2% at typical (the model testbench's 32 words on transistors), where the switch resistance makes the difference. One step moves IREF by 1.3% from word 00000 and by 2.1% into word 11111.
 
-The trim-step figures hold with the five pins changing together on 1 ns edges. A change in which rising bits lead falling bits, or slower edges, passes through a higher word, and IREF can then peak past 5% (TRIM4 falling 1 ns after the others rise fails so at the fast corner). A word that passes through 11111 closes every switch, which discharges the 3 pF reservoir at the top of the trim section, and the loop hands its recharge to IREF.
+The trim-step figures hold with the five pins changing together on 1 ns edges. A change in which rising bits lead falling bits, or slower edges, passes through a higher word, up to 11111, whose closed switches discharge the 3 pF reservoir at the top of the trim section. The loop hands its recharge to IREF, which can then peak past 5% (TRIM4 falling 1 ns after the others rise fails so at the fast corner).
 
 Trim once, at 27 C and 1.2 V, with IREF sunk into its real load:
 
