@@ -384,11 +384,13 @@ class MosBlock(Canvas):
         cut("Via4", edge + 0.8, y)
         reached = {plate_bottom: (edge + 0.8, y)}
 
-        # top plate: a TopMetal1 tab on the right, high up, down to a Metal5 island clear of the plate
+        # top plate: a TopMetal1 tab on the right, high up, down to a Metal5 island clear of the plate;
+        # the island starts 0.35 right of the plate's Metal5 (M5.e asks 0.24) and so holds the
+        # whole TopVia1 with 0.14 to spare on its left (TV1.c asks 0.10)
         y = y0 + sizes["l"] - 2.0
         x = right - 1.3
         box("TopMetal1", x0 + sizes["w"] - 1.0, y - 1.0, right, y + 1.0)
-        box("Metal5", edge + 0.6, y - 0.7, right - 0.3, y + 0.7)
+        box("Metal5", edge + 0.35, y - 0.7, right - 0.3, y + 0.7)
         cut("TopVia1", x, y, 0.42)
         cut("Via4", x, y)
         reached[plate_top] = (x, y)
